@@ -1,0 +1,1 @@
+"""Views of a geom Cell for the tools (Magic .mag, ...)."""
