@@ -77,11 +77,15 @@ def lvs_cell(cell: Cell, gds: Path, cdl: Path, work: Path) -> str:
     return "property errors" if r.property_errors else ("pin mismatch" if not r.pins_match else "no match")
 
 
-def run(celldir: Path, build: Path, t: Template, jobs: int = 0) -> tuple[dict[str, CellSignoff], dict]:
+def run(celldir: Path, build: Path, t: Template, jobs: int = 0,
+        only: list[str] | None = None) -> tuple[dict[str, CellSignoff], dict]:
+    """Sign off every cell of celldir (or only the named ones, with the tap cell)."""
     jobs = jobs or max(2, os.cpu_count() or 2)
     work = build / "signoff"
     cells, recs = [], {}
     for src in cell_sources(celldir):
+        if only and src.stem not in only and src.stem != t.tap_cell:
+            continue
         try:
             c = load_cell(src, t)
         except BuildError as e:
