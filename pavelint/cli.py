@@ -175,12 +175,21 @@ def _cmd_signoff(args) -> int:
         print(f"error: {e}", file=sys.stderr)
         return 2
     text = so.report(recs, arrays, t)
-    _write(build / "reports" / "signoff.md", text)
+    orig = None
+    if not args.no_originality:
+        from .signoff import originality
+        gds = [build / "gds" / f"{n}.gds" for n in sorted(recs) if (build / "gds" / f"{n}.gds").exists()]
+        try:
+            orig = originality.compare(gds)
+        except (FileNotFoundError, OSError) as e:
+            print(f"error: originality check: {e}", file=sys.stderr)
+            return 2
+        text += "\n" + originality.report(orig).replace("# ", "## ", 1)
     if _is_repo_cells(celldir) and not args.cells:
         _write(ROOT / "reports" / "signoff.md", text)
     for r in sorted(recs.values(), key=lambda r: r.cell):
         print(f"{r.cell}: magic {r.magic_drc} klayout {r.klayout_drc} lvs {r.lvs}")
-    clean = so.all_clean(recs, arrays)
+    clean = so.all_clean(recs, arrays) and not (orig and orig.equal)
     print(f"pavelint signoff: {'CLEAN' if clean else 'FAIL'}; abutment array magic "
           f"{arrays[('magic', 'abut')].count} klayout {arrays[('klayout', 'abut')].count}; "
           f"{arrays['wall_s']:.1f} s; report {build / 'reports' / 'signoff.md'}")
@@ -204,6 +213,7 @@ def _parser() -> argparse.ArgumentParser:
     s.add_argument("--template")
     s.add_argument("--jobs", type=int, default=0, help="parallel tool runs (default: cores)")
     s.add_argument("--cells", nargs="*", help="only these cells (with the tap cell)")
+    s.add_argument("--no-originality", action="store_true", help="skip the XOR against the kit's cells")
     s.set_defaults(func=_cmd_signoff)
     return p
 
