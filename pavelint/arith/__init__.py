@@ -1,0 +1,1 @@
+"""Arithmetic cells: CDL reader, switch-level enumeration, adder error models."""
