@@ -1,0 +1,72 @@
+# pavelint
+
+A Python library-QA kit for SKY130 standard cells, proved on our own dense
+arithmetic library `pv_` (2.38 µm rows of 7 × 0.34 µm tracks, 0.46 µm site,
+`pfet_01v8_hvt` / `nfet_01v8`, L = 0.15). The library has its own SITE
+(`pavel_site`) and tracks; it does not abut `sky130_fd_sc_hd`.
+
+## Two commands
+
+```
+make          # installs Python deps, builds every cell, pavelint check, sign-off, arithmetic report
+make test     # the same set-up, then the whole pytest suite with the real tools (no mocks)
+```
+
+`.ci/run` calls `make test`. Both need the tools of this machine on PATH (Magic,
+netgen, KLayout, ngspice, OpenROAD, OpenSTA, Yosys) and `$PDK_ROOT` with sky130A
+(and sky130_fd_sc_hdll for the originality check). Python packages come from PyPI:
+gdstk, klayout, numpy, matplotlib, pytest (`pip install -e .`).
+
+Other targets: `make check`, `make signoff`, `make arith`, `make char`, `make blocks`.
+
+## What is where
+
+| path | holds |
+|---|---|
+| `pavelint/geom.py` | rectangles, pins, cells in integer nm on the 5 nm grid; layer map with the kit's names and GDS numbers; GDS writer (gdstk) |
+| `pavelint/views/mag.py` | Magic `.mag` writer (types derived from the kit's own `cifinput` rules) |
+| `pavelint/views/lef.py`, `readers.py` | LEF writer (SITE, MACRO, PIN, OBS); GDS/LEF readers used by the checks |
+| `pavelint/template.py`, `cells/template.toml` | the template: row, site, rails, tracks, well/implant edges, devices, tap distance |
+| `pavelint/stdcell.py`, `families.py` | drawing helpers (frame, MOS strips, straps, poly contacts) and the inv/buf families |
+| `pavelint/checks/` | one module per invariant (below) |
+| `pavelint/signoff/` | Magic / KLayout / netgen wrappers, tap sandwiches and abutment array, originality XOR |
+| `pavelint/arith/` | CDL parser, switch-level enumeration, adder error analysis |
+| `pavelint/char/` | ngspice characterisation, Liberty and Verilog writers |
+| `cells/` | one `NAME.py` (layout) and `NAME.cdl` (hand-written netlist) per cell; `DRAWING.md` |
+| `lib/` | committed LEF (with SITE), Liberty, Verilog |
+| `reports/` | committed short reports |
+| `tests/`, `tests/cases/` | pytest; defective cells derived from clean ones at test time |
+
+## pavelint check
+
+`pavelint check [CELLDIR]` (also `python -m pavelint check`) builds every cell into
+`build/gds/`, `build/mag/`, writes `lib/pv.lef`, and runs on the built views:
+
+| check | rule ids |
+|---|---|
+| site_width | whole sites, row height, origin |
+| abutment | rails and nwell continuous and implants compatible for every ordered pair, N/FN, and mirrored rows (FS) sharing a rail |
+| pin_access | pin label on a track crossing, inside its li1, with a via-free mcon/met1 access point |
+| lef_match | LEF PIN shapes equal the labelled li1 pin shapes; OBS covers all other li1/met1 |
+| well_implant | nwell / nsdm / psdm / hvtp edges at the template's coordinates (logic or tap profile) |
+| tap_distance | every diffusion within LU.2/LU.3's 15 µm of a tap in a row with taps at the template pitch |
+
+Per-cell reports go to `build/reports/`, the summary to `reports/check_summary.md`;
+the exit code is nonzero on any violation. A broken cell source, a missing CDL or a
+broken template gives a one-line error naming the file. `--gds-dir DIR --lef FILE`
+checks a library built elsewhere.
+
+## Sign-off
+
+`pavelint signoff` runs, in parallel:
+- Magic DRC with `drc(full)` and the kit's KLayout deck `libs.tech/klayout/drc/sky130A_mr.drc`
+  **with `feol`, `beol`, `offgrid` and `floating_met` switched on** (all of its switches
+  default to off) on every cell placed between two `pv_tap_1`, and on an abutment array in
+  which every ordered pair of cells meets as N/N, N/FN and FN/N, on rows alternating N/FS;
+- netgen LVS of each Magic-extracted cell against its hand-written CDL with the kit's
+  setup; a "Property errors" line is a failure. Cells without devices (tap, fill) are
+  checked for no devices and the CDL's ports, because netgen does not compare them;
+- an XOR of diff, tap, poly, li1 and met1 of every cell against every cell of
+  sky130_fd_sc_hd and sky130_fd_sc_hdll in all eight orientations.
+
+Results: `reports/signoff.md`.
