@@ -80,22 +80,29 @@ def lvs_cell(cell: Cell, gds: Path, cdl: Path, work: Path) -> str:
 def run(celldir: Path, build: Path, t: Template, jobs: int = 0,
         only: list[str] | None = None) -> tuple[dict[str, CellSignoff], dict]:
     """Sign off every cell of celldir (or only the named ones, with the tap cell)."""
-    jobs = jobs or max(2, os.cpu_count() or 2)
-    work = build / "signoff"
     cells, recs = [], {}
     for src in cell_sources(celldir):
         if only and src.stem not in only and src.stem != t.tap_cell:
             continue
         try:
-            c = load_cell(src, t)
+            cells.append(load_cell(src, t))
         except BuildError as e:
             recs[src.stem] = CellSignoff(src.stem, lvs=f"build error: {e}")
-            continue
-        cells.append(c)
-        recs[c.name] = CellSignoff(c.name)
+    got, arrays = run_cells(cells, {c.name: celldir / f"{c.name}.cdl" for c in cells}, build, t, jobs)
+    recs.update(got)
+    return recs, arrays
+
+
+def run_cells(cells: list[Cell], cdls: dict[str, Path], build: Path, t: Template,
+              jobs: int = 0) -> tuple[dict[str, CellSignoff], dict]:
+    """Sign off built Cell objects (the tap cell must be among them) against their CDLs."""
+    jobs = jobs or max(2, os.cpu_count() or 2)
+    work = build / "signoff"
+    recs = {c.name: CellSignoff(c.name) for c in cells}
+    for c in cells:
         write_cell_gds(c, build / "gds" / f"{c.name}.gds")
     if not any(c.name == t.tap_cell for c in cells):
-        raise SignoffError(f"{celldir}: tap cell {t.tap_cell} did not build; no array can be signed off")
+        raise SignoffError(f"tap cell {t.tap_cell} did not build; no array can be signed off")
     sand, bands = sandwiches(cells, t)
     abut = abutment_array(cells, t)
     sand_gds, abut_gds = work / "pv_sandwich.gds", work / "pv_abut.gds"
@@ -111,7 +118,7 @@ def run(celldir: Path, build: Path, t: Template, jobs: int = 0,
             ("klayout", "abut"): pool.submit(klayout.drc, abut_gds, "pv_abut", work / "klayout_abut", threads=1),
         }
         lvs = {c.name: pool.submit(lvs_cell, c, build / "gds" / f"{c.name}.gds",
-                                   celldir / f"{c.name}.cdl", work / "lvs" / c.name) for c in cells}
+                                   cdls[c.name], work / "lvs" / c.name) for c in cells}
         for (tool, which), f in futs.items():
             res = f.result()
             arrays[(tool, which)] = res
