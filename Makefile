@@ -6,9 +6,9 @@ CELLS   ?= cells
 BUILD   ?= build
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all deps check signoff arith test clean
+.PHONY: all deps check signoff arith char blocks test clean
 
-all: deps check signoff arith
+all: deps check signoff arith blocks
 
 deps:
 	@$(PY) -m pip install -q -e . pytest numpy matplotlib 2>&1 | grep -v "Running pip as the 'root'" || true
@@ -24,6 +24,9 @@ signoff:
 
 arith:
 	$(PY) -m pavelint.arith.report
+
+blocks: deps check
+	$(PY) -m flow.blocks
 
 test: deps
 	$(PY) -m pytest -q tests
