@@ -11,7 +11,7 @@ export PYTHONPATH := $(CURDIR)
 all: deps check signoff arith blocks
 
 deps:
-	@$(PY) -m pip install -q -e . pytest numpy matplotlib 2>&1 | grep -v "Running pip as the 'root'" || true
+	@$(PY) -m pip install -q -e . pytest numpy matplotlib klayout 2>&1 | grep -v "Running pip as the 'root'" || true
 	@for t in magic netgen klayout ngspice openroad sta yosys; do \
 	  command -v $$t >/dev/null || { echo "missing tool on PATH: $$t"; exit 1; }; done
 	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set"; exit 1; }
