@@ -1,0 +1,42 @@
+"""Basic logic gates (pv_nand2_1 ... pv_or2_1): the switch-level enumeration of each
+hand-written CDL equals its Boolean function, full swing, with no Z/X rows."""
+from __future__ import annotations
+
+from itertools import product
+from pathlib import Path
+
+import pytest
+
+from pavelint.arith.cdl import read_cell
+from pavelint.arith.switch import truth_table
+
+CELLS_DIR = Path(__file__).resolve().parents[1] / "cells"
+
+GATES = {
+    "pv_nand2_1": (("A", "B"), "Y", lambda a, b: not (a and b)),
+    "pv_nor2_1": (("A", "B"), "Y", lambda a, b: not (a or b)),
+    "pv_aoi21_1": (("A1", "A2", "B1"), "Y", lambda a1, a2, b1: not ((a1 and a2) or b1)),
+    "pv_oai21_1": (("A1", "A2", "B1"), "Y", lambda a1, a2, b1: not ((a1 or a2) and b1)),
+    "pv_and2_1": (("A", "B"), "X", lambda a, b: a and b),
+    "pv_or2_1": (("A", "B"), "X", lambda a, b: a or b),
+}
+
+
+@pytest.mark.parametrize("name", sorted(GATES))
+def test_pins(name):
+    ins, out, _ = GATES[name]
+    sub = read_cell(CELLS_DIR / f"{name}.cdl", name)
+    assert sub.signal_pins == (*ins, out)
+
+
+@pytest.mark.parametrize("name", sorted(GATES))
+def test_truth_table(name):
+    ins, out, fn = GATES[name]
+    sub = read_cell(CELLS_DIR / f"{name}.cdl", name)
+    rows = truth_table(sub, ins, (out,))
+    assert [r.inputs for r in rows] == list(product((0, 1), repeat=len(ins)))
+    for r in rows:
+        assert r.clean, f"{name} {r.inputs}: outputs {r.outputs} shorts {r.shorts} " \
+                        f"floating {r.floating_gates} fights {r.fights}"
+        assert r.outputs[0] in ("0", "1"), f"{name} {r.inputs}: degraded output {r.outputs}"
+        assert r.logic() == (int(bool(fn(*r.inputs))),), f"{name} {r.inputs}: {r.outputs}"
