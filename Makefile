@@ -25,6 +25,9 @@ signoff:
 arith:
 	$(PY) -m pavelint.arith.report
 
+char: deps check
+	$(PY) -m pavelint.char.run
+
 blocks: deps check
 	$(PY) -m flow.blocks
 

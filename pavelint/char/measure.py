@@ -1,0 +1,551 @@
+"""NLDM characterisation of a group of cells at one corner in one ngspice session.
+
+A deck (built here, loaded once per process, models included once) holds the
+extracted R+C subckts of its cells and
+
+* one *testbench instance* per (cell, input pin, sensitising side-input
+  state): its own input PULSE source (rise, then fall), side inputs on their
+  own DC sources, a load capacitor on every output and its own VPWR / VPB
+  sources, so the supply current of each instance is integrated separately;
+* one static *leakage instance* for a cell without arcs (tap, fill, tie,
+  decap); cells with arcs use their first testbench for leakage, its input
+  sources set to each input vector in turn by ``alter`` (one ``op`` per
+  vector index covers every cell of the deck).
+
+All instances of a deck are simulated together: one ``tran`` per (slew, load)
+table point measures every arc of every cell in the deck (loads are per cell
+and output, slews are common), retargeted with ``alter`` between runs.
+pavelint.char.run decides which cells share a deck (a few per deck).
+
+Conventions (copied from the kit's hd Liberty, read at run time):
+* delays 50 % -> 50 %, transitions 20 % -> 80 % (slew_derate 1), input ramps
+  0 -> 100 % = slew / 0.6;
+* index_1 (input slew): 5 points geometric 0.01 .. 1.5 ns (the hd range);
+* index_2 (load): 5 points geometric 0.0005 pF .. max_capacitance, where
+  max_capacitance is the load at which the slower output transition reaches
+  1.5 ns (hd's max_transition) at the smallest slew, found per cell, output
+  and corner by two probe simulations and linear extrapolation;
+* energies in pJ, leakage in nW, capacitance in pF, time in ns.
+
+Internal energy per output transition = VDD * integral of the VPWR + VPB
+supply current over the edge window, minus the energy delivered into the
+load capacitor (C * VDD^2 for a rising output, 0 for a falling one); the
+STA tool adds the switching energy 0.5 C VDD^2 per transition itself.
+Input capacitance = charge drawn from the input source over the edge window
+/ VDD (includes the Miller charge), at the table's middle point.
+Leakage = static VPWR + VPB current * VDD per input vector (VPB is tied to
+VPWR through the taps in a placed row).
+
+A unate arc sensitised by several side-input states gets one timing group:
+the elementwise worst (max) delay and transition and the mean energy over
+the states.  A non-unate arc gets one conditional group (``when``) per state.
+A cell whose outputs do not reach the rails statically (pass networks with
+degraded levels), or that never settles, is reported in ``failed`` instead.
+"""
+from __future__ import annotations
+
+import math
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .functions import CellFunction
+from .session import CORNERS, Corner, CornerSession, SimError, model_lib
+
+N_INDEX = 5
+SLEW_MIN, SLEW_MAX = 0.01, 1.5          # ns, hd index_1 range
+LOAD_MIN = 0.0005                        # pF, hd index_2 start
+MAX_TRANSITION = 1.5                     # ns, hd max_transition
+SLEW_LO, SLEW_HI = 0.2, 0.8              # hd slew_lower/upper_threshold_pct
+DELAY_TH = 0.5                           # hd input/output_threshold_pct
+PROBE_LOADS = (0.005, 0.05)              # pF, for the max_capacitance extrapolation
+MID = (2, 2)                             # the "mid point" of the 5x5 tables
+T0 = 0.05                                # ns, first edge starts here
+SETTLE = 0.01                            # outputs within 1 % of the rail at a window end
+
+
+def sig(x: float, n: int = 5) -> float:
+    """Round to n significant digits (deterministic Liberty text)."""
+    if x == 0 or not math.isfinite(x):
+        return 0.0 if x == 0 else x
+    return float(f"{x:.{n - 1}e}")
+
+
+def geometric(lo: float, hi: float, n: int = N_INDEX) -> list[float]:
+    return [sig(lo * (hi / lo) ** (k / (n - 1))) for k in range(n)]
+
+
+SLEW_INDEX = geometric(SLEW_MIN, SLEW_MAX)
+
+
+@dataclass
+class CellSpec:
+    """Everything the characterisation needs about one cell (picklable)."""
+    name: str
+    width: float            # um
+    height: float           # um
+    cls: str                # LEF class
+    func: CellFunction
+    netlist: str            # extracted R+C netlist
+    ports: tuple[str, ...]  # its .subckt port order
+
+    @property
+    def area(self) -> float:
+        return sig(self.width * self.height, 6)
+
+    @property
+    def has_arcs(self) -> bool:
+        return bool(self.func.arcs)
+
+    @property
+    def n_devices(self) -> int:
+        """Transistors of the extracted netlist (X... device lines)."""
+        return sum(1 for ln in Path(self.netlist).read_text().splitlines()
+                   if ln[:1] in "XxMm" and ("fet" in ln))
+
+
+@dataclass
+class Bench:
+    k: int
+    cell: str
+    input: str
+    side: tuple[tuple[str, int], ...]
+    outs: list[tuple[str, str]]          # (output pin, sense in this state)
+
+
+@dataclass
+class Leak:
+    k: int
+    cell: str
+    vector: tuple[tuple[str, int], ...]   # unused: vectors are set by alter
+
+
+@dataclass
+class Deck:
+    text: str
+    benches: list[Bench] = field(default_factory=list)
+    leaks: list[Leak] = field(default_factory=list)
+
+
+def _n(s: str) -> str:
+    return s.lower()
+
+
+def benches_of(spec: CellSpec) -> list[tuple[str, tuple, list]]:
+    """(input, side, [(out, sense)]) per sensitising state, outputs grouped."""
+    groups: dict[tuple[str, tuple], list] = {}
+    for arc in spec.func.arcs:
+        for st in arc.states:
+            groups.setdefault((arc.input, st.side), []).append((arc.output, st.sense))
+    return [(a, side, outs) for (a, side), outs in sorted(groups.items())]
+
+
+def build_deck(corner: Corner, specs: list[CellSpec], leak: bool = True) -> Deck:
+    vdd = corner.vdd
+    lines = [f"* pavelint characterisation deck, corner {corner.name}",
+             f'.lib "{model_lib()}" {corner.models}',
+             f".temp {corner.temp:g}",
+             ".option method=gear"]
+    for s in specs:
+        lines.append(f".include {s.netlist}")
+    deck = Deck("")
+    k = 0
+
+    def inst(k, spec, conn: dict[str, str]):
+        nodes = []
+        for p in spec.ports:
+            if p in ("VGND", "VNB"):
+                nodes.append("0")
+            elif p == "VPWR":
+                nodes.append(f"p{k}")
+            elif p == "VPB":
+                nodes.append(f"b{k}")
+            elif p in conn:
+                nodes.append(conn[p])
+            else:
+                raise SimError(f"{spec.netlist}: port {p} of {spec.name} is not a known pin")
+        return [f"Vp{k} p{k} 0 {vdd:g}", f"Vb{k} b{k} 0 {vdd:g}",
+                f"X{k} {' '.join(nodes)} {spec.name}"]
+
+    for s in specs:
+        missing = (set(s.func.inputs) | set(s.func.outputs)) - set(s.ports)
+        if missing:
+            raise SimError(f"{s.netlist}: extracted .subckt {s.name} lacks pins {sorted(missing)}")
+        benches = benches_of(s)
+        for a, side, outs in benches:
+            conn = {p: f"s{k}_{_n(p)}" for p in s.func.inputs}
+            conn[a] = f"i{k}"
+            conn.update({o: f"o{k}_{_n(o)}" for o in s.func.outputs})
+            lines.append(f"* bench {k}: {s.name} {a} side {dict(side)}")
+            lines += inst(k, s, conn)
+            lines.append(f"Vi{k} i{k} 0 PULSE(0 {vdd:g} 0.05n 16.7p 16.7p 1n 10n)")
+            for p, v in side:
+                lines.append(f"Vs{k}_{_n(p)} s{k}_{_n(p)} 0 {vdd * v:g}")
+            for o in s.func.outputs:
+                lines.append(f"Cl{k}_{_n(o)} o{k}_{_n(o)} 0 1f")
+            deck.benches.append(Bench(k, s.name, a, side, outs))
+            k += 1
+        if benches or not leak:
+            continue
+        # a cell without arcs gets one static instance for its leakage
+        conn = {p: f"s{k}_{_n(p)}" for p in s.func.inputs}
+        conn.update({o: f"o{k}_{_n(o)}" for o in s.func.outputs})
+        lines.append(f"* leak {k}: {s.name}")
+        lines += inst(k, s, conn)
+        for p in s.func.inputs:
+            lines.append(f"Vs{k}_{_n(p)} s{k}_{_n(p)} 0 0")
+        deck.leaks.append(Leak(k, s.name, ()))
+        k += 1
+    lines.append(".end")
+    deck.text = "\n".join(lines) + "\n"
+    return deck
+
+
+# ---------------------------------------------------------------------------
+# waveform measurements
+
+def crossing(t: np.ndarray, v: np.ndarray, th: float, rising: bool, t_lo: float, t_hi: float) -> float:
+    """Time of the LAST crossing of th in the given direction inside [t_lo, t_hi]."""
+    m = (t >= t_lo) & (t <= t_hi)
+    idx = np.nonzero(m)[0]
+    if len(idx) < 2:
+        return math.nan
+    tt, vv = t[idx[0]:idx[-1] + 1], v[idx[0]:idx[-1] + 1]
+    d = vv - th
+    hits = np.nonzero((d[:-1] < 0) & (d[1:] >= 0))[0] if rising else np.nonzero((d[:-1] > 0) & (d[1:] <= 0))[0]
+    if not len(hits):
+        return math.nan
+    j = hits[-1]
+    return float(tt[j] + (th - vv[j]) * (tt[j + 1] - tt[j]) / (vv[j + 1] - vv[j]))
+
+
+def integral(t: np.ndarray, y: np.ndarray, t_lo: float, t_hi: float) -> float:
+    """Trapezoid integral of y over [t_lo, t_hi] (interpolated ends)."""
+    m = (t > t_lo) & (t < t_hi)
+    tt = np.concatenate(([t_lo], t[m], [t_hi]))
+    yy = np.concatenate(([np.interp(t_lo, t, y)], y[m], [np.interp(t_hi, t, y)]))
+    return float(np.sum((yy[1:] + yy[:-1]) * np.diff(tt)) / 2)
+
+
+class CornerChar:
+    """Runs the characterisation of *specs* at one corner."""
+
+    def __init__(self, corner: Corner, specs: list[CellSpec], workdir: Path, leak: bool = True):
+        self.corner = corner
+        self.specs = {s.name: s for s in specs}
+        self.vdd = corner.vdd
+        self.workdir = Path(workdir)
+        self.workdir.mkdir(parents=True, exist_ok=True)
+        self.deck = build_deck(corner, specs, leak)
+        self.deck_path = self.workdir / f"deck_{corner.name}.spice"
+        self.deck_path.write_text(self.deck.text)
+        self.t_start = time.perf_counter()
+        self.sess = CornerSession(corner, self.deck_path)
+        names = ["time"]
+        for b in self.deck.benches:
+            names += [f"i{b.k}", f"vp{b.k}#branch", f"vb{b.k}#branch", f"vi{b.k}#branch"]
+            names += [f"o{b.k}_{_n(o)}" for o in self.specs[b.cell].func.outputs]
+        for lk in self.deck.leaks:
+            names += [f"vp{lk.k}#branch", f"vb{lk.k}#branch"]
+            names += [f"s{lk.k}_{_n(p)}" for p in self.specs[lk.cell].func.inputs]
+            names += [f"o{lk.k}_{_n(o)}" for o in self.specs[lk.cell].func.outputs]
+        self.sess.save(names)
+        self.points = 0   # arc-edge measurements made
+        self.failed: dict[str, str] = {}   # cell -> why it could not be characterised
+        self.tr_model: dict[tuple[str, str], tuple[float, float]] = {}
+        self.tr_fast: dict[tuple[str, str], tuple[float, float]] = {}
+        self.log: list[str] = []
+
+    # -- analyses -------------------------------------------------------------
+    def leakage(self) -> dict:
+        """Leakage per cell and input vector: one op per vector index, every cell at once.
+
+        Each cell's first bench (or its static instance) is set to the vector by
+        altering its DC / PULSE sources; the static output levels are checked
+        against the CDL function.  The bench side inputs are restored after."""
+        inst: dict[str, tuple[int, str | None]] = {}
+        for b in self.deck.benches:
+            inst.setdefault(b.cell, (b.k, b.input))
+        for lk in self.deck.leaks:
+            inst.setdefault(lk.cell, (lk.k, None))
+        vecs = {c: (sorted(self.specs[c].func.table) if self.specs[c].func.inputs else [()]) for c in inst}
+        out: dict[str, list] = {c: [] for c in inst}
+        for n in range(max(len(v) for v in vecs.values())):
+            todo = [c for c in sorted(inst) if n < len(vecs[c])]
+            for c in todo:
+                k, pulsed = inst[c]
+                for p, v in zip(self.specs[c].func.inputs, vecs[c][n]):
+                    lvl = f"{self.vdd * v:g}"
+                    if p == pulsed:
+                        self.sess.alter(f"@vi{k}[pulse]", f"= [ {lvl} {lvl} 0 1e-11 1e-11 1e-9 1e-8 ]")
+                    else:
+                        self.sess.alter(f"vs{k}_{_n(p)}", f"= {lvl}")
+            self.sess.op()
+            for c in todo:
+                k, _ = inst[c]
+                spec = self.specs[c]
+                vec = dict(zip(spec.func.inputs, vecs[c][n]))
+                i = -(self.sess.vec(f"vp{k}#branch")[0] + self.sess.vec(f"vb{k}#branch")[0])
+                for o in spec.func.outputs:
+                    v = self.sess.vec(f"o{k}_{_n(o)}")[0]
+                    want = spec.func.value(o, vec) * self.vdd
+                    if abs(v - want) > 0.1 * self.vdd and c not in self.failed:
+                        why = spec.func.degraded.get(o, {}).get(tuple(vecs[c][n]))
+                        self.failed[c] = (
+                            f"static output {o} = {v:.3f} V for inputs {vec}, the CDL function says "
+                            f"{want:g} V" + (f" reached through a degraded ('{why}') path: not a full-swing "
+                                            f"output, its edges cannot be measured with the 20-80 % "
+                                            f"thresholds" if why else ""))
+                when = "&".join(p if v else f"!{p}" for p, v in vec.items())
+                # resolution 1e-7 nW: what is below is solver noise (e.g. -4e-8 nW)
+                out[c].append({"when": when, "value": sig(round(i * self.vdd * 1e9, 7))})
+        for b in self.deck.benches:
+            for p, v in b.side:
+                self.sess.alter(f"vs{b.k}_{_n(p)}", f"= {self.vdd * v:g}")
+        return out
+
+    def _set_inputs(self, slew: float, window: float) -> None:
+        ramp = slew / (SLEW_HI - SLEW_LO)
+        for b in self.deck.benches:
+            self.sess.alter(f"@vi{b.k}[pulse]",
+                            f"= [ 0 {self.vdd:g} {T0 * 1e-9:.6g} {ramp * 1e-9:.6g} {ramp * 1e-9:.6g} "
+                            f"{(window - ramp) * 1e-9:.6g} {4 * (T0 + 2 * window) * 1e-9:.6g} ]")
+
+    def _set_loads(self, loads: dict[tuple[str, str], float]) -> None:
+        for b in self.deck.benches:
+            for o in self.specs[b.cell].func.outputs:
+                # a failed cell (no load index) keeps being simulated with a nominal load
+                self.sess.alter(f"cl{b.k}_{_n(o)}", f"= {loads.get((b.cell, o), 0.01) * 1e-12:.6g}")
+
+    def _tran(self, slew: float, loads, window: float, tmax: float) -> dict:
+        """One tran over the two edge windows; retried with a longer window while some
+        output is unsettled.  A cell still unsettled after the retries is marked failed."""
+        for attempt in range(4):
+            self._set_inputs(slew, window)
+            self._set_loads(loads)
+            tstop = T0 + 2 * window
+            self.sess.tran(tmax * 1e-9, tstop * 1e-9, tmax * 1e-9)
+            res, bad = self._measure(slew, loads, window)
+            if not bad:
+                return res
+            self.log.append(f"slew {slew} window {window:.3g} ns: {'; '.join(bad.values())}; "
+                            f"retry with {2 * window:.3g} ns")
+            if attempt < 3:
+                window *= 2
+        for c, why in bad.items():
+            self.failed.setdefault(c, f"outputs never settled or crossed the thresholds "
+                                      f"(slew {slew} ns, window {window:.3g} ns): {why}")
+        return self._measure(slew, loads, window)[0]
+
+    def _measure(self, slew: float, loads, window: float) -> dict:
+        t = self.sess.vec("time") * 1e9
+        vdd = self.vdd
+        res, bad = {}, {}
+        for b in self.deck.benches:
+            if b.cell in self.failed or b.cell in bad:
+                continue
+            vin = self.sess.vec(f"i{b.k}")
+            isup = -(self.sess.vec(f"vp{b.k}#branch") + self.sess.vec(f"vb{b.k}#branch"))
+            iin = self.sess.vec(f"vi{b.k}#branch")
+            r = {}
+            for edge, (lo, hi) in (("rise", (T0, T0 + window)), ("fall", (T0 + window, T0 + 2 * window))):
+                in_rising = edge == "rise"
+                t_in = crossing(t, vin, DELAY_TH * vdd, in_rising, lo, hi)
+                e_sup = vdd * integral(t, isup, lo, hi) * 1e-9 * 1e12      # pJ
+                q_in = integral(t, iin, lo, hi) * 1e-9                      # C (into the source)
+                cin = (-q_in if in_rising else q_in) / vdd * 1e12           # pF
+                toggles = []
+                if b.cell in bad:
+                    break
+                for o, sense in b.outs:
+                    vo = self.sess.vec(f"o{b.k}_{_n(o)}")
+                    out_rising = in_rising == (sense == "positive_unate")
+                    final = vdd if out_rising else 0.0
+                    if abs(np.interp(hi, t, vo) - final) > SETTLE * vdd:
+                        bad[b.cell] = (f"{b.cell} {b.input}->{o} {edge} edge: "
+                                       f"{np.interp(hi, t, vo):.3f} V at window end")
+                        break
+                    t50 = crossing(t, vo, DELAY_TH * vdd, out_rising, lo, hi)
+                    t20 = crossing(t, vo, SLEW_LO * vdd, out_rising, lo, hi)
+                    t80 = crossing(t, vo, SLEW_HI * vdd, out_rising, lo, hi)
+                    if any(math.isnan(x) for x in (t_in, t50, t20, t80)):
+                        bad[b.cell] = f"{b.cell} {b.input}->{o} {edge} edge: no threshold crossing"
+                        break
+                    toggles.append((o, out_rising, t50 - t_in, abs(t80 - t20)))
+                if b.cell in bad:
+                    break
+                e_load = sum(loads[(b.cell, o)] * vdd * vdd for o, rising, *_ in toggles if rising)
+                e_int = (e_sup - e_load) / len(toggles)
+                for o, rising, d, tr in toggles:
+                    r[(o, "rise" if rising else "fall")] = {"delay": d, "transition": tr, "energy": e_int}
+                    self.points += 1
+                r[("cin", edge)] = cin
+            if b.cell not in bad:
+                res[b.k] = r
+        return res, bad
+
+    # -- index selection ------------------------------------------------------
+    def max_capacitance(self) -> dict[tuple[str, str], float]:
+        """Load where the slower output transition reaches MAX_TRANSITION at the smallest slew."""
+        meas = []
+        window, tmax = 2.0, 0.004
+        for c in PROBE_LOADS:
+            loads = {(b.cell, o): c for b in self.deck.benches for o in self.specs[b.cell].func.outputs}
+            meas.append(self._tran(SLEW_INDEX[0], loads, window=window, tmax=tmax))
+            trs = [v["transition"] for r in meas[-1].values() for k, v in r.items() if k[0] != "cin"]
+            if trs:   # transitions grow ~linearly with the load: size the next probe's window
+                window = 0.2 + 6 * max(trs) * PROBE_LOADS[-1] / c
+                tmax = max(tmax, min(trs) * PROBE_LOADS[-1] / c / 25)
+        worst: dict[tuple[str, str], list[float]] = {}
+        best: dict[tuple[str, str], list[float]] = {}
+        for m in meas:
+            seen: dict[tuple[str, str], float] = {}
+            fast: dict[tuple[str, str], float] = {}
+            for b in self.deck.benches:
+                for (o, edge), v in m.get(b.k, {}).items():
+                    if o == "cin":
+                        continue
+                    seen[(b.cell, o)] = max(seen.get((b.cell, o), 0.0), v["transition"])
+                    fast[(b.cell, o)] = min(fast.get((b.cell, o), math.inf), v["transition"])
+            for key, v in seen.items():
+                worst.setdefault(key, []).append(v)
+                best.setdefault(key, []).append(fast[key])
+        out = {}
+        c1, c2 = PROBE_LOADS
+        worst = {key: v for key, v in worst.items() if len(v) == 2 and key[0] not in self.failed}
+        for key, (tr1, tr2) in sorted(worst.items()):
+            slope = (tr2 - tr1) / (c2 - c1)
+            if slope <= 0:
+                self.failed.setdefault(key[0], f"output {key[1]} transition does not grow with load "
+                                               f"({tr1:.4g} ns at {c1} pF, {tr2:.4g} ns at {c2} pF)")
+                continue
+            out[key] = sig(c2 + (MAX_TRANSITION - tr2) / slope, 3)
+            self.log.append(f"{key[0]} {key[1]}: tr {tr1:.4g}/{tr2:.4g} ns at {c1}/{c2} pF -> "
+                            f"max_capacitance {out[key]} pF")
+        line = lambda tr1, tr2: (tr1 - (tr2 - tr1) / (c2 - c1) * c1, (tr2 - tr1) / (c2 - c1))  # noqa: E731
+        # slower edge (windows) and faster edge (time step) of each output vs load
+        self.tr_model = {key: line(*worst[key]) for key in out}
+        self.tr_fast = {key: line(*best[key]) for key in out}
+        return out
+
+    # -- the sweep ------------------------------------------------------------
+    def sweep(self, load_index: dict[tuple[str, str], list[float]], points=None, slews=None) -> dict:
+        """All (slew, load) points (or the given (i, j) list): raw per-bench results."""
+        points = points or [(i, j) for i in range(N_INDEX) for j in range(N_INDEX)]
+        slews = slews or SLEW_INDEX
+        raw = {}
+        if all(b.cell in self.failed for b in self.deck.benches):
+            return {p: {} for p in points}
+        for i, j in points:
+            slew = slews[i]
+            loads = {key: idx[j] for key, idx in load_index.items()}
+            trs = [a + b * loads[key] for key, (a, b) in self.tr_model.items()] or [0.05]
+            ramp = slew / (SLEW_HI - SLEW_LO)
+            window = 1.2 * ramp + 0.1 + 5 * max(trs)
+            # input ramps are exact (PULSE breakpoints); the step limit resolves the
+            # fastest output edge at this point: <= 1/25 of its estimated 20-80 time
+            # (a slow input stretches the edges; a buffer regenerates them: >= ~0.03 x slew).
+            fast = [max(a + b * loads[key], 0.002) for key, (a, b) in self.tr_fast.items()] or [0.05]
+            tmax = max(0.001, max(min(fast), 0.04 * slew) / 25)
+            raw[(i, j)] = self._tran(slew, loads, window, tmax)
+        return raw
+
+
+def _table(raw, points, pick) -> list[list[float]]:
+    tab = [[math.nan] * N_INDEX for _ in range(N_INDEX)]
+    for (i, j) in points:
+        tab[i][j] = pick(raw[(i, j)])
+    return tab
+
+
+def _worst(tables: list[list[list[float]]], how=max) -> list[list[float]]:
+    return [[sig(how(t[i][j] for t in tables)) for j in range(N_INDEX)] for i in range(N_INDEX)]
+
+
+def assemble(cc: CornerChar, raw: dict, load_index, max_cap, leakage, points) -> dict:
+    """Raw bench results -> per-cell JSON-able record (tables indexed [slew][load])."""
+    cells = {}
+    mean = lambda xs: sum(xs) / len(xs)  # noqa: E731
+    for name, spec in sorted(cc.specs.items()):
+        if name in cc.failed:
+            continue
+        f = spec.func
+        rec = {"area": spec.area, "width": spec.width, "height": spec.height, "class": spec.cls,
+               "inputs": list(f.inputs), "outputs": list(f.outputs), "functions": dict(f.functions),
+               "input_cap": {}, "output": {}, "arcs": [], "leakage": leakage.get(name, [])}
+        benches = [b for b in cc.deck.benches if b.cell == name]
+        for a in f.inputs:
+            caps = {e: max(raw[MID][b.k][("cin", e)] for b in benches if b.input == a)
+                    for e in ("rise", "fall")} if MID in raw and any(b.input == a for b in benches) else None
+            if caps:
+                rec["input_cap"][a] = {"rise": sig(caps["rise"]), "fall": sig(caps["fall"]),
+                                       "cap": sig((caps["rise"] + caps["fall"]) / 2)}
+        for o in f.outputs:
+            if (name, o) in load_index:
+                rec["output"][o] = {"max_capacitance": max_cap.get((name, o), load_index[(name, o)][-1]),
+                                    "load_index": load_index[(name, o)]}
+        for arc in f.arcs:
+            groups = []
+            if arc.sense == "non_unate":
+                groups = [(st.sense, [st]) for st in arc.states]
+            else:
+                groups = [(arc.sense, arc.states)]
+            for sense, states in groups:
+                bs = [next(b for b in benches if b.input == arc.input and b.side == st.side) for st in states]
+                entry = {"input": arc.input, "output": arc.output, "sense": sense,
+                         "arc_sense": arc.sense,
+                         "when": states[0].when if arc.sense == "non_unate" else None,
+                         "sdf_cond": states[0].sdf_cond() if arc.sense == "non_unate" else None,
+                         "states": [st.when for st in states]}
+                for oedge in ("rise", "fall"):
+                    key = (arc.output, oedge)
+                    entry[f"cell_{oedge}"] = _worst([_table(raw, points, lambda r, b=b: r[b.k][key]["delay"]) for b in bs])
+                    entry[f"{oedge}_transition"] = _worst([_table(raw, points, lambda r, b=b: r[b.k][key]["transition"]) for b in bs])
+                    entry[f"{oedge}_power"] = _worst([_table(raw, points, lambda r, b=b: r[b.k][key]["energy"]) for b in bs], how=lambda xs: mean(list(xs)))
+                rec["arcs"].append(entry)
+        cells[name] = rec
+    return cells
+
+
+def characterise(corner_key: str, specs: list[CellSpec], workdir: str, load_index=None,
+                 points=None, leak: bool = True, slew_index=None) -> dict:
+    """Whole corner: leakage, max_capacitance probe, 5x5 sweep.  Runs in its own process.
+
+    load_index (``{"cell/out": [..]}``) and points (``[(i, j)]``) restrict the
+    run, slew_index replaces SLEW_INDEX (used by spot re-simulations)."""
+    t0, t0_epoch = time.perf_counter(), time.time()
+    corner = CORNERS[corner_key]
+    cc = CornerChar(corner, specs, Path(workdir), leak=leak)
+    t_loaded = time.perf_counter()
+    leakage = cc.leakage() if leak else {}
+    max_cap = cc.max_capacitance() if cc.deck.benches else {}   # also fits the window model
+    li = {key: geometric(LOAD_MIN, mc) for key, mc in max_cap.items()}
+    if load_index is not None:
+        li = {tuple(k.split("/")): v for k, v in load_index.items()}
+    points = [tuple(p) for p in points] if points else [(i, j) for i in range(N_INDEX) for j in range(N_INDEX)]
+    t_sweep = time.perf_counter()
+    raw = cc.sweep(li, points, slew_index)
+    t_end = time.perf_counter()
+    cells = assemble(cc, raw, li, max_cap, leakage, points)
+    return {
+        "corner": corner.name, "models": corner.models, "temp": corner.temp, "vdd": corner.vdd,
+        "slew_index": list(slew_index or SLEW_INDEX), "cells": cells,
+        "failed": dict(sorted(cc.failed.items())),
+        "stats": {
+            "load_s": round(cc.sess.load_seconds, 3),
+            "sims": cc.sess.n_sims,
+            "sim_s": round(cc.sess.sim_seconds, 3),
+            "sweep_s": round(t_end - t_sweep, 3),
+            "sweep_sims": len(points),
+            "benches": len(cc.deck.benches),
+            "leak_instances": len(cc.deck.leaks),
+            "arc_points": cc.points,
+            "wall_s": round(t_end - t0, 3),
+            "after_load_s": round(t_end - t_loaded, 3),
+            "log": cc.log,
+            "start": t0_epoch,
+            "end": time.time(),
+        },
+    }

@@ -1,0 +1,289 @@
+"""Characterise the pv_ library: ``python3 -m pavelint.char.run``.
+
+1. build every cell's GDS into build/gds (pavelint.build);
+2. extract R+C per cell into build/char/ext (Magic, in parallel threads);
+3. truth tables and arcs from the CDL (pavelint.char.functions);
+4. both corners in parallel: one spawned process (one libngspice, models
+   loaded once) per (corner, deck of a few cells), see CHUNK_DEVICES;
+5. write lib/pv_<corner>.lib, lib/pv_cells.v, reports/char.md and
+   build/char/<corner>.json (raw tables and run statistics).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import multiprocessing as mp
+import os
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from pavelint import template
+from pavelint.build import BuildError, atomic_write, cell_sources, load_cell, write_cell_gds
+from pavelint.signoff import SignoffError
+from pavelint.signoff.magic import extract_lvs, extract_pex, subckt_ports
+
+from . import liberty, verilog
+from .functions import analyse
+from .measure import MID, SLEW_INDEX, CellSpec, benches_of, characterise
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+
+
+def extract(gds: Path, name: str, ext: Path, has_arcs: bool) -> tuple[Path, str]:
+    """R+C extraction; a cell without arcs (tap, fill, tie, decap: leakage only)
+    falls back to the LVS extraction if Magic's R+C extraction fails."""
+    try:
+        return extract_pex(gds, name, ext), ""
+    except SignoffError as e:
+        if has_arcs:
+            raise
+        return extract_lvs(gds, name, ext), (f"{name}: R+C extraction failed ({e}); "
+                                             f"its leakage uses the LVS extraction (no R, no C)")
+
+
+def canonical_netlist(src: Path, dst: Path) -> Path:
+    """Copy of an extracted netlist with its element lines in a fixed order.
+
+    Magic writes the coupling capacitors in a different order (and numbering) on
+    every run; the matrix is then assembled in another order and a value can flip
+    in its 5th digit.  Sorting the element lines (name removed; R and C nodes in
+    name order; zero capacitors dropped) and renumbering them per type makes the
+    simulation, and the Liberty, repeatable."""
+    lines, cur = [], None
+    for raw in Path(src).read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        elif raw.strip() and not raw.lstrip().startswith("*"):
+            lines.append(raw.strip())
+    out, body = [], []
+    for ln in lines:
+        head = ln.split()[0].lower()
+        if head == ".subckt":
+            cur = ln
+        elif head == ".ends":
+            count: dict[str, int] = {}
+            out.append(cur)
+            for rest, kind in sorted((b.split(None, 1)[1], b[0].upper()) for b in body):
+                n = count.get(kind, 0)
+                count[kind] = n + 1
+                out.append(f"{kind}{n} {rest}")
+            out.append(ln)
+            body, cur = [], None
+        elif cur is not None:
+            w = ln.split()
+            if w[0][0].upper() in "RC" and len(w) >= 4:
+                if w[0][0].upper() == "C" and re.fullmatch(r"0+(\.0*)?[a-zA-Z]*", w[3]):
+                    continue                                   # zero capacitor: nothing
+                w[1:3] = sorted(w[1:3])                        # two-terminal: node order free
+            body.append(" ".join(w))
+        else:
+            out.append(ln)
+    atomic_write(dst, lambda p: p.write_text("\n".join(out) + "\n"))
+    return dst
+
+
+def build_specs(celldir: Path, build: Path, jobs: int = 0) -> tuple[list[CellSpec], list[str], list[str]]:
+    """Build GDS, analyse the CDL and extract R+C of every cell.  Returns (specs, errors, warnings)."""
+    t = template.load(celldir / "template.toml")
+    errors, warnings, cells = [], [], []
+    for src in cell_sources(celldir):
+        try:
+            c = load_cell(src, t)
+        except BuildError as e:
+            errors.append(str(e))
+            continue
+        write_cell_gds(c, build / "gds" / f"{c.name}.gds")
+        cells.append(c)
+    funcs = {}
+    for c in cells:
+        ins = [p.name for p in c.pins if p.use == "SIGNAL" and p.direction == "INPUT"]
+        outs = [p.name for p in c.pins if p.use == "SIGNAL" and p.direction == "OUTPUT"]
+        try:
+            funcs[c.name] = analyse(celldir / f"{c.name}.cdl", c.name, ins, outs)
+        except Exception as e:
+            errors.append(f"{c.name}: {e}")
+    ext = build / "char" / "ext"
+    with ThreadPoolExecutor(jobs or max(2, os.cpu_count() or 2)) as pool:
+        futs = {name: pool.submit(extract, build / "gds" / f"{name}.gds", name, ext, bool(f.arcs))
+                for name, f in funcs.items()}
+        nets = {}
+        for name, fut in futs.items():
+            try:
+                net, note = fut.result()
+                nets[name] = canonical_netlist(net, net.with_name(f"{name}.char.spice"))
+                if note:
+                    warnings.append(note)
+            except Exception as e:  # one broken cell must not hide the others
+                errors.append(f"{name}: extraction failed: {e}")
+    specs = []
+    for c in cells:
+        if c.name in nets:
+            specs.append(CellSpec(c.name, c.width / 1000, c.height / 1000, c.cls, funcs[c.name],
+                                  str(nets[c.name].resolve()), tuple(subckt_ports(nets[c.name], c.name))))
+    return specs, errors, warnings
+
+
+# Cells are simulated in small decks ("chunks"): every instance of a deck shares
+# one time grid, so a deck steps at the finest edge and the longest window of
+# all its cells, and one deck with the whole library cost ~4x the sum of
+# per-cell decks (measured with 16 cells).  A chunk holds cells in name order
+# up to CHUNK_DEVICES transistors over all their testbenches; the split does
+# not depend on the machine, so results (and the Liberty) do not either.
+CHUNK_DEVICES = 60
+
+
+def bench_devices(spec: CellSpec) -> int:
+    return len(benches_of(spec)) * max(1, spec.n_devices)
+
+
+def chunks(specs: list[CellSpec], budget: int = CHUNK_DEVICES) -> list[list[CellSpec]]:
+    """Cells with arcs packed in name order; cells without arcs (leakage only) join the first chunk."""
+    out, cur, n = [], [], 0
+    for s in sorted((s for s in specs if s.has_arcs), key=lambda s: s.name):
+        d = bench_devices(s)
+        if cur and n + d > budget:
+            out.append(cur)
+            cur, n = [], 0
+        cur.append(s)
+        n += d
+    if cur:
+        out.append(cur)
+    static = sorted((s for s in specs if not s.has_arcs), key=lambda s: s.name)
+    if static:   # leakage only: no events, a few devices; not worth a model load of their own
+        if out:
+            out[0] = out[0] + static
+        else:
+            out.append(static)
+    return out
+
+
+def _job(args):
+    key, specs, workdir = args
+    return key, characterise(key, specs, workdir)
+
+
+def merge(parts: list[dict]) -> dict:
+    """Chunk results of one corner -> one corner record."""
+    first = parts[0]
+    rec = {k: first[k] for k in ("corner", "models", "temp", "vdd", "slew_index")}
+    rec["cells"], rec["failed"] = {}, {}
+    for p in parts:
+        rec["cells"].update(p["cells"])
+        rec["failed"].update(p["failed"])
+    rec["cells"] = dict(sorted(rec["cells"].items()))
+    rec["failed"] = dict(sorted(rec["failed"].items()))
+    st = [p["stats"] for p in parts]
+    rec["stats"] = {
+        "decks": len(parts),
+        "load_s": round(sum(x["load_s"] for x in st), 3),
+        "sims": sum(x["sims"] for x in st),
+        "sim_s": round(sum(x["sim_s"] for x in st), 3),
+        "arc_points": sum(x["arc_points"] for x in st),
+        "benches": sum(x["benches"] for x in st),
+        "cpu_s": round(sum(x["wall_s"] for x in st), 3),
+        "wall_s": round(max(x["end"] for x in st) - min(x["start"] for x in st), 3),
+        "log": [ln for x in st for ln in x["log"]],
+    }
+    return rec
+
+
+def run_corners(specs: list[CellSpec], workdir: Path, corners=("tt", "ss"), jobs: int = 0) -> dict[str, dict]:
+    """Every (corner, chunk) in its own spawned process (libngspice is a per-process
+    singleton, and a corner switch inside one session is slow); both corners run
+    in parallel, the biggest chunks first."""
+    parts = chunks(specs)
+    tasks = [(k, c, str(workdir / k / f"deck{n}")) for n, c in enumerate(parts) for k in corners]
+    tasks.sort(key=lambda t: -sum(bench_devices(s) for s in t[1]))
+    jobs = max(1, min(jobs or os.cpu_count() or 2, len(tasks)))
+    ctx = mp.get_context("spawn")
+    with ctx.Pool(jobs, maxtasksperchild=1) as pool:   # a fresh process (libngspice) per task
+        res = pool.map(_job, tasks, chunksize=1)
+    return {k: merge([r for kk, r in res if kk == k]) for k in corners}
+
+
+def report(results: dict[str, dict], specs, errors, warnings, walls: dict, jobs: int) -> str:
+    lines = ["# Characterisation of the pv_ library", "",
+             "NLDM 5x5 (input slew 20-80 % x output load), delays 50-50 %, extracted R+C netlists. "
+             "libngspice, one process per (corner, deck of a few cells), models loaded once per process.", ""]
+    i, j = MID
+    lines.append(f"Mid point: input slew {SLEW_INDEX[i]} ns, load = index_2[{j}] of each output.")
+    lines.append("")
+    hdr = "| cell | " + " | ".join(f"{k} worst delay (ns) @ load (pF)" for k in results) + " |"
+    lines += [hdr, "|---|" + "---|" * len(results)]
+    for s in specs:
+        row = [s.name]
+        for k, r in results.items():
+            c = r["cells"][s.name]
+            if not c["arcs"]:
+                row.append("no arcs")
+                continue
+            worst = max((max(a["cell_rise"][i][j], a["cell_fall"][i][j]), c["output"][a["output"]]["load_index"][j])
+                        for a in c["arcs"])
+            row.append(f"{worst[0]:.4g} @ {worst[1]:.4g}")
+        lines.append("| " + " | ".join(row) + " |")
+    lines += ["", "| corner | decks | model loads (s) | sims | sim time (s) | sims/s | arc-edge points | points/s "
+              "| CPU (s) | corner wall (s) |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for k, r in results.items():
+        st = r["stats"]
+        lines.append(f"| {r['corner']} | {st['decks']} | {st['load_s']:.1f} | {st['sims']} | {st['sim_s']:.1f} | "
+                     f"{st['sims'] / max(st['sim_s'], 1e-9):.2f} | {st['arc_points']} | "
+                     f"{st['arc_points'] / max(st['sim_s'], 1e-9):.1f} | {st['cpu_s']:.1f} | {st['wall_s']:.1f} |")
+    lines += ["", "Wall time: " + ", ".join(f"{k} {v:.1f} s" for k, v in walls.items())
+              + f" ({jobs} processes; a corner's wall runs from its first deck's start to its last deck's end)", ""]
+    if warnings:
+        lines += ["## Warnings", ""] + [f"- {w}" for w in warnings] + [""]
+    if errors:
+        lines += ["## Cells not characterised", ""] + [f"- {e}" for e in errors] + [""]
+    return "\n".join(lines)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m pavelint.char.run")
+    ap.add_argument("--cells", default=str(ROOT / "cells"))
+    ap.add_argument("--build", default=str(ROOT / "build"))
+    ap.add_argument("--lib", default=str(ROOT / "lib"))
+    ap.add_argument("--reports", default=str(ROOT / "reports"))
+    ap.add_argument("--jobs", type=int, default=0, help="processes (default: CPU count)")
+    a = ap.parse_args(argv)
+    celldir, build, libdir, repdir = Path(a.cells), Path(a.build), Path(a.lib), Path(a.reports)
+    walls = {}
+    t0 = time.perf_counter()
+    specs, errors, warnings = build_specs(celldir, build)
+    for w in warnings:
+        print(f"warning: {w}", file=sys.stderr)
+    walls["build+extract"] = time.perf_counter() - t0
+    for e in errors:
+        print(f"error: {e}", file=sys.stderr)
+    t1 = time.perf_counter()
+    results = run_corners(specs, build / "char", jobs=a.jobs)
+    walls["corners (parallel)"] = time.perf_counter() - t1
+    failed = {}
+    for k, r in results.items():
+        for c, why in r["failed"].items():
+            failed.setdefault(c, []).append(f"{r['corner']}: {why}")
+    for c, whys in sorted(failed.items()):
+        errors.append(f"{c}: not characterised ({'; '.join(whys)})")
+        print(f"error: {errors[-1]}", file=sys.stderr)
+    specs = [s for s in specs if s.name not in failed]   # Liberty and Verilog hold the same cells
+    for k, r in results.items():
+        for c in failed:
+            r["cells"].pop(c, None)
+        walls[f"{k} corner"] = r["stats"]["wall_s"]
+        atomic_write(build / "char" / f"{r['corner']}.json",
+                     lambda p, r=r: p.write_text(json.dumps(r, indent=1, sort_keys=True) + "\n"))
+        atomic_write(libdir / f"pv_{r['corner']}.lib",
+                     lambda p, r=r: p.write_text(liberty.write(r)))
+    atomic_write(libdir / "pv_cells.v",
+                 lambda p: p.write_text(verilog.write(specs, results["tt"])))
+    walls["total"] = time.perf_counter() - t0
+    text = report(results, specs, errors, warnings, walls, a.jobs or os.cpu_count() or 2).replace(f"{ROOT}/", "")
+    atomic_write(repdir / "char.md", lambda p: p.write_text(text))
+    print(text)
+    return 1 if errors else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
