@@ -6,9 +6,9 @@ CELLS   ?= cells
 BUILD   ?= build
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all deps check signoff arith char blocks test clean
+.PHONY: all deps check signoff arith char functional blocks test clean
 
-all: deps check signoff arith blocks
+all: deps check signoff arith char functional blocks
 
 deps:
 	@$(PY) -m pip install -q -e . pytest numpy matplotlib klayout 2>&1 | grep -v "Running pip as the 'root'" || true
@@ -27,6 +27,9 @@ arith:
 
 char: deps check
 	$(PY) -m pavelint.char.run
+
+functional: deps check
+	$(PY) -m pavelint.char.functional
 
 blocks: deps check
 	$(PY) -m flow.blocks

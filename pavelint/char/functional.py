@@ -254,3 +254,102 @@ def check(cells: dict[str, Path], celldir: Path, verilog: Path, work: Path,
         for f in futs:
             out += f.result()
     return out
+
+
+def extract_all(celldir: Path, build: Path, jobs: int = 0) -> tuple[dict[str, Path], list[str]]:
+    """Build every cell and extract it with R+C (Magic extresist); cells without devices,
+    or where extresist fails, fall back to the plain extraction (stated in the notes)."""
+    from ..build import BuildError, cell_sources, load_cell, write_cell_gds
+    from ..signoff import SignoffError, magic
+    from ..template import load
+    t = load(celldir / "template.toml")
+    notes, todo = [], []
+    for src in cell_sources(celldir):
+        try:
+            c = load_cell(src, t)
+        except BuildError as e:
+            notes.append(f"build error: {e}")
+            continue
+        gds = build / "gds" / f"{c.name}.gds"
+        write_cell_gds(c, gds)
+        todo.append((c.name, gds))
+
+    def one(item):
+        name, gds = item
+        try:
+            return name, magic.extract_pex(gds, name, build / "functional" / "ext" / name), None
+        except SignoffError as e:
+            net = magic.extract_lvs(gds, name, build / "functional" / "ext_lvs" / name)
+            return name, net, f"{name}: R+C extraction failed ({e}); checked on the C-less netlist"
+    nets = {}
+    with ThreadPoolExecutor(jobs or max(2, os.cpu_count() or 2)) as pool:
+        for name, net, note in pool.map(one, todo):
+            nets[name] = net
+            if note:
+                notes.append(note)
+    return nets, notes
+
+
+def report(results: list[CellResult], notes: list[str], wall: float) -> str:
+    lines = ["# Extracted functional check", "",
+             "Magic R+C extraction of every cell, simulated in ngspice at tt (25 C, 1.80 V) and ss",
+             "(100 C, 1.60 V); every input vector held 2 ns, 5 fF on each output, settled outputs",
+             f"compared with the Verilog model (lib/pv_cells.v via Icarus). Full-swing cells must settle",
+             f"within {FULL_SWING:.0%} of the rail; reduced-swing cells within their stated swing "
+             + ", ".join(f"{k} {v:.0%}" for k, v in STATED_SWING.items()) + ".",
+             f"Ties: output level with {TIE_LOAD * 1e6:.0f} uA load within {TIE_MARGIN:.0%} of the rail. "
+             f"Decap, tap, fill: leakage < {LEAK_MAX:.0e} A, capacitance reported.", "",
+             "| cell | tt | ss |", "|---|---|---|"]
+    by = {}
+    for r in results:
+        by.setdefault(r.cell, {})[r.corner] = r
+    for cell in sorted(by):
+        row = [cell]
+        for c in ("tt", "ss"):
+            r = by[cell].get(c)
+            row.append("—" if r is None else f"{'PASS' if r.ok else 'FAIL'}: {r.detail}"
+                       + ("" if r.ok else f" ({'; '.join(r.fails[:3])})"))
+        lines.append("| " + " | ".join(row) + " |")
+    if notes:
+        lines += ["", "Notes:"] + [f"- {n}" for n in notes]
+    lines += ["", f"Wall time {wall:.1f} s."]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None) -> int:
+    import argparse
+    import sys
+    import time
+    ap = argparse.ArgumentParser(prog="python -m pavelint.char.functional")
+    ap.add_argument("--cells", default="cells")
+    ap.add_argument("--build", default="build")
+    ap.add_argument("--verilog", default="lib/pv_cells.v")
+    a = ap.parse_args(argv)
+    t0 = time.time()
+    celldir, build = Path(a.cells), Path(a.build)
+    try:
+        nets, notes = extract_all(celldir, build)
+        in_model = set(re.findall(r"^module\s+(\w+)", Path(a.verilog).read_text(), re.M))
+        missing = sorted(n for n in nets if n not in in_model)
+        for n in missing:
+            notes.append(f"{n}: no Verilog model in {a.verilog}; not checked")
+        res = check({n: p for n, p in nets.items() if n in in_model}, celldir, Path(a.verilog),
+                    build / "functional")
+    except (RuntimeError, OSError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    text = report(res, notes, time.time() - t0)
+    (build / "reports").mkdir(parents=True, exist_ok=True)
+    (build / "reports" / "functional.md").write_text(text)
+    if celldir.resolve() == (Path(__file__).resolve().parents[2] / "cells"):
+        (Path(__file__).resolve().parents[2] / "reports" / "functional.md").write_text(text)
+    bad = [r for r in res if not r.ok]
+    for r in bad:
+        print(f"FAIL {r.corner} {r.cell}: {r.detail} {r.fails[:3]}")
+    print(f"functional check: {len(res)} cell-corners, {len(bad)} failing, {len(missing)} without model, "
+          f"{time.time() - t0:.1f} s")
+    return 1 if bad or missing else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -267,7 +267,8 @@ def main(argv=None) -> int:
     for c, whys in sorted(failed.items()):
         errors.append(f"{c}: not characterised ({'; '.join(whys)})")
         print(f"error: {errors[-1]}", file=sys.stderr)
-    specs = [s for s in specs if s.name not in failed]   # Liberty and Verilog hold the same cells
+    all_specs = specs        # Verilog models every cell (function; no specify when not characterised)
+    specs = [s for s in specs if s.name not in failed]   # Liberty holds the characterised cells
     for k, r in results.items():
         for c in failed:
             r["cells"].pop(c, None)
@@ -277,7 +278,7 @@ def main(argv=None) -> int:
         atomic_write(libdir / f"pv_{r['corner']}.lib",
                      lambda p, r=r: p.write_text(liberty.write(r)))
     atomic_write(libdir / "pv_cells.v",
-                 lambda p: p.write_text(verilog.write(specs, results["tt"])))
+                 lambda p: p.write_text(verilog.write(all_specs, results["tt"])))
     walls["total"] = time.perf_counter() - t0
     text = report(results, specs, errors, warnings, walls, a.jobs or os.cpu_count() or 2).replace(f"{ROOT}/", "")
     atomic_write(repdir / "char.md", lambda p: p.write_text(text))
