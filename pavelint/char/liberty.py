@@ -56,6 +56,9 @@ def _pg_pins(ind: str) -> list[str]:
 def _cell(name: str, c: dict, slews) -> list[str]:
     I = " " * 4
     out = [f"{I}cell ({_q(name)}) {{", f"{I * 2}area : {num(c['area'])};"]
+    if c.get("dont_use"):
+        out.insert(1, f"{I * 2}/* {c.get('note', 'not timed').replace('*/', '')} */")
+        out.append(f"{I * 2}dont_use : true;")
     leak = c.get("leakage") or []
     if leak:
         out.append(f"{I * 2}cell_leakage_power : {num(sig(sum(x['value'] for x in leak) / len(leak)))};")

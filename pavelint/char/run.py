@@ -265,13 +265,25 @@ def main(argv=None) -> int:
         for c, why in r["failed"].items():
             failed.setdefault(c, []).append(f"{r['corner']}: {why}")
     for c, whys in sorted(failed.items()):
-        errors.append(f"{c}: not characterised ({'; '.join(whys)})")
-        print(f"error: {errors[-1]}", file=sys.stderr)
+        if all("degraded" in w for w in whys):   # reduced-swing cell: listed dont_use, untimed
+            warnings.append(f"{c}: reduced swing, listed as dont_use without timing ({'; '.join(whys)})")
+            print(f"warning: {warnings[-1]}", file=sys.stderr)
+        else:
+            errors.append(f"{c}: not characterised ({'; '.join(whys)})")
+            print(f"error: {errors[-1]}", file=sys.stderr)
     all_specs = specs        # Verilog models every cell (function; no specify when not characterised)
-    specs = [s for s in specs if s.name not in failed]   # Liberty holds the characterised cells
+    by_name = {s.name: s for s in specs}
     for k, r in results.items():
-        for c in failed:
-            r["cells"].pop(c, None)
+        for c, why in failed.items():
+            # A cell whose outputs do not reach the rails (a reduced-swing pass-transistor cell)
+            # cannot be timed with the library's 20-80 % thresholds: it is listed with its
+            # function, area and pins, marked dont_use, and carries no timing (reported above).
+            s = by_name[c]
+            r["cells"][c] = {"area": s.area, "width": s.width, "height": s.height, "class": s.cls,
+                             "inputs": list(s.func.inputs), "outputs": list(s.func.outputs),
+                             "functions": dict(s.func.functions), "input_cap": {}, "output": {},
+                             "leakage": [], "arcs": [], "dont_use": True,
+                             "note": f"not timed: {'; '.join(why)}"[:300]}
         walls[f"{k} corner"] = r["stats"]["wall_s"]
         atomic_write(build / "char" / f"{r['corner']}.json",
                      lambda p, r=r: p.write_text(json.dumps(r, indent=1, sort_keys=True) + "\n"))
