@@ -229,15 +229,16 @@ def test_yosys_reads_verilog(opts):
 SPOT = (1, 3)   # index_1[1] (input slew), index_2[3] (load)
 
 
-@needs("magic")
-def test_spot_resimulation_matches_tables(libs, tmp_path):
+def _spot(lib_tt: dict, tmp_path, only=None) -> list[str]:
     """Per cell with timing: its first timing group, one table point, simulated again
     at tt in a fresh deck (one testbench per cell, no leakage instances)."""
-    lib = lib_cells(libs["tt"])
+    lib = lib_cells(lib_tt)
     specs, errors, _ = run.build_specs(CELLS, tmp_path / "build")
     picks, reduced = {}, []
     for s in specs:
-        if s.name not in lib or not s.has_arcs:
+        if s.name not in lib or not s.has_arcs or (only and s.name not in only):
+            continue
+        if lib[s.name]["attrs"].get("dont_use") == "true":   # listed untimed (reduced swing)
             continue
         out_pin = next(p for p in groups(lib[s.name], "pin") if groups(p, "timing"))
         tg = groups(out_pin, "timing")[0]
@@ -255,8 +256,11 @@ def test_spot_resimulation_matches_tables(libs, tmp_path):
     for s in reduced:
         idx2 = nums(picks[s.name]["groups"][0]["attrs"]["index_2"][0])
         li.update({f"{s.name}/{o}": idx2 for o in s.func.outputs})
-    spot = characterise("tt", reduced, str(tmp_path / "spot"), load_index=li, points=[SPOT],
-                        leak=False, slew_index=slews)
+    # libngspice is one instance per process: each spot run gets a fresh spawned process
+    import multiprocessing
+    with multiprocessing.get_context("spawn").Pool(1) as pool:
+        spot = pool.apply(characterise, ("tt", reduced, str(tmp_path / "spot")),
+                          dict(load_index=li, points=[SPOT], leak=False, slew_index=slews))
     bad, worst = [], (0.0, "")
     for name, tg in picks.items():
         got = spot["cells"][name]["arcs"][0]
@@ -270,4 +274,31 @@ def test_spot_resimulation_matches_tables(libs, tmp_path):
                 bad.append(f"{name} {tg['attrs']['related_pin']} {t['type']}: table {want} ns, "
                            f"re-simulated {g} ns")
     print(f"spot re-simulation of {len(picks)} cells: worst deviation {100 * worst[0]:.2f} % ({worst[1]})")
+    return bad
+
+
+@needs("magic")
+def test_spot_resimulation_matches_tables(libs, tmp_path):
+    """Per cell with timing: its first timing group, one table point, simulated again
+    at tt in a fresh deck; within 10 % of the committed table."""
+    bad = _spot(libs["tt"], tmp_path)
     assert not bad, bad
+
+
+@needs("magic")
+def test_halved_liberty_delay_is_caught_by_resimulation(tmp_path):
+    """Damage: halve pv_inv_1's cell_rise at the spot point in a copy of the Liberty."""
+    text = LIBS["tt"].read_text()
+    cell_at = text.index('cell ("pv_inv_1")')
+    rise_at = text.index("cell_rise", cell_at)
+    vals_at = text.index("values", rise_at)
+    end = text.index(");", vals_at)
+    rows = re.findall(r'"([^"]*)"', text[vals_at:end])
+    i, j = SPOT
+    row = [float(x) for x in rows[i].split(",")]
+    row[j] = row[j] / 2
+    rows[i] = ", ".join(f"{x:g}" for x in row)
+    block = "values (" + ", ".join(f'"{r}"' for r in rows)
+    damaged = text[:vals_at] + block + text[end:]
+    bad = _spot(parse_liberty(damaged), tmp_path, only={"pv_inv_1"})
+    assert any("pv_inv_1" in b and "cell_rise" in b for b in bad), bad
