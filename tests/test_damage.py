@@ -32,6 +32,9 @@ DAMAGES = [
     ("contact", "tie", lambda: damage.remove_pin_contact(cell("pv_tielo_1"), "LO"), {"lvs"}),
     ("inner_cut", "buffer", lambda: damage.cut_li1_shape(cell("pv_buf_2"), _is_xroute), {"lvs", "functional"}),
     ("swap", "adder", lambda: damage.swap_pins(cell("pv_fa_ama5"), "A", "B"), {"lvs", "functional"}),
+    ("swap", "eta", lambda: damage.swap_pins(cell("pv_eta_xor"), "A", "CTL"), {"lvs", "functional"}),
+    ("contact", "xor", lambda: damage.remove_pin_contact(cell("pv_xor2"), "A"), {"lvs"}),
+    ("contact", "gate", lambda: damage.remove_pin_contact(cell("pv_nand2_1"), "B"), {"lvs"}),
 ]
 
 
@@ -58,11 +61,15 @@ def caught(tmp_path_factory):
             gds = b / "gds" / f"{d.name}.gds"
             functional_nets[(kind, d.name)] = magic.extract_pex(gds, d.name, b / "pex")
     # one ngspice run (tt) for all damaged cells that the functional check must catch
+    report = ["# Damage caught per gate", "", "| damage | cell | gates that fired |", "|---|---|---|"]
     res = functional.check({name: net for (_, name), net in functional_nets.items()}, CELLS, VERILOG,
                            work / "functional", corners=("tt",))
     for (kind, name) in functional_nets:
         if any(not r.ok for r in res if r.cell == name):
             out[(kind, name)].add("functional")
+    report += [f"| {k} | {n} | {', '.join(sorted(g))} |" for (k, n), g in out.items()]
+    (ROOT / "build" / "reports").mkdir(parents=True, exist_ok=True)
+    (ROOT / "build" / "reports" / "damage.md").write_text("\n".join(report) + "\n")
     return out
 
 
