@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from pavelint.arith import error, report
-from pavelint.arith.cdl import CdlError, parse, read_cell
+from pavelint.arith.cdl import CdlError, cdl_path, parse, read_cell
 from pavelint.arith.functions import APPROX_CELLS, CELLS, paper_row
 from pavelint.arith.switch import truth_table
 
@@ -20,7 +20,7 @@ CELLS_DIR = Path(__file__).resolve().parents[1] / "cells"
 def rows_of(name, text=None):
     spec = CELLS[name]
     if text is None:
-        sub = read_cell(CELLS_DIR / f"{name}.cdl", name)
+        sub = read_cell(cdl_path(CELLS_DIR, name), name)
     else:
         sub = parse(text, f"{name}.cdl")[name]
     return truth_table(sub, spec.inputs, spec.outputs)
@@ -44,9 +44,9 @@ def test_cell_matches_function(name):
 
 @pytest.mark.parametrize("name", sorted(CELLS))
 def test_cell_format(name):
-    text = (CELLS_DIR / f"{name}.cdl").read_text()
+    text = cdl_path(CELLS_DIR, name).read_text()
     assert text.startswith(f"* {name} :")
-    sub = read_cell(CELLS_DIR / f"{name}.cdl", name)
+    sub = read_cell(cdl_path(CELLS_DIR, name), name)
     spec = CELLS[name]
     assert sub.pins == spec.inputs + spec.outputs + ("VGND", "VNB", "VPB", "VPWR")
     for t in sub.transistors:
@@ -105,7 +105,7 @@ def _without_line(text, idx):
 
 @pytest.mark.parametrize("name", ["pv_fa_mirror", "pv_fa_ama1", "pv_xor2", "pv_eta_xor"])
 def test_every_dropped_transistor_is_flagged(name):
-    text = (CELLS_DIR / f"{name}.cdl").read_text()
+    text = cdl_path(CELLS_DIR, name).read_text()
     spec = CELLS[name]
     n = sum(1 for l in text.splitlines() if l.startswith("XM"))
     for k in range(n):
@@ -115,7 +115,7 @@ def test_every_dropped_transistor_is_flagged(name):
 
 
 def test_miswired_gate_shows_fight():
-    text = (CELLS_DIR / "pv_xor2.cdl").read_text()
+    text = cdl_path(CELLS_DIR, "pv_xor2").read_text()
     bad = text.replace("XMP5 X M p2", "XMP5 X A p2")  # pull-up no longer complements
     rows = rows_of("pv_xor2", bad)
     assert any("X" in r.outputs or "Z" in r.outputs for r in rows)

@@ -239,3 +239,11 @@ def flatten(sub: Subckt, lib: dict[str, Subckt], _depth: int = 0) -> Subckt:
             out.devices.append(Device(f"{d.name}/{cd.name}", cd.kind, cd.model, nodes,
                                       dict(cd.params), d.line_no))
     return out
+
+
+def cdl_path(cells_dir, name: str) -> Path:
+    """A cell's netlist: cells/NAME.cdl, or cells/pending/NAME.cdl for a netlist whose
+    layout is not drawn yet (it is still enumerated and used by the error analysis)."""
+    base = Path(cells_dir)
+    p = base / f"{name}.cdl"
+    return p if p.exists() else base / "pending" / f"{name}.cdl"

@@ -16,7 +16,7 @@ from functools import lru_cache
 from itertools import product
 from pathlib import Path
 
-from .cdl import read_cell
+from .cdl import cdl_path, read_cell
 from .functions import APPROX_CELLS, CELLS
 from .switch import logic_table, truth_table
 
@@ -27,7 +27,7 @@ FaTable = dict  # {(a, b, c): (s, co)}
 
 def enumerate_cell(name: str, cells_dir: Path | str = CELLS_DIR):
     spec = CELLS[name]
-    sub = read_cell(Path(cells_dir) / f"{name}.cdl", name)
+    sub = read_cell(cdl_path(cells_dir, name), name)
     return truth_table(sub, spec.inputs, spec.outputs)
 
 

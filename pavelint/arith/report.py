@@ -9,7 +9,7 @@ import sys
 from itertools import product
 from pathlib import Path
 
-from .cdl import CdlError, read_cell
+from .cdl import CdlError, cdl_path, read_cell
 from .error import (CELLS_DIR, closed_form_mean, enumerate_cell, eta_accuracy,
                     exhaustive_stats, fa_tables, normalised_error, propagated_stats)
 from .functions import APPROX_CELLS, CELLS, paper_row
@@ -31,7 +31,7 @@ def cell_section(cells_dir: Path):
     rows_by_cell = {}
     problems = []
     for name, spec in CELLS.items():
-        sub = read_cell(cells_dir / f"{name}.cdl", name)
+        sub = read_cell(cdl_path(cells_dir, name), name)
         rows = enumerate_cell(name, cells_dir)
         rows_by_cell[name] = rows
         clean = all(r.clean for r in rows)
