@@ -34,7 +34,7 @@ functional: deps check
 blocks: deps check
 	$(PY) -m flow.blocks
 
-test: deps
+test: deps check
 	$(PY) -m pytest -q tests
 
 clean:

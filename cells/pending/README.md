@@ -1,0 +1,9 @@
+# Netlists whose layout is not drawn yet
+
+`pv_fa_mirror.cdl` (28T conventional mirror adder with output inverters) and `pv_cmp42.cdl`
+(exact 4:2 compressor, two flattened mirror adders) are hand-written netlists that the
+switch-level enumeration and the error analysis use (`pavelint.arith`), but they have no
+layout source yet, so they are not library cells: no LEF, Liberty or sign-off. Three drawing
+attempts of the mirror adder in the 2.38 µm row ran out of li1/met1 routing lanes (the notes
+of the attempts are in the closing note of the session); a cell moves up to `cells/` when its
+`NAME.py` is signed off.
