@@ -47,7 +47,7 @@ def defined_modules(path: Path) -> set[str]:
 
 
 def fallback_model(name: str) -> str:
-    cdl = ROOT / "cells" / f"{name}.cdl"
+    cdl = cdlmod.cdl_path(ROOT / "cells", name)     # cells/ or cells/pending/
     sub = cdlmod.read_cell(cdl, name)
     ins, outs = pin_directions(name, cdl, {})
     table = switch.logic_table(switch.truth_table(sub, ins, outs))

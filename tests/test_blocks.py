@@ -35,8 +35,8 @@ def test_rca8_reference_closed_form():
             assert rca8_reference(a, b) == want
 
 
-def _check_rca8(netlist: Path, tag: str):
-    table, ins, outs, fallback = sim.simulate(netlist, "rca8_approx", WORK / tag)
+def _check_rca8(netlist: Path, tag: str, top: str = "rca8_approx"):
+    table, ins, outs, fallback = sim.simulate(netlist, top, WORK / tag)
     assert ins == [("a", 8), ("b", 8)] and outs == [("s", 9)]
     bad = [(v >> 8, v & 255, y, rca8_reference(v >> 8, v & 255))
            for v, y in table.items() if y != rca8_reference(v >> 8, v & 255)]
@@ -137,3 +137,20 @@ def test_support_chain_routes_clean_and_simulates():
         a, b_ = v >> 1, v & 1
         # packed {hi, lo, y, z[2:0]}: hi = 1, lo = 0, y = a, z = {b, !b, !b}
         assert y == (1 << 5) | (a << 3) | (b_ << 2) | ((1 - b_) << 1) | (1 - b_), (v, y)
+
+
+@needs
+def test_rca8_ha_routes_clean_and_matches_the_arithmetic_exhaustively():
+    """Block 1 with the exact bits as 2 x pv_ha + pv_or2_1 (pv_fa_mirror has no layout):
+    routed, DRC/LVS clean, and the routed netlist is right on all 2^16 inputs."""
+    from flow.blocks import by_name
+    from flow.run import run_block
+
+    _check_rca8(BLOCKS / "rca8_approx_ha.v", "rca8_ha_src", "rca8_approx_ha")
+    (b,) = by_name(["rca8_approx_ha"])
+    res = run_block(b, read_lef(ROOT / "lib/pv.lef").macros)
+    assert res["pnr"]["drvs"] == 0
+    assert res["drc"]["magic"] == 0, res["drc"]["magic_rules"]
+    assert res["drc"]["klayout"] == 0, res["drc"]["klayout_rules"]
+    assert res["lvs"]["ok"], res["lvs"]
+    _check_rca8(ROOT / "build/blocks/rca8_approx_ha/rca8_approx_ha.sta.v", "rca8_ha_routed", "rca8_approx_ha")

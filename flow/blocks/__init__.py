@@ -33,6 +33,8 @@ BLOCKS: list[Block] = [
           note="support cells only (inv, buf, ties): proves the flow before the arithmetic cells exist"),
     Block("rca8_approx", "structural",
           note="8-bit ripple adder, bits 0-3 pv_fa_ama5 (S = B, CO = A), bits 4-7 pv_fa_mirror"),
+    Block("rca8_approx_ha", "structural",
+          note="rca8_approx with each exact bit as 2 x pv_ha + pv_or2_1 while pv_fa_mirror has no layout"),
     Block("all_cells", "generated",
           note="every row cell of lib/pv.lef at least once, generated from the LEF + CDLs"),
     Block("add16", "synth",
