@@ -203,6 +203,41 @@ endmodule
 `endcelldefine
 
 `celldefine
+module pv_fa_ama1 (
+    A, B, CI, S, CO
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input  A;
+    input  B;
+    input  CI;
+    output S;
+    output CO;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+    assign S = (~A&~B&CI)|(A&B&CI);
+    assign CO = (A&CI)|(B);
+`ifndef FUNCTIONAL
+    specify
+        if (B == 1'b0 && CI == 1'b1) (A => S) = (465, 320);  // negative_unate
+        if (B == 1'b1 && CI == 1'b1) (A => S) = (264, 294);  // positive_unate
+        (A => CO) = (244, 352);  // positive_unate
+        if (A == 1'b0 && CI == 1'b1) (B => S) = (491, 329);  // negative_unate
+        if (A == 1'b1 && CI == 1'b1) (B => S) = (256, 261);  // positive_unate
+        (B => CO) = (220, 378);  // positive_unate
+        (CI => S) = (277, 217);  // positive_unate
+        (CI => CO) = (239, 303);  // positive_unate
+    endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
 module pv_fa_ama2 (
     A, B, CI, S, CO
 `ifdef USE_POWER_PINS

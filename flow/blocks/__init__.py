@@ -35,7 +35,7 @@ BLOCKS: list[Block] = [
           note="8-bit ripple adder, bits 0-3 pv_fa_ama5 (S = B, CO = A), bits 4-7 pv_fa_mirror"),
     Block("rca8_approx_ha", "structural",
           note="rca8_approx with each exact bit as 2 x pv_ha + pv_or2_1 while pv_fa_mirror has no layout"),
-    Block("all_cells", "generated",
+    Block("all_cells", "generated", util=0.30,
           note="every row cell of lib/pv.lef at least once, generated from the LEF + CDLs"),
     Block("add16", "synth",
           note="behavioural 16-bit adder: Yosys $alu -> ripple of $fa -> pv_fa_mirror / pv_ha, rest by ABC"),

@@ -54,6 +54,16 @@ def signal_pins(cdl: Path, name: str) -> tuple[list[str], list[str]]:
     return ins, outs
 
 
+def verilog_pins(verilog: Path, cell: str) -> tuple[list[str], list[str]] | None:
+    """Input and output ports of a module of the Verilog model, in declaration order."""
+    m = re.search(rf"^module\s+{re.escape(cell)}\b(.*?)^endmodule", verilog.read_text(), re.M | re.S)
+    if not m:
+        return None
+    body = m.group(1)
+    return (re.findall(r"^\s*input\s+(\w+)\s*;", body, re.M),
+            re.findall(r"^\s*output\s+(\w+)\s*;", body, re.M))
+
+
 def verilog_table(verilog: Path, cell: str, ins: list[str], outs: list[str], work: Path) -> dict:
     """Outputs of the Verilog model for every input vector (Icarus)."""
     n = len(ins)
@@ -240,7 +250,8 @@ def check(cells: dict[str, Path], celldir: Path, verilog: Path, work: Path,
     logic, others = [], {}
     for name, net in sorted(cells.items()):
         net = (override or {}).get(name, net)
-        ins, outs = signal_pins(celldir / f"{name}.cdl", name)
+        # directions from the Verilog model (pass-transistor cells have inputs on source/drain)
+        ins, outs = verilog_pins(verilog, name) or signal_pins(celldir / f"{name}.cdl", name)
         if ins and outs:
             logic.append(LogicCase(name, net, ins, outs, verilog_table(verilog, name, ins, outs, work / "iv")))
         elif outs:

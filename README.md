@@ -70,3 +70,44 @@ checks a library built elsewhere.
   sky130_fd_sc_hd and sky130_fd_sc_hdll in all eight orientations.
 
 Results: `reports/signoff.md`.
+
+## Characterisation, functional check, blocks
+
+- `make char` (`python -m pavelint.char.run`): Magic R+C extraction of every cell, one
+  libngspice process per corner and deck with the models loaded once, both corners in
+  parallel; NLDM 5×5 tables (slew × load, 20–80 % slews, 50 % delays, as the kit's hd
+  Liberty), internal power, leakage per state, input capacitance → `lib/pv_tt_025C_1v80.lib`,
+  `lib/pv_ss_100C_1v60.lib`, `lib/pv_cells.v` (Verilog with specify blocks). Sims/s and wall
+  times in `reports/char.md`. OpenSTA reads both files without warnings.
+- `make functional`: every input vector on the extracted netlist at tt and ss against the
+  Verilog model (Icarus); tie, decap, tap and fill DC tests → `reports/functional.md`.
+- `make blocks` (`python -m flow.blocks`): our own OpenROAD Tcl flow on `pavel_site`, taps,
+  fillers, PDN, routing, DEF→GDS merge in KLayout, Magic + KLayout DRC, netgen LVS of the
+  block, OpenSTA tt/ss → `reports/blocks.md`, pictures `reports/block_*.png`.
+- Datasheets: `python -m pavelint.views.datasheet` → `reports/datasheets/`.
+- Arithmetic: `make arith` → `reports/arith.md` (enumerated truth tables, comparison with
+  reference 001 Table I, mean error/variance exhaustive for n ≤ 8 and by exact propagation
+  for 16/32, normalised error of reference 003, ETA accuracy).
+- Kit comparison: `python -m pavelint.char.compare_kit` → `reports/compare_kit.md`.
+
+## State of the library (this release)
+
+29 cells signed off (Magic DRC 0, KLayout 0, LVS match, pavelint clean, abutment array of
+6577 placements clean): inv 1/2/4, buf 2/4, tiehi, tielo, tap, fill 1/2/4, decap 4,
+nand2, nor2, aoi21, oai21, and2, or2, xor2, xnor2, ha, eta_xor, eta_csgc, fa_ama1..5, fa_9t.
+Areas in sites: `reports/datasheets/README.md`.
+
+Known failures, reported rather than hidden:
+- **pv_fa_mirror** (the exact 24T mirror adder) and **pv_cmp42** have netlists but no layout
+  (`cells/pending/`): three attempts ran out of li1/met1 routing lanes in the 2.38 µm row.
+  Block 1 therefore also exists as `rca8_approx_ha` (exact bits from 2 × pv_ha + pv_or2_1);
+  the mirror-based `rca8_approx` and the Yosys `add16` (which maps `$fa` onto pv_fa_mirror)
+  are reported as blocked.
+- **pv_fa_9t** is DRC/LVS clean but fails the extracted functional check (outputs settle near
+  mid-rail for some vectors); it is in the Liberty as `dont_use` without timing, and its
+  test is an `xfail(strict=True)`.
+- The kit comparison shows our xor2, ha and inv_1 slower than hd's (1.3–2.1×) while smaller
+  and lower in energy and leakage (`reports/compare_kit.md`).
+
+Packages: everything named in the issues is served by PyPI here (gdstk, klayout, numpy,
+matplotlib, pytest); no substitute was needed.

@@ -8,10 +8,11 @@ Flow: OpenROAD (flow/pnr.tcl: kit tech LEF + lib/pv.lef, floorplan on pavel_site
 
 | block | status | instances | die / core µm² | cell µm² | util | wire µm | router DRVs | Magic DRC | KLayout DRC | LVS | WNS tt / ss ns |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| support_chain | clean | 13 | 275.9 / 131.4 | 59.1 | 45% | 74.0 | 0 | 0 | 0 | match | 4.398 / 4.094 |
-| rca8_approx | **blocked**: not in lib/pv.lef: pv_fa_mirror; no build/gds: pv_fa_mirror | | | | | | | | | | |
-| all_cells | clean | 8 | 222.2 / 93.1 | 41.6 | 45% | 59.6 | 0 | 0 | 0 | match | not run (below) |
-| add16 | **blocked**: not in lib/pv.lef: pv_fa_mirror pv_ha; no build/gds: pv_fa_mirror pv_ha | | | | | | | | | | |
+| support_chain | clean | 13 | 275.9 / 131.4 | 59.1 | 45% | 74.0 | 0 | 0 | 0 | match | 4.397 / 4.093 |
+| rca8_approx | **blocked**: not in lib/pv.lef: pv_fa_mirror; no build/gds: pv_fa_mirror; no CDL: pv_fa_mirror | | | | | | | | | | |
+| rca8_approx_ha | clean | 17 | 547.4 / 332.8 | 147.8 | 44% | 468.0 | 0 | 0 | 0 | match | 2.705 / 1.340 |
+| all_cells | FAIL | 24 | 626.2 / 394.1 | 177.4 | 45% | 825.4 | 5 | 27 | 4 | **mismatch** | 3.847 / 3.198 |
+| add16 | **blocked**: not in lib/pv.lef: pv_fa_mirror; no build/gds: pv_fa_mirror; no CDL: pv_fa_mirror | | | | | | | | | | |
 
 Utilisation = row-cell area / core area (taps and fillers not counted). WNS: all inputs and outputs constrained to a virtual clock of the block's period (input slew 50 ps, 10 fF output load), so WNS = period − worst in→out delay.
 
@@ -25,7 +26,7 @@ Cells: pv_buf_2 ×3, pv_buf_4 ×1, pv_inv_1 ×4, pv_inv_2 ×2, pv_inv_4 ×1, pv_
 Floorplan: die `0 0 16.560 16.660`, core `2.760 2.380 13.800 14.280` (5 rows × 24 sites).
 Taps + fillers: 29 instances, 72.3 µm².
 LVS report: `build/blocks/support_chain/signoff/support_chain.lvs.out`.
-Timing (period 5.0 ns): worst arrival tt 0.6020 ns at y, ss 0.9059 ns at y; WNS tt 4.3980, ss 4.0941 ns.
+Timing (period 5.0 ns): worst arrival tt 0.6025 ns at y, ss 0.9068 ns at y; WNS tt 4.3975, ss 4.0932 ns.
 
 ![support_chain](block_support_chain.png)
 
@@ -33,20 +34,32 @@ Timing (period 5.0 ns): worst arrival tt 0.6020 ns at y, ss 0.9059 ns at y; WNS 
 
 8-bit ripple adder, bits 0-3 pv_fa_ama5 (S = B, CO = A), bits 4-7 pv_fa_mirror
 
-**blocked**: not in lib/pv.lef: pv_fa_mirror; no build/gds: pv_fa_mirror
+**blocked**: not in lib/pv.lef: pv_fa_mirror; no build/gds: pv_fa_mirror; no CDL: pv_fa_mirror
 
 Cells: pv_fa_ama5 ×4, pv_fa_mirror ×4, pv_tielo_1 ×1.
+
+### rca8_approx_ha
+
+rca8_approx with each exact bit as 2 x pv_ha + pv_or2_1 while pv_fa_mirror has no layout
+
+Cells: pv_fa_ama5 ×4, pv_ha ×8, pv_or2_1 ×4, pv_tielo_1 ×1.
+Floorplan: die `0 0 23.000 23.800`, core `2.760 2.380 20.240 21.420` (8 rows × 38 sites).
+Taps + fillers: 68 instances, 185.0 µm².
+LVS report: `build/blocks/rca8_approx_ha/signoff/rca8_approx_ha.lvs.out`.
+Timing (period 5.0 ns): worst arrival tt 2.2954 ns at s[7], ss 3.6598 ns at s[7]; WNS tt 2.7046, ss 1.3402 ns.
+
+![rca8_approx_ha](block_rca8_approx_ha.png)
 
 ### all_cells
 
 every row cell of lib/pv.lef at least once, generated from the LEF + CDLs
 
-Cells: pv_buf_2 ×1, pv_buf_4 ×1, pv_fa_ama5 ×1, pv_inv_1 ×1, pv_inv_2 ×1, pv_inv_4 ×1, pv_tiehi_1 ×1, pv_tielo_1 ×1.
-Not yet in lib/pv.lef (join automatically once drawn): pv_cmp42, pv_eta_csgc, pv_eta_xor, pv_fa_9t, pv_fa_ama1, pv_fa_ama2, pv_fa_ama3, pv_fa_ama4, pv_fa_mirror, pv_ha, pv_xnor2, pv_xor2.
-Floorplan: die `0 0 13.340 16.660`, core `2.760 2.380 10.580 14.280` (5 rows × 17 sites).
-Taps + fillers: 22 instances, 51.5 µm².
+Cells: pv_and2_1 ×1, pv_aoi21_1 ×1, pv_buf_2 ×1, pv_buf_4 ×1, pv_eta_csgc ×1, pv_eta_xor ×1, pv_fa_9t ×1, pv_fa_ama1 ×1, pv_fa_ama2 ×1, pv_fa_ama3 ×1, pv_fa_ama4 ×1, pv_fa_ama5 ×1, pv_ha ×1, pv_inv_1 ×1, pv_inv_2 ×1, pv_inv_4 ×1, pv_nand2_1 ×1, pv_nor2_1 ×1, pv_oai21_1 ×1, pv_or2_1 ×1, pv_tiehi_1 ×1, pv_tielo_1 ×1, pv_xnor2 ×1, pv_xor2 ×1.
+Floorplan: die `0 0 23.920 26.180`, core `2.760 2.380 21.160 23.800` (9 rows × 40 sites).
+Taps + fillers: 78 instances, 216.8 µm².
+DRC by rule: Magic {'Metal1 spacing < 0.14um (met1.2)': 27}, KLayout {'m1.2': 4}.
 LVS report: `build/blocks/all_cells/signoff/all_cells.lvs.out`.
-Timing: not run: Liberty lacks pv_tt_025C_1v80.lib:pv_fa_ama5 pv_ss_100C_1v60.lib:pv_fa_ama5.
+Timing (period 5.0 ns): worst arrival tt 1.1526 ns at o_fa_ama3_s, ss 1.8021 ns at o_fa_ama3_s; WNS tt 3.8474, ss 3.1979 ns.
 
 ![all_cells](block_all_cells.png)
 
@@ -54,7 +67,7 @@ Timing: not run: Liberty lacks pv_tt_025C_1v80.lib:pv_fa_ama5 pv_ss_100C_1v60.li
 
 behavioural 16-bit adder: Yosys $alu -> ripple of $fa -> pv_fa_mirror / pv_ha, rest by ABC
 
-**blocked**: not in lib/pv.lef: pv_fa_mirror pv_ha; no build/gds: pv_fa_mirror pv_ha
+**blocked**: not in lib/pv.lef: pv_fa_mirror; no build/gds: pv_fa_mirror; no CDL: pv_fa_mirror
 
 Cells: pv_fa_mirror ×15, pv_ha ×1.
 Yosys result: pv_fa_mirror ×15, pv_ha ×1; ABC on our Liberty: run.
@@ -68,22 +81,24 @@ Approximation: AMA5 of the mirror adder (pv_fa_ama5, S = B, CO = A) on the 4 LSB
 
 add16 needs none: Yosys turns the adder into 15 pv_fa_mirror + 1 pv_ha and leaves nothing for ABC. Any other logic would: the row cells are inv, buf, xor2, xnor2, ha, fa (two-output cells; ABC's Liberty mapper works with single-output gates) and ties, and {NOT, XOR, XNOR, constants} cannot build AND/OR. Missing for ABC: a NAND2 or NOR2 at least (either one completes the set); for usable results also AND2/OR2, AOI21/OAI21, MUX2, and a DFF for sequential logic.
 
-Probe in the last run (flow/synth.py `abc_probe`): Yosys `abc -liberty lib/pv_tt_025C_1v80.lib` on `y = a & b`: ERROR: ABC failed with status 6.
+Probe in the last run (flow/synth.py `abc_probe`): Yosys `abc -liberty lib/pv_tt_025C_1v80.lib` on `y = a & b`: mapped to pv_and2_1.
 
 ## Run time (s, wall)
 
 | block | generate | synth | openroad | def2gds | magic_drc | klayout_drc | magic_extract | netgen_lvs | sta | png | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| support_chain | – | – | 0.92 | 0.14 | 1.17 | 3.98 | 1.02 | 0.06 | 0.07 | 0.25 | 7.62 |
+| support_chain | – | – | 1.18 | 0.16 | 1.52 | 5.18 | 1.22 | 0.07 | 0.12 | 0.30 | 9.80 |
 | rca8_approx | – | – | – | – | – | – | – | – | – | – | 0.00 |
-| all_cells | 0.01 | – | 1.02 | 0.01 | 1.22 | 4.08 | 0.87 | 0.06 | – | 0.22 | 7.50 |
-| add16 | – | 0.09 | – | – | – | – | – | – | – | – | 0.24 |
+| rca8_approx_ha | – | – | 4.58 | 0.01 | 1.82 | 5.23 | 6.24 | 0.07 | 0.12 | 0.32 | 18.42 |
+| all_cells | 0.03 | – | 269.85 | 0.02 | 1.92 | 4.98 | 7.50 | 0.17 | 0.12 | 0.35 | 284.97 |
+| add16 | – | 0.17 | – | – | – | – | – | – | – | – | 0.36 |
 
 Inside OpenROAD:
 
 | block | read | floorplan | tapcell | pdn | place | global_route | detailed_route | write | reports | rcx |
 |---|---|---|---|---|---|---|---|---|---|---|
-| support_chain | 0.007 | 0.001 | 0.001 | 0.002 | 0.007 | 0.059 | 0.617 | 0.005 | 0.003 | 0.007 |
-| all_cells | 0.005 | 0.002 | 0.000 | 0.003 | 0.004 | 0.057 | 0.766 | 0.005 | 0.002 | 0.007 |
+| support_chain | 0.026 | 0.002 | 0.000 | 0.005 | 0.010 | 0.085 | 0.774 | 0.006 | 0.002 | 0.009 |
+| rca8_approx_ha | 0.025 | 0.003 | 0.000 | 0.005 | 0.013 | 0.081 | 4.192 | 0.012 | 0.005 | 0.014 |
+| all_cells | 0.022 | 0.002 | 0.000 | 0.006 | 0.011 | 0.078 | 269.440 | 0.009 | 0.004 | 0.017 |
 
-Whole run: 15.4 s wall (8 CPUs visible; detailed_route and the KLayout deck use 2 threads).
+Whole run: 313.6 s wall (8 CPUs visible; detailed_route and the KLayout deck use 2 threads).

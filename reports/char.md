@@ -14,6 +14,7 @@ Mid point: input slew 0.12247 ns, load = index_2[2] of each output.
 | pv_eta_csgc | 0.2837 @ 0.006348 | 0.4105 @ 0.005353 |
 | pv_eta_xor | 0.4117 @ 0.003413 | 0.552 @ 0.002766 |
 | pv_fa_9t | no arcs | no arcs |
+| pv_fa_ama1 | 0.4907 @ 0.00634 | 0.727 @ 0.005339 |
 | pv_fa_ama2 | 0.4667 @ 0.006269 | 0.6618 @ 0.005277 |
 | pv_fa_ama3 | 0.4479 @ 0.006317 | 0.6353 @ 0.005301 |
 | pv_fa_ama4 | 0.3106 @ 0.006352 | 0.4371 @ 0.005353 |
@@ -37,10 +38,10 @@ Mid point: input slew 0.12247 ns, load = index_2[2] of each output.
 
 | corner | decks | model loads (s) | sims | sim time (s) | sims/s | arc-edge points | points/s | CPU (s) | corner wall (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 12 | 232.9 | 383 | 1102.5 | 0.35 | 4698 | 4.3 | 1337.8 | 319.2 |
-| ss_100C_1v60 | 12 | 227.8 | 383 | 901.8 | 0.42 | 4698 | 5.2 | 1131.7 | 322.2 |
+| tt_025C_1v80 | 13 | 295.0 | 423 | 1700.1 | 0.25 | 5302 | 3.1 | 1998.3 | 496.2 |
+| ss_100C_1v60 | 13 | 300.5 | 424 | 1567.5 | 0.27 | 5300 | 3.4 | 1871.0 | 493.7 |
 
-Wall time: build+extract 5.1 s, corners (parallel) 323.2 s, tt corner 319.2 s, ss corner 322.2 s, total 328.4 s (8 processes; a corner's wall runs from its first deck's start to its last deck's end)
+Wall time: build+extract 5.3 s, corners (parallel) 497.1 s, tt corner 496.2 s, ss corner 493.7 s, total 502.5 s (8 processes; a corner's wall runs from its first deck's start to its last deck's end)
 
 ## Warnings
 

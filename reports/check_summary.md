@@ -4,18 +4,35 @@ Cells: `cells`. Each entry is PASS or the number of violations.
 
 | cell | site_width | abutment | pin_access | lef_match | well_implant | tap_distance |
 |---|---|---|---|---|---|---|
+| pv_and2_1 | PASS | PASS | PASS | PASS | PASS | PASS |
+| pv_aoi21_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_buf_2 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_buf_4 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_decap_4 | PASS | PASS | PASS | PASS | PASS | PASS |
+| pv_eta_csgc | PASS | PASS | PASS | PASS | PASS | PASS |
+| pv_eta_xor | PASS | PASS | PASS | PASS | PASS | PASS |
+| pv_fa_9t | PASS | PASS | PASS | PASS | PASS | PASS |
+| pv_fa_ama1 | PASS | PASS | PASS | PASS | PASS | PASS |
+| pv_fa_ama2 | PASS | PASS | PASS | PASS | PASS | PASS |
+| pv_fa_ama3 | PASS | PASS | PASS | PASS | PASS | PASS |
+| pv_fa_ama4 | PASS | PASS | PASS | PASS | PASS | PASS |
+| pv_fa_ama5 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_fill_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_fill_2 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_fill_4 | PASS | PASS | PASS | PASS | PASS | PASS |
+| pv_ha | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_inv_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_inv_2 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_inv_4 | PASS | PASS | PASS | PASS | PASS | PASS |
+| pv_nand2_1 | PASS | PASS | PASS | PASS | PASS | PASS |
+| pv_nor2_1 | PASS | PASS | PASS | PASS | PASS | PASS |
+| pv_oai21_1 | PASS | PASS | PASS | PASS | PASS | PASS |
+| pv_or2_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_tap_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_tiehi_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_tielo_1 | PASS | PASS | PASS | PASS | PASS | PASS |
+| pv_xnor2 | PASS | PASS | PASS | PASS | PASS | PASS |
+| pv_xor2 | PASS | PASS | PASS | PASS | PASS | PASS |
 
-12 cells, 12 clean, 0 failing.
-Wall time: 0.75 s.
+29 cells, 29 clean, 0 failing.
+Wall time: 6.51 s.

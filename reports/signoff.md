@@ -6,18 +6,42 @@ Magic-extracted cell against its hand-written CDL (kit setup; property errors fa
 
 | cell | Magic DRC | KLayout DRC | LVS |
 |---|---|---|---|
+| pv_and2_1 | 0 | 0 | match |
+| pv_aoi21_1 | 0 | 0 | match |
 | pv_buf_2 | 0 | 0 | match |
 | pv_buf_4 | 0 | 0 | match |
 | pv_decap_4 | 0 | 0 | match |
+| pv_eta_csgc | 0 | 0 | match |
+| pv_eta_xor | 0 | 0 | match |
+| pv_fa_9t | 0 | 0 | match |
+| pv_fa_ama1 | 0 | 0 | match |
+| pv_fa_ama2 | 0 | 0 | match |
+| pv_fa_ama3 | 0 | 0 | match |
+| pv_fa_ama4 | 0 | 0 | match |
+| pv_fa_ama5 | 0 | 0 | match |
 | pv_fill_1 | 0 | 0 | match (no devices) |
 | pv_fill_2 | 0 | 0 | match (no devices) |
 | pv_fill_4 | 0 | 0 | match (no devices) |
+| pv_ha | 0 | 0 | match |
 | pv_inv_1 | 0 | 0 | match |
 | pv_inv_2 | 0 | 0 | match |
 | pv_inv_4 | 0 | 0 | match |
+| pv_nand2_1 | 0 | 0 | match |
+| pv_nor2_1 | 0 | 0 | match |
+| pv_oai21_1 | 0 | 0 | match |
+| pv_or2_1 | 0 | 0 | match |
 | pv_tap_1 | 0 | 0 | match (no devices) |
 | pv_tiehi_1 | 0 | 0 | match |
 | pv_tielo_1 | 0 | 0 | match |
+| pv_xnor2 | 0 | 0 | match |
+| pv_xor2 | 0 | 0 | match |
 
-Abutment array (885 placements, every ordered pair in N/N, N/FN, FN/N, rows alternating N/FS): Magic 0 errors, KLayout 0 errors.
-Sign-off wall time 6.4 s.
+Abutment array (6577 placements, every ordered pair in N/N, N/FN, FN/N, rows alternating N/FS): Magic 0 errors, KLayout 0 errors.
+Sign-off wall time 88.6 s.
+
+## Originality: our cells XOR the kit's cells
+
+29 pv_ cells against 771 kit cells (sky130_fd_sc_hd, sky130_fd_sc_hdll) in the kit cell's 8 orientations, on diff, tap, poly, li1 and met1.
+- (ours, kit, orientation) triples compared by device-layer box: 178872
+- of those with equal box size, XORed layer by layer: 0
+- equal (empty XOR on all five layers): 0

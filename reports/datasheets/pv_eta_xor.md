@@ -1,0 +1,111 @@
+# pv_eta_xor
+
+Class `CORE`. 3 input(s), 1 output(s).
+
+![pv_eta_xor layout](pv_eta_xor.png)
+
+Layout from the built GDS, drawn with KLayout, kit layer properties sky130A.lyp.
+
+## Function
+
+| output | function | from |
+|---|---|---|
+| Y | `(!A&B)\|(A&!B)\|(CTL)` | Liberty |
+
+## Truth table
+
+Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a level passed through the weak device type (nfet for 1, pfet for 0).
+
+| A | B | CTL | Y |
+|---|---|---|---|
+| 0 | 0 | 0 | 0 |
+| 0 | 0 | 1 | 1 |
+| 0 | 1 | 0 | 1 |
+| 0 | 1 | 1 | 1 |
+| 1 | 0 | 0 | 1 |
+| 1 | 0 | 1 | 1 |
+| 1 | 1 | 0 | 0 |
+| 1 | 1 | 1 | 1 |
+
+## Physical
+
+| quantity | value |
+|---|---|
+| width | 5.980 um (13 sites of 0.46 um) |
+| height | 2.38 um |
+| area | 14.2324 um2 |
+| transistors | 15 |
+
+## Pins
+
+| pin | direction | use | layer | C tt (fF) | C ss (fF) |
+|---|---|---|---|---|---|
+| VGND | inout | ground | met1 | - | - |
+| VPWR | inout | power | met1 | - | - |
+| VPB | inout | power | nwell | - | - |
+| VNB | inout | ground | pwell | - | - |
+| A | input | signal | li1 | 4.052 | 3.969 |
+| B | input | signal | li1 | 3.416 | 3.368 |
+| CTL | input | signal | li1 | 2.714 | 2.654 |
+| Y | output | signal | li1 | - | - |
+
+## Timing and power
+
+### tt, 25 C, 1.80 V (`lib/pv_tt_025C_1v80.lib`)
+
+Leakage (cell_leakage_power): 0.01953 nW.
+
+Worst delay at the mid table point: 0.4117 ns (A -> Y, when B&!CTL).
+
+| arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
+|---|---|---|---|---|---|
+| A -> Y | !B&!CTL | 0.1225 | 0.003413 | 0.3587 | 0.2561 |
+| A -> Y | B&!CTL | 0.1225 | 0.003413 | 0.4117 | 0.158 |
+| B -> Y | !A&!CTL | 0.1225 | 0.003413 | 0.3552 | 0.2383 |
+| B -> Y | A&!CTL | 0.1225 | 0.003413 | 0.3921 | 0.1577 |
+| CTL -> Y | - | 0.1225 | 0.003413 | 0.1408 | 0.2036 |
+
+Internal switching energy per output edge at the mid point (pJ):
+
+| arc | when | rise | fall |
+|---|---|---|---|
+| A -> Y | !B&!CTL | 0.006152 | 0.01724 |
+| A -> Y | B&!CTL | 0.01421 | 0.001797 |
+| B -> Y | !A&!CTL | 0.006039 | 0.01599 |
+| B -> Y | A&!CTL | 0.01147 | 0.002869 |
+| CTL -> Y | - | 0.003401 | 0.01398 |
+
+### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
+
+Leakage (cell_leakage_power): 0.02213 nW.
+
+Worst delay at the mid table point: 0.552 ns (A -> Y, when B&!CTL).
+
+| arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
+|---|---|---|---|---|---|
+| A -> Y | !B&!CTL | 0.1225 | 0.002766 | 0.4894 | 0.3829 |
+| A -> Y | B&!CTL | 0.1225 | 0.002766 | 0.552 | 0.26 |
+| B -> Y | !A&!CTL | 0.1225 | 0.002766 | 0.4922 | 0.3527 |
+| B -> Y | A&!CTL | 0.1225 | 0.002766 | 0.5221 | 0.2535 |
+| CTL -> Y | - | 0.1225 | 0.002766 | 0.194 | 0.2962 |
+
+Internal switching energy per output edge at the mid point (pJ):
+
+| arc | when | rise | fall |
+|---|---|---|---|
+| A -> Y | !B&!CTL | 0.005193 | 0.01367 |
+| A -> Y | B&!CTL | 0.01114 | 0.001716 |
+| B -> Y | !A&!CTL | 0.005057 | 0.01273 |
+| B -> Y | A&!CTL | 0.009113 | 0.002513 |
+| CTL -> Y | - | 0.002915 | 0.01126 |
+
+## Verification
+
+From `reports/signoff.md` and `reports/check_summary.md`.
+
+| check | result |
+|---|---|
+| Magic DRC | 0 |
+| KLayout DRC | 0 |
+| LVS | match |
+| pavelint check | all PASS |

@@ -1,0 +1,117 @@
+# pv_fa_ama2
+
+Class `CORE`. 3 input(s), 2 output(s).
+
+![pv_fa_ama2 layout](pv_fa_ama2.png)
+
+Layout from the built GDS, drawn with KLayout, kit layer properties sky130A.lyp.
+
+## Function
+
+| output | function | from |
+|---|---|---|
+| S | `(!A&!B)\|(!A&!CI)\|(!B&!CI)` | Liberty |
+| CO | `(A&B)\|(A&CI)\|(B&CI)` | Liberty |
+
+## Truth table
+
+Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a level passed through the weak device type (nfet for 1, pfet for 0).
+
+| A | B | CI | S | CO |
+|---|---|---|---|---|
+| 0 | 0 | 0 | 1 | 0 |
+| 0 | 0 | 1 | 1 | 0 |
+| 0 | 1 | 0 | 1 | 0 |
+| 0 | 1 | 1 | 0 | 1 |
+| 1 | 0 | 0 | 1 | 0 |
+| 1 | 0 | 1 | 0 | 1 |
+| 1 | 1 | 0 | 0 | 1 |
+| 1 | 1 | 1 | 0 | 1 |
+
+## Physical
+
+| quantity | value |
+|---|---|
+| width | 5.980 um (13 sites of 0.46 um) |
+| height | 2.38 um |
+| area | 14.2324 um2 |
+| transistors | 14 |
+
+## Pins
+
+| pin | direction | use | layer | C tt (fF) | C ss (fF) |
+|---|---|---|---|---|---|
+| VGND | inout | ground | met1 | - | - |
+| VPWR | inout | power | met1 | - | - |
+| VPB | inout | power | nwell | - | - |
+| VNB | inout | ground | pwell | - | - |
+| A | input | signal | li1 | 3.449 | 3.363 |
+| B | input | signal | li1 | 4.070 | 3.982 |
+| CI | input | signal | li1 | 1.979 | 1.936 |
+| CO | output | signal | li1 | - | - |
+| S | output | signal | li1 | - | - |
+
+## Timing and power
+
+### tt, 25 C, 1.80 V (`lib/pv_tt_025C_1v80.lib`)
+
+Leakage (cell_leakage_power): 0.02061 nW.
+
+Worst delay at the mid table point: 0.4667 ns (A -> S).
+
+| arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
+|---|---|---|---|---|---|
+| A -> S | - | 0.1225 | 0.006269 | 0.4667 | 0.3644 |
+| B -> S | - | 0.1225 | 0.006269 | 0.4533 | 0.3638 |
+| CI -> S | - | 0.1225 | 0.006269 | 0.4357 | 0.3563 |
+| A -> CO | - | 0.1225 | 0.006241 | 0.2545 | 0.313 |
+| B -> CO | - | 0.1225 | 0.006241 | 0.2539 | 0.3003 |
+| CI -> CO | - | 0.1225 | 0.006241 | 0.2465 | 0.282 |
+
+Internal switching energy per output edge at the mid point (pJ):
+
+| arc | when | rise | fall |
+|---|---|---|---|
+| A -> S | - | 0.01194 | 0.004817 |
+| B -> S | - | 0.01132 | 0.004494 |
+| CI -> S | - | 0.009277 | 0.005532 |
+| A -> CO | - | 0.004817 | 0.01194 |
+| B -> CO | - | 0.004494 | 0.01132 |
+| CI -> CO | - | 0.005532 | 0.009277 |
+
+### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
+
+Leakage (cell_leakage_power): 0.0218 nW.
+
+Worst delay at the mid table point: 0.6618 ns (A -> S).
+
+| arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
+|---|---|---|---|---|---|
+| A -> S | - | 0.1225 | 0.005277 | 0.6618 | 0.5394 |
+| B -> S | - | 0.1225 | 0.005277 | 0.6429 | 0.5307 |
+| CI -> S | - | 0.1225 | 0.005277 | 0.6161 | 0.5164 |
+| A -> CO | - | 0.1225 | 0.005244 | 0.3705 | 0.4542 |
+| B -> CO | - | 0.1225 | 0.005244 | 0.3616 | 0.4361 |
+| CI -> CO | - | 0.1225 | 0.005244 | 0.3476 | 0.4085 |
+
+Internal switching energy per output edge at the mid point (pJ):
+
+| arc | when | rise | fall |
+|---|---|---|---|
+| A -> S | - | 0.00943 | 0.003963 |
+| B -> S | - | 0.008981 | 0.003696 |
+| CI -> S | - | 0.007422 | 0.004495 |
+| A -> CO | - | 0.003963 | 0.00943 |
+| B -> CO | - | 0.003696 | 0.008981 |
+| CI -> CO | - | 0.004495 | 0.007422 |
+
+## Verification
+
+From `reports/signoff.md` and `reports/check_summary.md`.
+
+| check | result |
+|---|---|
+| Magic DRC | 0 |
+| KLayout DRC | 0 |
+| LVS | match |
+| pavelint check | all PASS |

@@ -1,0 +1,58 @@
+# pv_fill_1
+
+Class `CORE SPACER`. 0 input(s), 0 output(s).
+
+![pv_fill_1 layout](pv_fill_1.png)
+
+Layout from the built GDS, drawn with KLayout, kit layer properties sky130A.lyp.
+
+## Function
+
+No logic output.
+
+## Truth table
+
+No signal output.
+
+## Physical
+
+| quantity | value |
+|---|---|
+| width | 0.460 um (1 sites of 0.46 um) |
+| height | 2.38 um |
+| area | 1.0948 um2 |
+| transistors | 0 |
+
+## Pins
+
+| pin | direction | use | layer | C tt (fF) | C ss (fF) |
+|---|---|---|---|---|---|
+| VGND | inout | ground | met1 | - | - |
+| VPWR | inout | power | met1 | - | - |
+| VPB | inout | power | nwell | - | - |
+| VNB | inout | ground | pwell | - | - |
+
+## Timing and power
+
+### tt, 25 C, 1.80 V (`lib/pv_tt_025C_1v80.lib`)
+
+Leakage (cell_leakage_power): 0 nW.
+
+No timing arcs.
+
+### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
+
+Leakage (cell_leakage_power): 0 nW.
+
+No timing arcs.
+
+## Verification
+
+From `reports/signoff.md` and `reports/check_summary.md`.
+
+| check | result |
+|---|---|
+| Magic DRC | 0 |
+| KLayout DRC | 0 |
+| LVS | match (no devices) |
+| pavelint check | all PASS |
