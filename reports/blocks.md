@@ -11,7 +11,7 @@ Flow: OpenROAD (flow/pnr.tcl: kit tech LEF + lib/pv.lef, floorplan on pavel_site
 | support_chain | clean | 13 | 275.9 / 131.4 | 59.1 | 45% | 74.0 | 0 | 0 | 0 | match | 4.397 / 4.093 |
 | rca8_approx | **blocked**: not in lib/pv.lef: pv_fa_mirror; no build/gds: pv_fa_mirror; no CDL: pv_fa_mirror | | | | | | | | | | |
 | rca8_approx_ha | clean | 17 | 547.4 / 332.8 | 147.8 | 44% | 468.0 | 0 | 0 | 0 | match | 2.705 / 1.340 |
-| all_cells | FAIL | 24 | 626.2 / 394.1 | 177.4 | 45% | 825.4 | 5 | 27 | 4 | **mismatch** | 3.847 / 3.198 |
+| all_cells | FAIL | 24 | 882.4 / 602.1 | 177.4 | 29% | 916.7 | 5 | 14 | 2 | **mismatch** | 3.781 / 3.097 |
 | add16 | **blocked**: not in lib/pv.lef: pv_fa_mirror; no build/gds: pv_fa_mirror; no CDL: pv_fa_mirror | | | | | | | | | | |
 
 Utilisation = row-cell area / core area (taps and fillers not counted). WNS: all inputs and outputs constrained to a virtual clock of the block's period (input slew 50 ps, 10 fF output load), so WNS = period − worst in→out delay.
@@ -55,11 +55,11 @@ Timing (period 5.0 ns): worst arrival tt 2.2954 ns at s[7], ss 3.6598 ns at s[7]
 every row cell of lib/pv.lef at least once, generated from the LEF + CDLs
 
 Cells: pv_and2_1 ×1, pv_aoi21_1 ×1, pv_buf_2 ×1, pv_buf_4 ×1, pv_eta_csgc ×1, pv_eta_xor ×1, pv_fa_9t ×1, pv_fa_ama1 ×1, pv_fa_ama2 ×1, pv_fa_ama3 ×1, pv_fa_ama4 ×1, pv_fa_ama5 ×1, pv_ha ×1, pv_inv_1 ×1, pv_inv_2 ×1, pv_inv_4 ×1, pv_nand2_1 ×1, pv_nor2_1 ×1, pv_oai21_1 ×1, pv_or2_1 ×1, pv_tiehi_1 ×1, pv_tielo_1 ×1, pv_xnor2 ×1, pv_xor2 ×1.
-Floorplan: die `0 0 23.920 26.180`, core `2.760 2.380 21.160 23.800` (9 rows × 40 sites).
-Taps + fillers: 78 instances, 216.8 µm².
-DRC by rule: Magic {'Metal1 spacing < 0.14um (met1.2)': 27}, KLayout {'m1.2': 4}.
+Floorplan: die `0 0 28.520 30.940`, core `2.760 2.380 25.760 28.560` (11 rows × 50 sites).
+Taps + fillers: 138 instances, 424.8 µm².
+DRC by rule: Magic {'Metal1 spacing < 0.14um (met1.2)': 14}, KLayout {'m1.2': 2}.
 LVS report: `build/blocks/all_cells/signoff/all_cells.lvs.out`.
-Timing (period 5.0 ns): worst arrival tt 1.1526 ns at o_fa_ama3_s, ss 1.8021 ns at o_fa_ama3_s; WNS tt 3.8474, ss 3.1979 ns.
+Timing (period 5.0 ns): worst arrival tt 1.2192 ns at o_fa_ama3_s, ss 1.9029 ns at o_fa_ama3_s; WNS tt 3.7808, ss 3.0971 ns.
 
 ![all_cells](block_all_cells.png)
 
@@ -90,7 +90,7 @@ Probe in the last run (flow/synth.py `abc_probe`): Yosys `abc -liberty lib/pv_tt
 | support_chain | – | – | 1.18 | 0.16 | 1.52 | 5.18 | 1.22 | 0.07 | 0.12 | 0.30 | 9.80 |
 | rca8_approx | – | – | – | – | – | – | – | – | – | – | 0.00 |
 | rca8_approx_ha | – | – | 4.58 | 0.01 | 1.82 | 5.23 | 6.24 | 0.07 | 0.12 | 0.32 | 18.42 |
-| all_cells | 0.03 | – | 269.85 | 0.02 | 1.92 | 4.98 | 7.50 | 0.17 | 0.12 | 0.35 | 284.97 |
+| all_cells | 0.02 | – | 385.83 | 0.13 | 1.67 | 4.68 | 7.89 | 0.12 | 0.12 | 0.35 | 400.85 |
 | add16 | – | 0.17 | – | – | – | – | – | – | – | – | 0.36 |
 
 Inside OpenROAD:
@@ -99,6 +99,6 @@ Inside OpenROAD:
 |---|---|---|---|---|---|---|---|---|---|---|
 | support_chain | 0.026 | 0.002 | 0.000 | 0.005 | 0.010 | 0.085 | 0.774 | 0.006 | 0.002 | 0.009 |
 | rca8_approx_ha | 0.025 | 0.003 | 0.000 | 0.005 | 0.013 | 0.081 | 4.192 | 0.012 | 0.005 | 0.014 |
-| all_cells | 0.022 | 0.002 | 0.000 | 0.006 | 0.011 | 0.078 | 269.440 | 0.009 | 0.004 | 0.017 |
+| all_cells | 0.027 | 0.002 | 0.001 | 0.014 | 0.026 | 0.116 | 385.412 | 0.006 | 0.004 | 0.015 |
 
-Whole run: 313.6 s wall (8 CPUs visible; detailed_route and the KLayout deck use 2 threads).
+Whole run: 400.9 s wall (8 CPUs visible; detailed_route and the KLayout deck use 2 threads).
