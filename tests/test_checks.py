@@ -185,6 +185,35 @@ def test_pin_access_blocked_by_rail_and_mcon(real, tmp_path):
     assert rules == {"pin_access.met1_spacing", "pin_access.mcon_overlap"}
 
 
+def test_pin_access_escape_flags_boxed_pin_and_passes_ways_out(real, tmp_path):
+    m = _case(CASES / "pin_boxed_in.py")
+    # boxed in: only Y, only the escape rule, and the message names the blockers
+    vs = run(tmp_path / "boxed", dict(real, pv_inv_1=m.build(T)))
+    assert [(v.rule, v.cell) for v in vs] == [("pin_access.escape", "pv_inv_1")]
+    assert "pin Y" in vs[0].message and "left by met1 (0.265,1.105)" in vs[0].message
+    # clean: without the right post met1 leaves on the y=1.19 track to the right edge
+    vs = run(tmp_path / "edge", dict(real, pv_inv_1=m.build(T, m.BOX[:3])))
+    assert vs == [], "\n".join(v.line() for v in vs)
+    # via1 landing on the pad, posts closing both ways: fits at exactly 0.14 ...
+    posts = [(250, 1105, 390, 1460), (990, 1105, 1130, 1460)]
+    fit = [(515, 380, 1000, 920), (400, 1460, 1000, 2000)] + posts
+    vs = run(tmp_path / "via", dict(real, pv_inv_1=m.build(T, fit)))
+    assert vs == [], "\n".join(v.line() for v in vs)
+    # ... and not 5 nm closer (the mcon pad itself would still be clear)
+    tight = [(515, 380, 1000, 925)] + fit[1:]
+    vs = run(tmp_path / "tight", dict(real, pv_inv_1=m.build(T, tight)))
+    assert {v.rule for v in vs} == {"pin_access.escape"}
+
+
+def test_pin_access_escape_on_the_router_defect(real, tmp_path):
+    """The old pv_fa_ama1 met1 (router: DRVs at A and B) fails exactly at A and B;
+    the redrawn cell passes."""
+    m = _case(CASES / "fa_ama1_pins_boxed.py")
+    vs = run(tmp_path, dict(real, pv_fa_ama1=m.build(T)))
+    assert sorted(v.message.split(":")[0] for v in vs) == ["pin A", "pin B"]
+    assert {v.rule for v in vs} == {"pin_access.escape"}
+
+
 def test_lef_obs_and_missing_pin(real, tmp_path):
     inv = real["pv_inv_1"]
     text = macro_lef(inv, T)
