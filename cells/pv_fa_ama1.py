@@ -10,9 +10,13 @@ li1: CON along the lower p row from the INV pad (c2 strip down to c2 n, c1 p lo)
 p1 on the upper p row c2 -> c0; p2 on the lower p row k0 -> k2; SN from k2 n
 out right, up to the lower p row, over k3 p lo and k4 to the SG column and pad;
 B from a stub after the break along the gap to the Bs pad.
-met1 (LEF OBS): CON from c1 along a mid track (1.105-1.335) to the CONs pad;
+met1 (LEF OBS): CON from c1 along a mid track (1.12-1.335) to the CONs pad;
 CI from the CIc pad along the top (1.77-2.00) to the CIs pad; B from the Bc pad
-along the bottom (0.38-0.595) to the stub; n2 along the bottom k0 -> k3.
+along the bottom (0.38-0.58) to the stub (2.845-3.135); n2 along the bottom
+(0.38-0.58) k0 -> k3. The bars leave 0.54 um around the y=0.85 track at the A
+(2.53) and B (3.91) pins, room for the router's via1 landing (0.32 x 0.26 met1)
+with 0.14 on each side (pin_access.escape; the 0.51 um slot of the first
+drawing boxed A and B in: 5 router DRVs in the all_cells block).
 """
 from pavelint.stdcell import NLICON_Y, PLICON_HI, PLICON_LO, dedupe, frame
 
@@ -88,8 +92,8 @@ def build(t):
     li(C2 - 80, PLICON_HI[0], C0 + LC + 80, PLICON_HI[1])
     # ---- CON (met1): c1 -> mid track -> CONs pad
     mcon(C1, PLICON_LO[0])
-    m1(C1 - 60, 1105, C1 + LC + 60, PLICON_LO[1] + 30)
-    m1(C1 - 60, 1105, 4925, 1335)
+    m1(C1 - 60, 1120, C1 + LC + 60, PLICON_LO[1] + 30)
+    m1(C1 - 60, 1120, 4925, 1335)
     pad(4695, HIGH, CONS, 4915)
     li(4695, HIGH[0] - 80, 4695 + LC, HIGH[1] + 80)
     mcon(4695, 1030)
@@ -99,9 +103,9 @@ def build(t):
     li(1005, LOW[0] - 80, 1005 + LC, LOW[1] + 80)
     mcon(1005, LOW[0])
     m1(945, 380, 1235, LOW[1] + 30)
-    m1(945, 380, 3105, 595)
-    m1(2815, 380, 3105, 965)
-    mcon(2875, 765)
+    m1(945, 380, 3135, 580)
+    m1(2845, 380, 3135, 965)
+    mcon(2905, 765)
     b = li(2875, 765, 3995, 935)
     pad(3805, LOW, 3755, 4025)
     li(3805, LOW[0] - 80, 3805 + LC, LOW[1] + 80)
@@ -120,10 +124,10 @@ def build(t):
     pad(2445, LOW, AC, AS + 150)
     a = li(2445, LOW[0] - 80, 2445 + LC, LOW[1] + 80)
     # ---- n2: k0 n (li out right) and k3 n through met1 along the bottom
-    li(K0 - 80, NLICON_Y[0], 3475, 580)
-    mcon(3305, 410)
-    m1(3245, 380, 3535, 610)
-    m1(3245, 380, 4925, 595)
+    li(K0 - 80, NLICON_Y[0], 3535, 580)
+    mcon(3335, 410)
+    m1(3275, 380, 3565, 610)
+    m1(3275, 380, 4925, 580)
     li(K3, 280, K3 + LC, 610)
     mcon(K3, 410)
     m1(4635, 380, 4925, 610)
