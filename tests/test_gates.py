@@ -19,6 +19,8 @@ GATES = {
     "pv_oai21_1": (("A1", "A2", "B1"), "Y", lambda a1, a2, b1: not ((a1 or a2) and b1)),
     "pv_and2_1": (("A", "B"), "X", lambda a, b: a and b),
     "pv_or2_1": (("A", "B"), "X", lambda a, b: a or b),
+    "pv_nand3_1": (("A", "B", "C"), "Y", lambda a, b, c: not (a and b and c)),
+    "pv_nor3_1": (("A", "B", "C"), "Y", lambda a, b, c: not (a or b or c)),
 }
 
 
