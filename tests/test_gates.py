@@ -21,6 +21,7 @@ GATES = {
     "pv_or2_1": (("A", "B"), "X", lambda a, b: a or b),
     "pv_nand3_1": (("A", "B", "C"), "Y", lambda a, b, c: not (a and b and c)),
     "pv_nor3_1": (("A", "B", "C"), "Y", lambda a, b, c: not (a or b or c)),
+    "pv_mux2_1": (("A0", "A1", "S"), "X", lambda a0, a1, s: a1 if s else a0),
 }
 
 
