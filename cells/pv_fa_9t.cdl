@@ -13,6 +13,13 @@
 * Carry mux (2T): nfet(g=X) passes A when X=1; pfet(g=X) passes B when X=0.
 * Reduced swing: S and CO swing VGND+|Vtp| .. VPWR-Vtn worst case (a 0 through
 * a pfet, a 1 through an nfet); both need a restoring stage when cascaded.
+* Functional-check failure (measured, extracted R+C and this CDL agree): the degraded
+*   levels are slow tails, not wrong DC levels. DC op at ss: 0w settles at 0.33 V, 1w at
+*   1.20-1.26 V; after the check's 2 ns hold with 5 fF: 0w (0 through the hvt pfet) is
+*   0.88-0.94 V at tt/ss (limit 0.81/0.72), 1w 0.98-1.09 V tt, 0.77-1.00 V ss, and at ss
+*   CO for 011 is still 0.23 V (XN rises through nfets, X falls late, then the pfet).
+*   A structured search (no 0 through a pfet on S/CO; <=2 internal nodes; with and without
+*   keeper feedback, hold states counted) found no 9T or 10T adder meeting that.
 .subckt pv_fa_9t A B CI S CO VGND VNB VPB VPWR
 * XNOR module
 XMN1 XN CI B VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
