@@ -11,7 +11,11 @@
 #   PV_DIE        "x0 y0 x1 y1" um     PV_CORE  "x0 y0 x1 y1" um (origin on the 0.46 / 0.34 grid)
 # Optional:
 #   PV_LIBS       Liberty files, space separated (timing-driven steps and RCX/SPEF only when given)
-#   PV_TAP_DIST   tapcell -distance (um), default 6 -> taps every 12 um in a row
+#   PV_TAP_DIST   tapcell -distance (um): taps every 2*distance in a row, alternate rows offset
+#                 by distance; flow/run.py passes half the template's tap_pitch (cells/template.toml
+#                 [taps], whole sites: 28.98 um -> 14.49). Default 14.49. Every row also gets a tap
+#                 at each end (-endcap_master pv_tap_1), so no row starts or ends farther than one
+#                 pitch from a tap.
 #   PV_FILLERS    filler masters, largest first (default "pv_fill_4 pv_fill_2 pv_fill_1")
 #   PV_DENSITY    global_placement -density (default 0.6)
 #   PV_THREADS    detailed_route threads (default 2)
@@ -40,7 +44,7 @@ set out      [need PV_OUT]
 set die      [need PV_DIE]
 set core     [need PV_CORE]
 set libs     [env_or PV_LIBS ""]
-set tap_dist [env_or PV_TAP_DIST 6]
+set tap_dist [env_or PV_TAP_DIST 14.49]
 set fillers  [env_or PV_FILLERS "pv_fill_4 pv_fill_2 pv_fill_1"]
 set density  [env_or PV_DENSITY 0.6]
 set threads  [env_or PV_THREADS 2]
@@ -76,7 +80,9 @@ make_tracks met4 -x_offset 0.46 -x_pitch 0.92 -y_offset 0.46 -y_pitch 0.92
 make_tracks met5 -x_offset 1.70 -x_pitch 3.40 -y_offset 1.70 -y_pitch 3.40
 step floorplan
 
-tapcell -distance $tap_dist -tapcell_master $tap_master
+# taps at the template pitch; a tap at both ends of every row (the tap cell is its own
+# endcap), otherwise tapcell leaves up to 2*distance before the first tap of a row
+tapcell -distance $tap_dist -tapcell_master $tap_master -endcap_master $tap_master
 step tapcell
 
 # ---------------------------------------------------------------- power

@@ -38,7 +38,20 @@ RCX_RULES = "sky130A/libs.tech/openlane/rules.openrcx.sky130A.nom.magic"
 TAP, FILLERS = "pv_tap_1", ["pv_fill_4", "pv_fill_2", "pv_fill_1"]
 SITE_W, ROW_H = 0.46, 2.38
 MARGIN_X, MARGIN_Y = 6 * SITE_W, 7 * 0.34   # core origin on the 0.46 / 0.34 grid
-TAP_DIST = 6.0     # tapcell -distance: taps every 12 um in a row (LU.2/LU.3: < 15 um)
+
+
+def _template_taps() -> tuple[float, int]:
+    """(tapcell -distance in um, tap pitch in nm) from cells/template.toml [taps]:
+    the pitch in whole sites, as pavelint's tap_distance check and sign-off array use it."""
+    from pavelint.signoff.arrays import tap_pitch
+    from pavelint.template import load
+    pitch = tap_pitch(load(CELLS / "template.toml"))
+    return pitch / 2000.0, pitch
+
+
+# tapcell -distance: taps every 2*distance (= the template's tap pitch, 28.98 um) in a
+# row, alternate rows offset by distance, plus a tap at both row ends (flow/pnr.tcl)
+TAP_DIST, TAP_PITCH_NM = _template_taps()
 THREADS = 2
 
 
@@ -91,6 +104,31 @@ def check_cells(cells, lef_macros) -> None:
              and (CELLS / f"{c}.py").stat().st_mtime > LEF.stat().st_mtime]
     if stale:
         raise RuntimeError(f"lib/pv.lef older than cells/*.py for {stale}: run `make check` first")
+
+
+def tap_runs(def_path: Path, macros: dict) -> dict:
+    """From the routed DEF: per row, the widest stretch of the row (nm) not covered by a
+    tap cell, counting row ends as open. It must not exceed the room between two taps at
+    the template pitch (pitch - tap width), which is what keeps LU.2/LU.3 in range."""
+    text = def_path.read_text()
+    dbu = int(re.search(r"UNITS DISTANCE MICRONS (\d+)", text).group(1))
+    scale = 1000 / dbu
+    rows = [(round(float(m.group(1)) * scale), round(float(m.group(2)) * scale),
+             int(m.group(3)) * round(float(m.group(4)) * scale))
+            for m in re.finditer(r"^ROW \S+ \S+ (\S+) (\S+) \S+ DO (\d+) BY 1 STEP (\S+) \S+", text, re.MULTILINE)]
+    comp = text[text.index("COMPONENTS"):text.index("END COMPONENTS")]
+    taps = [(round(float(m.group(1)) * scale), round(float(m.group(2)) * scale))
+            for m in re.finditer(rf"-\s+\S+\s+{TAP}\b[^;]*?(?:PLACED|FIXED)\s+\(\s*(\S+)\s+(\S+)\s*\)", comp)]
+    tw = macros[TAP].width
+    worst, bare = 0, 0
+    for x0, y, w in rows:
+        xs = sorted(x for x, ty in taps if ty == y)
+        bare += not xs
+        edges = [x0] + [v for x in xs for v in (x, x + tw)] + [x0 + w]
+        worst = max(worst, max(b - a for a, b in zip(edges[::2], edges[1::2])))
+    room = TAP_PITCH_NM - tw
+    return {"pitch_nm": TAP_PITCH_NM, "room_nm": room, "widest_run_nm": worst, "rows": len(rows),
+            "taps": len(taps), "rows_without_tap": bare, "ok": bool(rows) and not bare and worst <= room}
 
 
 def floorplan(cell_area: float, widest: float, util: float) -> tuple[str, str, dict]:
@@ -219,6 +257,8 @@ def _run_block(b: Block, lef_macros: dict, res: dict) -> dict:
             wl += float(f[2])
     res["pnr"]["wire_length_um"] = round(wl, 3)
 
+    res["taps"] = tap_runs(wd / f"{b.name}.def", lef_macros)
+
     # ---- GDS
     gds = OUT / f"{b.name}.gds"
     t0 = time.perf_counter()
@@ -260,7 +300,7 @@ def _run_block(b: Block, lef_macros: dict, res: dict) -> dict:
     T["png"] = time.perf_counter() - t0
 
     T["total"] = time.perf_counter() - t_block
-    clean = (r.get("drvs") == 0 and md.count == 0 and kd.count == 0 and lv.ok)
+    clean = (r.get("drvs") == 0 and md.count == 0 and kd.count == 0 and lv.ok and res["taps"]["ok"])
     res["status"] = "clean" if clean else "FAIL"
     return res
 

@@ -1,6 +1,26 @@
 """Placements used for sign-off: every cell between two taps, and an
 abutment array in which every ordered pair of cells meets in each
-orientation, on rows that alternate N / FS so that rows share rails."""
+orientation, on rows that alternate N / FS so that rows share rails.
+
+Taps in the abutment array follow the template ([taps] tap_pitch, rounded
+down to whole sites, as pavelint.checks.tap_distance and the block flow use
+it): a tap starts every pitch at most, so the logic between two taps is at
+most ``pitch - tap width`` wide. A tap is inserted wherever the running row
+width since the last tap would exceed that room.
+
+An ordered pair (A, B) whose widths together exceed that room can never abut
+in a legal placement (there is no tap scheme of the template in which both
+fit between the same two taps), so it is placed as A | tap | B instead.
+This is not a waiver: A still meets B's neighbours and B meets A's in
+every other pair, both still meet the tap on each side (as in the
+sandwiches), and every orientation that can occur still occurs; only an
+abutment that a placer at the template pitch cannot produce is left out.
+``split_pairs`` lists those pairs; the sign-off report states how many.
+
+LU.2 / LU.3 (diffusion < 15 um from a tap) are checked by Magic's deck
+(sky130A.tech: reach grown from the tap contacts, 14.915 um); the kit's
+KLayout deck sky130A_mr.drc has no latch-up rule.
+"""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -8,8 +28,15 @@ from dataclasses import dataclass
 from ..geom import Cell
 from ..template import Template
 
-# start a new tap well before LU.2/LU.3's 15 um so every diffusion stays in reach
-TAP_EVERY = 12000
+
+def tap_pitch(t: Template) -> int:
+    """Tap-to-tap pitch of the template in nm, whole sites (as tap_distance uses it)."""
+    return (t.tap_pitch // t.site) * t.site
+
+
+def tap_room(t: Template, tap_width: int) -> int:
+    """Widest run of logic between two taps at the template pitch."""
+    return tap_pitch(t) - tap_width
 
 
 @dataclass(frozen=True)
@@ -37,17 +64,40 @@ def sandwiches(cells: list[Cell], t: Template, gap_rows: int = 3) -> tuple[list[
     return out, bands
 
 
-def pair_sequence(cells: list[Cell], t: Template) -> list[tuple[Cell, bool]]:
-    """(cell, mirrored_x) in an order where each ordered pair (A, B) of non-tap cells
-    meets as (N,N), (N,FN) and (FN,N); taps are inserted between pairs."""
+def _logic_and_tap(cells: list[Cell], t: Template):
     logic = sorted((c for c in cells if c.name != t.tap_cell), key=lambda c: c.name)
     tap = next(c for c in cells if c.name == t.tap_cell)
+    return logic, tap
+
+
+def split_pairs(cells: list[Cell], t: Template) -> list[tuple[str, str]]:
+    """Ordered pairs (A, B) that cannot both fit between two taps at the template
+    pitch and so are placed A | tap | B in the abutment array (never abut legally)."""
+    logic, tap = _logic_and_tap(cells, t)
+    room = tap_room(t, tap.width)
+    return [(a.name, b.name) for a in logic for b in logic if a.width + b.width > room]
+
+
+def pair_sequence(cells: list[Cell], t: Template) -> list[tuple[Cell, bool]]:
+    """(cell, mirrored_x) in an order where each ordered pair (A, B) of non-tap cells
+    meets as (N,N), (N,FN) and (FN,N); a tap is inserted wherever the logic since the
+    last tap would exceed the room between two taps at the template pitch, and a pair
+    too wide for that room is placed A | tap | B (see the module docstring)."""
+    logic, tap = _logic_and_tap(cells, t)
+    room = tap_room(t, tap.width)
     seq: list[tuple[Cell, bool]] = [(tap, False)]
     run = 0
     for ma, mb in ((False, False), (False, True), (True, False)):
         for a in logic:
             for b in logic:
-                if run + a.width + b.width > TAP_EVERY:
+                if a.width + b.width > room:
+                    if run + a.width > room:
+                        seq.append((tap, False))
+                        run = 0
+                    seq += [(a, ma), (tap, False), (b, mb)]
+                    run = b.width
+                    continue
+                if run + a.width + b.width > room:
                     seq.append((tap, False))
                     run = 0
                 seq += [(a, ma), (b, mb)]

@@ -13,7 +13,7 @@ from ..build import BuildError, atomic_write, cell_sources, load_cell, write_cel
 from ..geom import Cell, write_gds
 from ..template import Template
 from . import SignoffError, klayout, magic, netgen
-from .arrays import abutment_array, sandwiches
+from .arrays import abutment_array, sandwiches, split_pairs, tap_pitch
 
 
 @dataclass
@@ -128,6 +128,8 @@ def run_cells(cells: list[Cell], cdls: dict[str, Path], build: Path, t: Template
             recs[name].lvs = f.result()
     arrays["wall_s"] = time.time() - t0
     arrays["abut_cells"] = len(abut)
+    arrays["abut_pitch"] = tap_pitch(t)
+    arrays["abut_split"] = split_pairs(cells, t)
     return recs, arrays
 
 
@@ -141,9 +143,16 @@ def report(recs: dict[str, CellSignoff], arrays: dict, t: Template) -> str:
         r = recs[name]
         lines.append(f"| {name} | {r.magic_drc} | {r.klayout_drc} | {r.lvs} |")
     lines += ["", f"Abutment array ({arrays.get('abut_cells')} placements, every ordered pair in N/N, N/FN, FN/N, "
-              "rows alternating N/FS): "
+              f"rows alternating N/FS, a tap wherever the logic since the last tap would exceed the template's "
+              f"tap pitch of {arrays.get('abut_pitch', 0) / 1000:.2f} um; "
+              f"{len(arrays.get('abut_split', []))} ordered pairs too wide to fit together between two taps at that "
+              "pitch, which no legal placement can abut, are placed A | tap | B: not a waiver, every other "
+              "meeting and orientation is still placed): "
               f"Magic {arrays[('magic', 'abut')].count} errors, KLayout {arrays[('klayout', 'abut')].count} errors.",
               f"Sign-off wall time {arrays['wall_s']:.1f} s."]
+    if arrays.get("abut_split"):
+        lines += ["", "Pairs placed A | tap | B (widths together exceed the room between two taps): "
+                  + ", ".join(f"{a}/{b}" for a, b in arrays["abut_split"]) + "."]
     bad = [n for r in recs.values() for n in r.notes]
     for res in (arrays[("magic", "abut")], arrays[("klayout", "abut")]):
         bad += [f"abut {res.tool}: {e.rule} at {e.box_um}" for e in res.errors[:20]]
