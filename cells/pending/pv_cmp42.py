@@ -1,6 +1,6 @@
 """pv_cmp42: exact 4:2 compressor, two flattened 28T mirror full adders (56 transistors).
   FA a: (X1, X2, X3) -> S1 (internal), COUT      FA b: (S1, X4, CIN) -> SUM, CARRY
-  40 sites = 18.40 x 2.38 um = 43.79 um2.
+  42 sites = 19.32 x 2.38 um = 45.98 um2.
 
 Column order (n-side nodes; the p side mirrors them: GND/VPWR, nK/pK, outputs shared):
   COUT inv : COUT -CON_a- GND
@@ -63,8 +63,8 @@ ROUTE = {
     'b': "COUT . CON_a . X3 X3 X3 . X2 X2 X2 . X1 X1 X1 . X2 X2 X2 . X1 X1 X1 . X2 . X3 . CON_a CON_a CON_a . X3 . SN_a SN_a . S1 . CARRY . . CON_b . S1 . CIN CIN CIN . X4 . S1 S1 S1 . X4 X4 X4 . S1 S1 S1 . X4 . CIN . CON_b CON_b CON_b . CIN . SN_b . SUM",
     'a': "COUT . CON_a CON_a CON_a CON_a CON_a CON_a CON_a . . . . . X1 X1 X1 X1 X1 X1 X1 . . . . . n5_a n5_a n5_a n5_a n5_a n5_a . . . . . S1 S1 S1 S1 S1 S1 S1 S1 . n2_b n2_b n2_b n2_b n2_b n2_b n2_b n2_b n2_b n2_b . . X4 X4 X4 X4 X4 X4 X4 . . . . SN_b SN_b SN_b SN_b SN_b SN_b . SUM",
     'nli': "COUT . . . . n2_a n2_a . CON_a . . . . . . n2_a . . . n5_a . . . n5_a n5_a n5_a n5_a . SN_a SN_a . n5_a . . . . S1 S1 . CARRY CARRY . . . . n2_b n2_b . CON_b . . . . . . n2_b . . . n5_b . . . . . . . . SN_b SN_b . n5_b . . . . SUM",
-    'T4': ". . CON_a CON_a CON_a . CON_a CON_a . CON_a CON_a CON_a CON_a CON_a CON_a CON_a CON_a CON_a . p5_a p5_a p5_a p5_a p5_a p5_a p5_a p5_a p5_a p5_a p5_a p5_a p5_a . . . . . . . . . . . . . . p2_b p2_b p2_b p2_b p2_b p2_b p2_b p2_b p2_b p2_b . . . . . . . . . . SN_b SN_b SN_b SN_b SN_b SN_b SN_b SN_b SN_b . .",
-    'Mhi': ". . CON_a . CON_a CON_a CON_a . X2 X2 X2 X2 X2 X2 X2 X2 . CON_a CON_a CON_a CON_a CON_a CON_a CON_a CON_a CON_a CON_a CON_a CON_a . . . . . . . . . . . . . . . . . . . CIN CIN CIN CIN CIN CIN CIN CIN CIN CIN CIN CIN CIN CIN CIN CIN CIN CIN CIN CIN CIN CIN CIN CIN CIN . SN_b . .",
+    'T4': ". . CON_a CON_a CON_a CON_a CON_a CON_a . CON_a CON_a CON_a CON_a CON_a CON_a CON_a CON_a CON_a . p5_a p5_a p5_a p5_a p5_a p5_a p5_a p5_a p5_a p5_a p5_a p5_a p5_a . . . . . . . . . . . . . . p2_b p2_b p2_b p2_b p2_b p2_b p2_b p2_b p2_b p2_b . . . . . . . . . . SN_b SN_b SN_b SN_b SN_b SN_b SN_b SN_b SN_b . .",
+    'Mhi': ". . CON_a . . . . . X2 X2 X2 X2 X2 X2 X2 X2 . CON_a CON_a CON_a CON_a CON_a CON_a CON_a CON_a CON_a CON_a CON_a CON_a . . . . . . . . . . . . . . . . . . . CIN CIN CIN CIN CIN CIN CIN CIN CIN CIN CIN CIN CIN CIN CIN CIN CIN CIN CIN CIN CIN CIN CIN CIN CIN . SN_b . .",
     'Mmid': ". . CON_a . X3 . . . X2 . . . . . . X2 X2 X2 X2 X2 X2 X2 X2 X2 X2 . X3 . CON_a . . X3 X3 . . SN_a . . . CARRY . CON_b CON_b . S1 . . . CIN . . . S1 . S1 S1 S1 S1 S1 S1 S1 . . . . . CIN . CON_b . . . CIN . SN_b . .",
     'Mlo': ". . . . X3 X3 X3 X3 X3 X3 X3 X3 X3 X3 X3 X3 X3 X3 X3 X3 X3 X3 X3 X3 X3 X3 X3 X3 X3 X3 X3 X3 . . . SN_a . . . CARRY . CON_b . . S1 S1 S1 S1 S1 S1 S1 S1 S1 . . . CON_b CON_b CON_b CON_b CON_b CON_b CON_b CON_b CON_b CON_b CON_b CON_b CON_b . . . . . . . .",
     'T1': ". . . . . . n2_a n2_a n2_a n2_a n2_a n2_a n2_a n2_a n2_a n2_a . . . n5_a n5_a n5_a n5_a n5_a . . . . . SN_a SN_a SN_a SN_a SN_a SN_a SN_a . . . CARRY . CON_b CON_b CON_b CON_b CON_b CON_b CON_b CON_b CON_b CON_b CON_b CON_b CON_b CON_b CON_b CON_b . . n5_b n5_b n5_b n5_b n5_b n5_b n5_b n5_b n5_b n5_b n5_b n5_b n5_b . . . . .",
@@ -141,7 +141,7 @@ def _col_shapes(cols, occ, vias, pins):
                 S.append(('mcon', -85, 85, VIAY[a][0], VIAY[a][1], None))
         if i in kinds:
             y = {'in': 1190, 'hi': 1870, 'lo': 510}[kinds[i]]
-            S.append(('keep', -PIN_TOL - 145, PIN_TOL + 145, y - 115, y + 115, None))
+            S.append(('keep', -PIN_TOL - 160, PIN_TOL + 160, y - 130, y + 130, None))
     return out
 
 
@@ -289,7 +289,10 @@ def build(t):
                 sh.append(('li1', x - 165, py0, x + 165, LIY['pli'][1], _pnode(n)))
                 if kinds.get(i) == 'hi':
                     pinrect[i] = sh[-1]
-    c.box('npc', 0, PADLIC[0] - 100, W, PADLIC[1] + 100)
+    # NPC ends npc.2 (0.27) inside the cell sides: the band (0.995..1.365) is not at the
+    # library's NPC height, and a neighbour's band reaching the shared edge at another
+    # height would leave npc.1 slivers (KLayout, abutment array)
+    c.box('npc', 270, PADLIC[0] - 100, W - 270, PADLIC[1] + 100)
     colsh = _col_shapes(cols, occ, VIAS, PINS)
     for i in range(X):
         for (L, a0, a1, y0, y1, n) in colsh[i]:

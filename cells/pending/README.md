@@ -1,16 +1,25 @@
-# Netlists whose layout is not drawn yet
+# Cells that are not signed off yet
 
-`pv_fa_mirror.cdl` (28T conventional mirror adder with output inverters) and `pv_cmp42.cdl`
-(exact 4:2 compressor, two flattened mirror adders) are hand-written netlists that the
-switch-level enumeration and the error analysis use (`pavelint.arith`), but they have no
-layout source yet, so they are not library cells: no LEF, Liberty or sign-off. Three drawing
-attempts of the mirror adder in the 2.38 µm row ran out of li1/met1 routing lanes (the notes
-of the attempts are in the closing note of the session); a cell moves up to `cells/` when its
-`NAME.py` is signed off.
+`pv_cmp42.cdl` (exact 4:2 compressor, two flattened mirror adders) is a hand-written netlist
+that the switch-level enumeration and the error analysis use (`pavelint.arith`); while its layout
+waits here it is not a library cell: no LEF, Liberty or sign-off. (`pv_fa_mirror` has moved to
+`cells/`.) A cell moves up to `cells/` when its `NAME.py` is signed off.
 
-`pv_cmp42.py` is a drawn layout (40 sites, 18.40 × 2.38 µm = 43.8 µm²): between taps it is
-Magic/KLayout clean and matches its CDL in LVS, but two of them side by side in the abutment
-array put diffusion more than 15 µm from a tap (LU.2/LU.3, 72 Magic errors), and a 40-site
-cell does not fit between the blocks' taps (12 µm apart). It waits here until it is narrower
-than about 32 sites or the tap scheme is settled; move it (with its CDL) to `cells/` to
-build it.
+`pv_cmp42.py` is a drawn layout (42 sites, 19.32 × 2.38 µm): between taps it is Magic/KLayout
+clean and matches its CDL in LVS. The tap scheme is settled: the sign-off abutment array
+(`pavelint/signoff/arrays.py`) and the block flow (`flow/pnr.tcl`, `flow/run.py`) now place taps at
+the template's `tap_pitch` (29 µm → 28.98 µm in whole sites, room 28.52 µm between two taps), so a
+pv_cmp42 fits between taps; two of them never abut (36.8 µm > room) and the array places that pair
+as A | tap | B. With pv_cmp42 in the array, Magic reports 0 errors (LU.2/LU.3 included; Magic grows
+the tap contacts by 14.915 µm, so the pitch could go up to ≈ 30.0 µm with pv_tap_1).
+
+It still waits here because `pavelint check` fails `pin_access.escape` on X1, X2 and X4: the
+gate pads sit on the Mmid met1 lane, and the met1 lane above them (Mhi: X2's bar over cols 8–15
+in adder a, CIN's bar over cols 48–72 in adder b) leaves no room for a via1 landing or a met1
+way out. Fixing it needs a new lane assignment of both adders (the original came from a z3
+search that is not in the repository). Done so far: X3 and CIN pass (CON_a stays on T4 over
+col 5 instead of dropping to Mhi; pin columns keep a via1 landing, not just the mcon pad, clear
+in the compaction, which widened the cell from 40 to 42 sites), and the NPC band ends 0.27 inside
+the cell sides, because at its height (0.995–1.365) it left npc.1 slivers against every
+neighbour whose band reached the shared edge (222 KLayout npc.1 errors in the abutment array).
+Move it (with its CDL) to `cells/` once `pavelint check` passes.
