@@ -80,6 +80,7 @@ class Spec:
     pins: list[tuple[str, int, str]]          # (name, column, 'INPUT'|'OUTPUT')
     occ: dict = field(default_factory=dict)   # (layer, lane, col) -> net
     vias: set = field(default_factory=set)    # (lane, col)
+    pin_e: dict = field(default_factory=dict)  # pin column -> label x minus pad centre
 
 
 def parse(name: str, text: str, pins: list[tuple[str, str]]) -> Spec:
@@ -131,7 +132,7 @@ def _terminals(spec: Spec):
     return fixed
 
 
-def route(spec: Spec, pin_cols: dict[str, int], iters: int = 60, adj: float = 2.0, seed: int = 0) -> None:
+def route(spec: Spec, pin_cols: dict[str, int], iters: int = 150, adj: float = 2.0, seed: int = 0) -> None:
     """Negotiated-congestion routing of every multi-terminal net on the lane grid."""
     X = len(spec.cols)
     fixed = _terminals(spec)
@@ -163,6 +164,43 @@ def route(spec: Spec, pin_cols: dict[str, int], iters: int = 60, adj: float = 2.
         if k in VIA_LANES:
             yield (1 - L, k, i), 1.5
 
+    # width model: the spacing each lane piece would force on its neighbouring columns
+    spec.occ, spec.vias = dict(fixed), set()
+    base = [col_shapes(spec, i) for i in range(X)]
+    dcur = [_pair_distance(spec.cols, base, i, i + 1) for i in range(X - 1)]
+
+    def piece(node, net):
+        L, k, i = node
+        if L == 0:
+            col = spec.cols[i]
+            o = col.pad_dx if col.pad and k in (1, 2, 3) else 0
+            y0, y1 = LIY[LI[k]]
+            return ("li1", o - 85, o + 85, y0, y1, net)
+        y0, y1 = M1Y[M1[k]]
+        return ("met1", -70, 70, y0, y1, net)
+
+    def widen(node, net, use):
+        L, k, i = node
+        p = piece(node, net)
+        tot = 0
+        for j in (i - 1, i + 1):
+            if not 0 <= j < X:
+                continue
+            others = [piece(q, n) for q in ((0, kk, j) for kk in range(5))
+                      for n in use.get(q, ()) if n != net and q not in fixed]
+            others += [piece(q, n) for q in ((1, kk, j) for kk in range(5))
+                       for n in use.get(q, ()) if n != net]
+            need = 0
+            for sh in base[j] + others:
+                c = _conflict(sh, p) if j < i else _conflict(p, sh)
+                if c is not None:
+                    need = max(need, c)
+            tot += max(0, need - dcur[min(i, j)])
+        col = spec.cols[i]
+        if L == 0 and k in (1, 3) and col.pad and col.pad_net != net:
+            tot += 160               # the pad loses its tall li1 and grows 80 on both sides
+        return tot
+
     hist: dict = {}
     owner_of = dict(fixed)
     order = sorted(nets, key=lambda n: -len(nets[n]))
@@ -179,6 +217,7 @@ def route(spec: Spec, pin_cols: dict[str, int], iters: int = 60, adj: float = 2.
         for net in order:
             for nd in result.get(net, ()):
                 use[nd].discard(net)
+            wcache: dict = {}
             tree = {nets[net][0]}
             todo = set(nets[net][1:]) - tree
             while todo:
@@ -201,13 +240,12 @@ def route(spec: Spec, pin_cols: dict[str, int], iters: int = 60, adj: float = 2.
                         if m in blocked:
                             continue
                         c = w + hist.get(m, 0.0) + pres * len(use.get(m, set()) - {net})
-                        # a different net in the neighbouring column of this lane costs width
-                        L, k, i = m
-                        for j in (i - 1, i + 1):
-                            q = (L, k, j)
-                            oo = owner_of.get(q)
-                            if (oo and oo != net and oo not in SUPPLY) or (use.get(q, set()) - {net}):
-                                c += adj
+                        # width the piece would add between this column and its neighbours
+                        if m not in fixed:
+                            key = (m, net)
+                            if key not in wcache:
+                                wcache[key] = widen(m, net, use)
+                            c += adj * wcache[key] / 100.0
                         nd2 = d + c
                         if nd2 < dist.get(m, 1e18):
                             dist[m] = nd2
@@ -227,7 +265,7 @@ def route(spec: Spec, pin_cols: dict[str, int], iters: int = 60, adj: float = 2.
         if not over:
             break
         for nd in over:
-            hist[nd] = hist.get(nd, 0.0) + 1.0
+            hist[nd] = hist.get(nd, 0.0) + 2.0
     else:
         raise LaneError(f"{spec.name}: routing did not converge ({len(over)} shared nodes)")
     occ = {nd: net for nd, net in fixed.items()}
@@ -299,10 +337,12 @@ def col_shapes(spec: Spec, i: int):
     for name, c, d in spec.pins:
         if c == i:
             dx = col.pad_dx if col.pad else 0
-            # the router's via1 landing on the pin (M1M2_PR: 320 x 260) wherever the label goes
-            S.append(("keep", dx - PIN_TOL - 160, dx + PIN_TOL + 160, PIN_Y - 130, PIN_Y + 130, name))
-            if col.kind == "c" and not col.pad:
-                S.append(("li1", -165, 165, LIY["b"][0], LIY["b"][1], name))
+            e = spec.pin_e.get(i)
+            lo, hi = (-PIN_TOL, PIN_TOL) if e is None else (e, e)
+            # the router's via1 landing on the pin (M1M2_PR: 320 x 260) at the label
+            S.append(("keep", dx + lo - 160, dx + hi + 160, PIN_Y - 130, PIN_Y + 130, name))
+            if col.kind == "c" and not col.pad:     # output strip: room for the mcon at the label
+                S.append(("li1", min(0, lo) - 85, max(0, hi) + 85, LIY["b"][0], LIY["b"][1], name))
     return S
 
 
@@ -325,12 +365,57 @@ def _conflict(a, b):
     return s + a[2] - b[1]
 
 
+def _pair_distance(cols, sh, i, j) -> int:
+    """Centre distance that columns i < j need between themselves alone."""
+    ki, kj = cols[i].kind, cols[j].kind
+    d = 0
+    if (ki == "c") != (kj == "c") and "|" not in (ki, kj):
+        d = 210
+    if ki == "c" and kj == "c":
+        d = 520 if any(cols[m].kind == "|" for m in range(i + 1, j)) else 170
+    for a in sh[i]:
+        for b in sh[j]:
+            need = _conflict(a, b)
+            if need is not None:
+                d = max(d, need)
+    return d
+
+
+def _track(t, x: int) -> int:
+    """Smallest pin track x >= x - PIN_TOL."""
+    return t.track_x0 + -(-(x - PIN_TOL - t.track_x0) // t.track_dx) * t.track_dx
+
+
 def compact(spec: Spec, t) -> list[int]:
+    """Column centres, left to right; pin columns also fix their label offset."""
     cols = spec.cols
-    sh = [col_shapes(spec, i) for i in range(len(cols))]
     pincols = {c for _, c, _ in spec.pins}
+    for j in pincols:
+        spec.pin_e.pop(j, None)
+    sh = [col_shapes(spec, i) for i in range(len(cols))]
     xs: list[int] = []
-    for j, col in enumerate(cols):
+    for j in range(len(cols)):
+        x = _place(spec, t, sh, xs, j)
+        if j in pincols:
+            dx = cols[j].pad_dx if cols[j].pad else 0
+            while True:
+                tr = _track(t, x + dx)
+                if tr - (x + dx) > PIN_TOL:       # next track too far right: move the column
+                    x = tr - dx - PIN_TOL
+                spec.pin_e[j] = tr - (x + dx)
+                sh[j] = col_shapes(spec, j)
+                x2 = _place(spec, t, sh, xs, j)
+                if x2 <= x:
+                    break
+                x = x2
+        xs.append(x)
+    return xs
+
+
+def _place(spec: Spec, t, sh, xs, j) -> int:
+    cols = spec.cols
+    col = cols[j]
+    if True:
         x = 0
         for s in sh[j]:                  # half spacing to the cell's left edge
             if s[0] in HALF:
@@ -354,13 +439,7 @@ def compact(spec: Spec, t) -> list[int]:
                         d = max(d, need)
             if d:
                 x = max(x, xs[i] + d)
-        if j in pincols:
-            dx = col.pad_dx if col.pad else 0
-            tr = t.track_x0 + -(-(x + dx - PIN_TOL - t.track_x0) // t.track_dx) * t.track_dx
-            if tr > x + dx + PIN_TOL:
-                x = tr - dx - PIN_TOL
-        xs.append(-(-x // 5) * 5)
-    return xs
+    return -(-x // 5) * 5
 
 
 def _close(shapes):
@@ -419,6 +498,25 @@ def choose_pads(spec: Spec) -> None:
         col.pad_dx = 60 if lg and not rg else -60 if rg and not lg else 0
 
 
+def lean_pads(spec: Spec, t, fixed: set = frozenset(), tries: int = 40) -> None:
+    """After routing: move free pad licons by -60/0/+60 where that narrows the cell
+    (deterministic pseudo-random search; pads beside a series gate keep their lean)."""
+    import random
+    rng = random.Random(7)
+    cols = spec.cols
+    free = [i for i, c in enumerate(cols) if c.kind == "g" and i not in fixed
+            and not (i > 0 and cols[i - 1].kind in "gh") and not (i + 1 < len(cols) and cols[i + 1].kind in "gh")]
+    best = (compact(spec, t)[-1], {i: cols[i].pad_dx for i in free})
+    for _ in range(tries if free else 0):
+        for i in free:
+            cols[i].pad_dx = rng.choice((-60, 0, 60))
+        w = compact(spec, t)[-1]
+        if w < best[0]:
+            best = (w, {i: cols[i].pad_dx for i in free})
+    for i, dx in best[1].items():
+        cols[i].pad_dx = dx
+
+
 def pick_pins(spec: Spec) -> dict[str, int]:
     """Input pins on a pad of their net near the cell's middle-out order; outputs on
     their contact column. Returns net -> column."""
@@ -435,13 +533,65 @@ def pick_pins(spec: Spec) -> dict[str, int]:
     return out
 
 
+def format_route(spec: Spec) -> dict[str, str]:
+    """The routing as text: one row per lane, one token per column ('.' empty,
+    a trailing '*' marks an mcon at that li1 lane)."""
+    out = {}
+    X = len(spec.cols)
+    for L, names in ((1, M1), (0, LI)):
+        for k, lane in enumerate(names):
+            row = []
+            for i in range(X):
+                n = spec.occ.get((L, k, i))
+                tok = "." if n is None or (L == 0 and _fixed_node(spec, k, i)) else n
+                if L == 0 and (k, i) in spec.vias:
+                    tok += "*"
+                row.append(tok)
+            out[lane] = " ".join(row)
+    return out
+
+
+def _fixed_node(spec: Spec, k: int, i: int) -> bool:
+    col = spec.cols[i]
+    return (col.kind == "c" and k in (0, 4)) or (col.pad and k == 2)
+
+
+def load_route(spec: Spec, table: dict[str, str]) -> None:
+    occ = _terminals(spec)
+    vias = set()
+    X = len(spec.cols)
+    for L, names in ((1, M1), (0, LI)):
+        for k, lane in enumerate(names):
+            toks = table[lane].split()
+            if len(toks) != X:
+                raise LaneError(f"{spec.name}: route lane {lane} has {len(toks)} columns, not {X}")
+            for i, tok in enumerate(toks):
+                if tok.endswith("*"):
+                    vias.add((k, i))
+                    tok = tok[:-1]
+                if tok not in (".", ""):
+                    if (L, k, i) in occ and occ[(L, k, i)] != tok:
+                        raise LaneError(f"{spec.name}: route puts {tok} on {occ[(L, k, i)]} at {lane} column {i}")
+                    occ[(L, k, i)] = tok
+    for name, ci, _ in spec.pins:
+        if spec.cols[ci].kind == "c":
+            for k in range(5):
+                occ[(0, k, ci)] = name
+    spec.occ, spec.vias = occ, vias
+
+
 def build(t, spec: Spec, pin_cols: dict[str, int], adj: float = 2.0, seed: int = 0,
-          pad_dx: dict[int, int] | None = None) -> Cell:
+          pad_dx: dict[int, int] | None = None, table: dict[str, str] | None = None) -> Cell:
+    """Route (or take a stored route table), compact and draw the cell."""
     choose_pads(spec)
     for i, dx in (pad_dx or {}).items():
         spec.cols[i].pad_dx = dx
     spec.pins = [(n, pin_cols[n], d) for n, _, d in spec.pins]
-    route(spec, pin_cols, adj=adj, seed=seed)
+    if table is None:
+        route(spec, pin_cols, adj=adj, seed=seed)
+        lean_pads(spec, t, fixed=set(pad_dx or ()))
+    else:
+        load_route(spec, table)
     xs = compact(spec, t)
     cols = spec.cols
     shapes = []
@@ -470,7 +620,9 @@ def build(t, spec: Spec, pin_cols: dict[str, int], adj: float = 2.0, seed: int =
             seg = []
         else:
             seg.append(i)
-    c.box("npc", 0, PADLIC[0] - 100, W, PADLIC[1] + 100)
+    # one NPC band over every pad, full width; it also covers the 0.745..1.22 band of the
+    # stdcell-drawn cells so that NPC merges across any abutment (npc.1)
+    c.box("npc", 0, 745, W, PADLIC[1] + 100)
     fixed_layers = ("licon1", "mcon")
     for s in shapes:
         if s[0] in fixed_layers:
@@ -483,8 +635,11 @@ def build(t, spec: Spec, pin_cols: dict[str, int], adj: float = 2.0, seed: int =
             c.box(s[0], s[1], s[2], s[3], s[4])
     for name, i, d in spec.pins:
         x = xs[i] + (cols[i].pad_dx if cols[i].pad else 0)
-        tx = t.track_x0 + -(-(x - PIN_TOL - t.track_x0) // t.track_dx) * t.track_dx
+        tx = x + spec.pin_e[i]
         # the pin shape: the pad (or output strip) at lane b, wide enough for the mcon
-        r = c.box("li1", x - 165, LIY["b"][0], x + 165, LIY["b"][1])
+        if cols[i].pad:
+            r = c.box("li1", x - 165, LIY["b"][0], x + 165, LIY["b"][1])
+        else:
+            r = c.box("li1", min(x, tx) - 85, LIY["b"][0], max(x, tx) + 85, LIY["b"][1])
         c.pin(name, r, tx, PIN_Y, d)
     return c

@@ -26,3 +26,32 @@ Draw with `pavelint.stdcell` so that the rule-bound numbers live in one place:
 
 Check a cell with `pavelint check` and `pavelint signoff` (Magic DRC full, the kit's KLayout deck,
 netgen LVS against the CDL).
+
+## Dense cells from a column list (`pavelint.lanecell`)
+
+For cells with many transistors (`pv_fa_mirror`) the drawing is generated from data:
+
+- **Columns.** One diffusion strip per side follows an Euler path that the n and p networks
+  share: `c:N/P` a contact (n node / p node, `c:GND` = VGND below, VPWR above), `g:NET` a
+  gate with its own poly pad in the n/p gap, `h:NET` a gate without pad joined by a poly
+  bridge to the same-net gate on the other side of one contact column (the pad sits over
+  that column), `|` a diffusion break. The pdiff band sits at the top of the template's
+  range (1.505–2.145) so that the gap is 0.85 tall.
+- **Lanes.** li1 `nli a b c pli`, met1 `T1 Mlo Mmid Mhi T4`, mcon at nli/T1, b/Mmid,
+  pli/T4 (y values in the module docstring). Each lane pair is one spacing apart, so the
+  shapes of one column never conflict with each other.
+- **Routing.** Either a stored table (one row per lane, one token per column, `*` = mcon)
+  or the router: negotiated congestion on the column × lane grid, with a cost for the
+  width each piece would force between neighbouring columns. Pins sit on the y = 1.19
+  track of a pad (inputs) or of the output contact column, with the router's via1
+  landing (320 × 260) kept 0.14 from all met1.
+- **Compaction.** Every column goes to the smallest x that keeps every spacing to all
+  columns on its left (li.3, m1.2, poly.2, licon, mcon, licon.11 gate to contact,
+  difftap.3 across a break); pin columns also put their label on an x track. Same-net
+  li1/met1/poly is merged and gaps below the spacing are filled (no notches).
+- **li.5.** 0.08 of li1 beyond a licon on two opposite sides: contacts extend along y,
+  pads along x (0.33 wide) or along y over lanes a and c where those are free or their own.
+
+`tools/fa_mirror_search.py` enumerates the Euler paths of the mirror adder (every order of
+the series stacks), ranks them by a device-only compaction, routes the best with every pin
+choice and prints the narrowest cell's table.
