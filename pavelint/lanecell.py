@@ -320,8 +320,10 @@ def col_shapes(spec: Spec, i: int):
         if m and not (col.kind == "c" and k in (0, 4)) and not (col.pad and k == 2):
             S.append(("li1", ok - 85, ok + 85, LIY[lane][0], LIY[lane][1], m))
         if m and k < 4 and occ.get((0, k + 1, i)) == m:
-            ok = o if k in (1, 2) else 0
-            S.append(("li1", ok - 85, ok + 85, LIY[lane][1] - 10, LIY[LI[k + 1]][0] + 10, m))
+            # a connector between a shifted lane (a, b, c) and an unshifted one (nli, pli)
+            # covers both x ranges so that no li1 narrower than li.1 is left
+            lo, hi = (o, o) if k in (1, 2) else (min(0, o), max(0, o))
+            S.append(("li1", lo - 85, hi + 85, LIY[lane][1] - 10, LIY[LI[k + 1]][0] + 10, m))
     for k, lane in enumerate(M1):
         m = occ.get((1, k, i))
         if m:

@@ -116,7 +116,7 @@ def deck(corner: str, logic: list[LogicCase], others: dict[str, tuple[Path, str]
     vdd = c.vdd
     lines = [f"* pavelint functional check, corner {corner}",
              f'.lib "{model_lib()}" {c.models}', f".temp {c.temp}",
-             ".option method=gear", f"VDD vpwr 0 {vdd}"]
+             ".option method=gear klu", f"VDD vpwr 0 {vdd}"]
     incs = {str(lc.netlist) for lc in logic} | {str(p) for p, _ in others.values()}
     lines += [f'.include "{p}"' for p in sorted(incs)]
     probes = []
