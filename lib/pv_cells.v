@@ -224,14 +224,14 @@ module pv_fa_ama1 (
     assign CO = (A&CI)|(B);
 `ifndef FUNCTIONAL
     specify
-        if (B == 1'b0 && CI == 1'b1) (A => S) = (465, 320);  // negative_unate
+        if (B == 1'b0 && CI == 1'b1) (A => S) = (465, 319);  // negative_unate
         if (B == 1'b1 && CI == 1'b1) (A => S) = (264, 294);  // positive_unate
         (A => CO) = (244, 352);  // positive_unate
-        if (A == 1'b0 && CI == 1'b1) (B => S) = (491, 329);  // negative_unate
+        if (A == 1'b0 && CI == 1'b1) (B => S) = (490, 329);  // negative_unate
         if (A == 1'b1 && CI == 1'b1) (B => S) = (256, 261);  // positive_unate
-        (B => CO) = (220, 378);  // positive_unate
+        (B => CO) = (220, 377);  // positive_unate
         (CI => S) = (277, 217);  // positive_unate
-        (CI => CO) = (239, 303);  // positive_unate
+        (CI => CO) = (238, 303);  // positive_unate
     endspecify
 `endif
 endmodule
@@ -358,6 +358,48 @@ module pv_fa_ama5 (
     specify
         (A => CO) = (169, 162);  // positive_unate
         (B => S) = (169, 162);  // positive_unate
+    endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module pv_fa_mirror (
+    A, B, CI, S, CO
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input  A;
+    input  B;
+    input  CI;
+    output S;
+    output CO;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+    assign S = (~A&~B&CI)|(~A&B&~CI)|(A&~B&~CI)|(A&B&CI);
+    assign CO = (A&B)|(A&CI)|(B&CI);
+`ifndef FUNCTIONAL
+    specify
+        if (B == 1'b0 && CI == 1'b0) (A => S) = (245, 431);  // positive_unate
+        if (B == 1'b0 && CI == 1'b1) (A => S) = (521, 363);  // negative_unate
+        if (B == 1'b1 && CI == 1'b0) (A => S) = (498, 400);  // negative_unate
+        if (B == 1'b1 && CI == 1'b1) (A => S) = (282, 321);  // positive_unate
+        (A => CO) = (265, 365);  // positive_unate
+        if (A == 1'b0 && CI == 1'b0) (B => S) = (238, 412);  // positive_unate
+        if (A == 1'b0 && CI == 1'b1) (B => S) = (508, 376);  // negative_unate
+        if (A == 1'b1 && CI == 1'b0) (B => S) = (479, 407);  // negative_unate
+        if (A == 1'b1 && CI == 1'b1) (B => S) = (283, 285);  // positive_unate
+        (B => CO) = (262, 360);  // positive_unate
+        if (A == 1'b0 && B == 1'b0) (CI => S) = (265, 443);  // positive_unate
+        if (A == 1'b0 && B == 1'b1) (CI => S) = (470, 374);  // negative_unate
+        if (A == 1'b1 && B == 1'b0) (CI => S) = (466, 355);  // negative_unate
+        if (A == 1'b1 && B == 1'b1) (CI => S) = (282, 347);  // positive_unate
+        (CI => CO) = (255, 335);  // positive_unate
     endspecify
 `endif
 endmodule
@@ -513,6 +555,35 @@ endmodule
 `endcelldefine
 
 `celldefine
+module pv_mux2_1 (
+    A0, A1, S, X
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input  A0;
+    input  A1;
+    input  S;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+    assign X = (A0&~S)|(A1&S);
+`ifndef FUNCTIONAL
+    specify
+        (A0 => X) = (223, 274);  // positive_unate
+        (A1 => X) = (247, 317);  // positive_unate
+        if (A0 == 1'b0 && A1 == 1'b1) (S => X) = (235, 310);  // positive_unate
+        if (A0 == 1'b1 && A1 == 1'b0) (S => X) = (298, 295);  // negative_unate
+    endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
 module pv_nand2_1 (
     A, B, Y
 `ifdef USE_POWER_PINS
@@ -539,6 +610,34 @@ endmodule
 `endcelldefine
 
 `celldefine
+module pv_nand3_1 (
+    A, B, C, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input  A;
+    input  B;
+    input  C;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+    assign Y = (~A)|(~B)|(~C);
+`ifndef FUNCTIONAL
+    specify
+        (A => Y) = (193, 166);  // negative_unate
+        (B => Y) = (185, 167);  // negative_unate
+        (C => Y) = (175, 160);  // negative_unate
+    endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
 module pv_nor2_1 (
     A, B, Y
 `ifdef USE_POWER_PINS
@@ -559,6 +658,34 @@ module pv_nor2_1 (
     specify
         (A => Y) = (229, 89);  // negative_unate
         (B => Y) = (215, 83);  // negative_unate
+    endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module pv_nor3_1 (
+    A, B, C, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input  A;
+    input  B;
+    input  C;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+    assign Y = (~A&~B&~C);
+`ifndef FUNCTIONAL
+    specify
+        (A => Y) = (282, 83);  // negative_unate
+        (B => Y) = (315, 89);  // negative_unate
+        (C => Y) = (328, 91);  // negative_unate
     endspecify
 `endif
 endmodule

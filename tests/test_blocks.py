@@ -154,3 +154,33 @@ def test_rca8_ha_routes_clean_and_matches_the_arithmetic_exhaustively():
     assert res["drc"]["klayout"] == 0, res["drc"]["klayout_rules"]
     assert res["lvs"]["ok"], res["lvs"]
     _check_rca8(ROOT / "build/blocks/rca8_approx_ha/rca8_approx_ha.sta.v", "rca8_ha_routed", "rca8_approx_ha")
+
+
+def _route_clean(name: str) -> dict:
+    from flow.blocks import by_name
+    from flow.run import run_block
+
+    (b,) = by_name([name])
+    res = run_block(b, read_lef(ROOT / "lib/pv.lef").macros)
+    assert res["pnr"]["drvs"] == 0, res["pnr"]
+    assert res["drc"]["magic"] == 0, res["drc"]["magic_rules"]
+    assert res["drc"]["klayout"] == 0, res["drc"]["klayout_rules"]
+    assert res["lvs"]["ok"], res["lvs"]
+    assert res["status"] == "clean", res
+    return res
+
+
+@pytest.mark.skipif(not shutil.which("openroad"), reason="openroad not on PATH")
+def test_rca8_approx_mirror_routes_clean_and_matches_exhaustively():
+    """Block 1 as the issue states it: 4 LSBs pv_fa_ama5, 4 MSBs the exact pv_fa_mirror;
+    routed, merged GDS DRC/LVS clean, routed netlist right on all 2^16 inputs."""
+    _route_clean("rca8_approx")
+    _check_rca8(ROOT / "build/blocks/rca8_approx/rca8_approx.sta.v", "rca8_mirror_routed")
+
+
+@pytest.mark.skipif(not shutil.which("openroad"), reason="openroad not on PATH")
+def test_all_cells_routes_clean():
+    """Block 2: every row cell placed, abutted and routed among the others; merged GDS
+    through Magic and KLayout DRC and netgen LVS."""
+    res = _route_clean("all_cells")
+    assert not res.get("pending_cells"), res.get("pending_cells")

@@ -25,6 +25,10 @@ def _is_xroute(s):   # pv_buf_2's inner node X: the li1 run from the X strip to 
     return s.y0 == 870 and s.w > 500
 
 
+def _is_mirror_sn_run(s):   # pv_fa_mirror's SN: its lane-c run (y 1.445..1.615) to the S inverter's pad
+    return (s.y0, s.y1) == (1445, 1615) and s.x0 < 1000 < s.x1 < 3000
+
+
 # (damage id, family, damaged cell factory, gates that must catch it)
 DAMAGES = [
     ("spacing", "inverter", lambda: damage.spacing_cut(cell("pv_inv_1"), "Y", -30), {"magic", "klayout"}),
@@ -35,6 +39,10 @@ DAMAGES = [
     ("swap", "eta", lambda: damage.swap_pins(cell("pv_eta_xor"), "A", "CTL"), {"lvs", "functional"}),
     ("contact", "xor", lambda: damage.remove_pin_contact(cell("pv_xor2"), "A"), {"lvs"}),
     ("contact", "gate", lambda: damage.remove_pin_contact(cell("pv_nand2_1"), "B"), {"lvs"}),
+    ("contact", "mux", lambda: damage.remove_pin_contact(cell("pv_mux2_1"), "S"), {"lvs"}),
+    ("contact", "mirror adder", lambda: damage.remove_pin_contact(cell("pv_fa_mirror"), "CI"), {"lvs"}),
+    ("inner_cut", "mirror adder", lambda: damage.cut_li1_shape(cell("pv_fa_mirror"), _is_mirror_sn_run),
+     {"lvs", "functional"}),
 ]
 
 

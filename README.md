@@ -46,7 +46,7 @@ Other targets: `make check`, `make signoff`, `make arith`, `make char`, `make bl
 |---|---|
 | site_width | whole sites, row height, origin |
 | abutment | rails and nwell continuous and implants compatible for every ordered pair, N/FN, and mirrored rows (FS) sharing a rail |
-| pin_access | pin label on a track crossing, inside its li1, with a via-free mcon/met1 access point |
+| pin_access | pin label on a track crossing, inside its li1, with a via-free mcon/met1 access point; `escape`: from that point a via1 landing (M1M2_PR 0.32 × 0.26) or a straight 0.14 met1 wire to one, or to the cell edge, 0.14 from all in-cell met1 (what the router needs) |
 | lef_match | LEF PIN shapes equal the labelled li1 pin shapes; OBS covers all other li1/met1 |
 | well_implant | nwell / nsdm / psdm / hvtp edges at the template's coordinates (logic or tap profile) |
 | tap_distance | every diffusion within LU.2/LU.3's 15 µm of a tap in a row with taps at the template pitch |
@@ -81,9 +81,14 @@ Results: `reports/signoff.md`.
   times in `reports/char.md`. OpenSTA reads both files without warnings.
 - `make functional`: every input vector on the extracted netlist at tt and ss against the
   Verilog model (Icarus); tie, decap, tap and fill DC tests → `reports/functional.md`.
-- `make blocks` (`python -m flow.blocks`): our own OpenROAD Tcl flow on `pavel_site`, taps,
-  fillers, PDN, routing, DEF→GDS merge in KLayout, Magic + KLayout DRC, netgen LVS of the
-  block, OpenSTA tt/ss → `reports/blocks.md`, pictures `reports/block_*.png`.
+- `make blocks` (`python -m flow.blocks`): our own OpenROAD Tcl flow on `pavel_site`, taps at
+  the template's pitch (28.98 µm, alternate rows offset by half, a tap at both row ends; the
+  widest tap-free run is checked on the DEF), fillers, PDN, routing, DEF→GDS merge in KLayout,
+  Magic + KLayout DRC, netgen LVS of the block, OpenSTA tt/ss → `reports/blocks.md`, pictures
+  `reports/block_*.png`. Blocks: `support_chain`, `rca8_approx` (4 × pv_fa_ama5 + 4 ×
+  pv_fa_mirror, checked on all 2^16 inputs), `rca8_approx_ha`, `all_cells` (every row cell) and
+  `add16` (behavioural adder, Yosys `$fa` → pv_fa_mirror techmap): all clean (0 DRVs, DRC 0,
+  LVS match).
 - Datasheets: `python -m pavelint.views.datasheet` → `reports/datasheets/`.
 - Arithmetic: `make arith` → `reports/arith.md` (enumerated truth tables, comparison with
   reference 001 Table I, mean error/variance exhaustive for n ≤ 8 and by exact propagation
@@ -92,22 +97,30 @@ Results: `reports/signoff.md`.
 
 ## State of the library (this release)
 
-29 cells signed off (Magic DRC 0, KLayout 0, LVS match, pavelint clean, abutment array of
-6577 placements clean): inv 1/2/4, buf 2/4, tiehi, tielo, tap, fill 1/2/4, decap 4,
-nand2, nor2, aoi21, oai21, and2, or2, xor2, xnor2, ha, eta_xor, eta_csgc, fa_ama1..5, fa_9t.
-Areas in sites: `reports/datasheets/README.md`.
+33 cells signed off (Magic DRC 0, KLayout 0, LVS match, pavelint clean, abutment array with
+taps at the template pitch clean): inv 1/2/4, buf 2/4, tiehi, tielo, tap, fill 1/2/4, decap 4,
+nand2, nor2, nand3, nor3, aoi21, oai21, and2, or2, mux2, xor2, xnor2, ha, eta_xor, eta_csgc,
+fa_mirror, fa_ama1..5, fa_9t. Areas in sites: `reports/datasheets/README.md`.
+
+Dense cells come from a column list (`pavelint/lanecell.py`, `cells/DRAWING.md`): an Euler path
+shared by the n and p networks, poly bridges between same-net gates, a lane router and a
+compactor. **pv_fa_mirror**, the exact 28T mirror adder, is 18 sites = 19.7 µm²
+(sky130_fd_sc_hd__fa_1: 20.0 µm², so 0.98×: under the kit, but not "well under"); the order
+and route were chosen by `tools/fa_mirror_search.py` over 228 096 Euler orders.
 
 Known failures, reported rather than hidden:
-- **pv_fa_mirror** (the exact 24T mirror adder) and **pv_cmp42** have netlists but no layout
-  (`cells/pending/`): three attempts ran out of li1/met1 routing lanes in the 2.38 µm row.
-  Block 1 therefore also exists as `rca8_approx_ha` (exact bits from 2 × pv_ha + pv_or2_1);
-  the mirror-based `rca8_approx` and the Yosys `add16` (which maps `$fa` onto pv_fa_mirror)
-  are reported as blocked.
-- **pv_fa_9t** is DRC/LVS clean but fails the extracted functional check (outputs settle near
-  mid-rail for some vectors); it is in the Liberty as `dont_use` without timing, and its
-  test is an `xfail(strict=True)`.
+- **pv_cmp42** is drawn (38 sites, clean in every layout gate) but stays in `cells/pending/`:
+  its characterisation (80 sensitising benches of a 56T R+C netlist per corner) does not fit
+  the CI budget (`cells/pending/README.md`).
+- **pv_fa_9t** is DRC/LVS clean but fails the extracted functional check at tt and ss (a 0
+  passed through an hvt pfet or a 1 through an nfet is still creeping after the 2 ns hold; the
+  bare CDL fails too, so it is the topology, not the layout). A search of 9–11T topologies found
+  none that meets the 45 % swing limit; it is in the Liberty as `dont_use` without timing, and
+  its test is an `xfail(strict=True)`.
 - The kit comparison shows our xor2, ha and inv_1 slower than hd's (1.3–2.1×) while smaller
   and lower in energy and leakage (`reports/compare_kit.md`).
+- Characterisation of pv_fa_mirror dominates `make char` (R+C netlist of 28 devices, 12
+  sensitising benches); ngspice's KLU solver halves it.
 
 Packages: everything named in the issues is served by PyPI here (gdstk, klayout, numpy,
 matplotlib, pytest); no substitute was needed.

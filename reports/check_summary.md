@@ -17,6 +17,7 @@ Cells: `cells`. Each entry is PASS or the number of violations.
 | pv_fa_ama3 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_fa_ama4 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_fa_ama5 | PASS | PASS | PASS | PASS | PASS | PASS |
+| pv_fa_mirror | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_fill_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_fill_2 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_fill_4 | PASS | PASS | PASS | PASS | PASS | PASS |
@@ -24,8 +25,11 @@ Cells: `cells`. Each entry is PASS or the number of violations.
 | pv_inv_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_inv_2 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_inv_4 | PASS | PASS | PASS | PASS | PASS | PASS |
+| pv_mux2_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_nand2_1 | PASS | PASS | PASS | PASS | PASS | PASS |
+| pv_nand3_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_nor2_1 | PASS | PASS | PASS | PASS | PASS | PASS |
+| pv_nor3_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_oai21_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_or2_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_tap_1 | PASS | PASS | PASS | PASS | PASS | PASS |
@@ -34,5 +38,5 @@ Cells: `cells`. Each entry is PASS or the number of violations.
 | pv_xnor2 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_xor2 | PASS | PASS | PASS | PASS | PASS | PASS |
 
-29 cells, 29 clean, 0 failing.
-Wall time: 6.51 s.
+33 cells, 33 clean, 0 failing.
+Wall time: 5.49 s.

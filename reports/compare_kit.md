@@ -8,10 +8,11 @@ Point: input slew 0.034996 ns (20-80 %, index_1[1]), loads 5 fF and 20 fF on eve
 
 | cell | vs kit | area um2 (ratio) | delay 5 fF ps (ratio) | delay 20 fF ps (ratio) | energy fJ (ratio) | leakage nW (ratio) |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__fa_1 | - | 20.019 | 580.9 | 707.9 | 21.12 | 0.03698 |
+| sky130_fd_sc_hd__fa_1 | - | 20.019 | 580.9 | 707.9 | 21.12 | 0.03696 |
 | sky130_fd_sc_hd__ha_1 | - | 12.512 | 303.3 | 412.4 | 18.87 | 0.0283 |
 | sky130_fd_sc_hd__xor2_1 | - | 8.758 | 200.2 | 456.0 | 19.19 | 0.01549 |
-| sky130_fd_sc_hd__inv_1 | - | 3.754 | 76.7 | 195.5 | 11.77 | 0.004697 |
+| sky130_fd_sc_hd__inv_1 | - | 3.754 | 76.7 | 195.5 | 11.77 | 0.004696 |
+| pv_fa_mirror | fa_1 | 19.706 (0.98) | 470 (0.81) | 662 (0.93) | 20.7 (0.98) | 0.0348 (0.94) |
 | pv_fa_ama2 | fa_1 | 14.232 (0.71) | 400 (0.69) | 758 (1.07) | 16.1 (0.76) | 0.0206 (0.56) |
 | pv_fa_ama3 | fa_1 | 8.758 (0.44) | 382 (0.66) | 734 (1.04) | 15.3 (0.72) | 0.0209 (0.57) |
 | pv_fa_ama4 | fa_1 | 10.948 (0.55) | 254 (0.44) | 445 (0.63) | 17.6 (0.83) | 0.0267 (0.72) |
@@ -32,10 +33,11 @@ Where ours is worse at this corner:
 
 | cell | vs kit | area um2 (ratio) | delay 5 fF ps (ratio) | delay 20 fF ps (ratio) | energy fJ (ratio) | leakage nW (ratio) |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__fa_1 | - | 20.019 | 982.2 | 1154.6 | 16.75 | 0.03909 |
-| sky130_fd_sc_hd__ha_1 | - | 12.512 | 502.9 | 635.9 | 14.97 | 0.03053 |
+| sky130_fd_sc_hd__fa_1 | - | 20.019 | 982.2 | 1154.6 | 16.75 | 0.03907 |
+| sky130_fd_sc_hd__ha_1 | - | 12.512 | 502.9 | 635.9 | 14.97 | 0.03051 |
 | sky130_fd_sc_hd__xor2_1 | - | 8.758 | 284.2 | 648.4 | 15.51 | 0.02548 |
 | sky130_fd_sc_hd__inv_1 | - | 3.754 | 101.9 | 264.0 | 9.50 | 0.00773 |
+| pv_fa_mirror | fa_1 | 19.706 (0.98) | 730 (0.74) | 1e+03 (0.87) | 16.4 (0.98) | 0.0368 (0.94) |
 | pv_fa_ama2 | fa_1 | 14.232 (0.71) | 613 (0.62) | 1.16e+03 (1.00) | 12.8 (0.76) | 0.0218 (0.56) |
 | pv_fa_ama3 | fa_1 | 8.758 (0.44) | 587 (0.60) | 1.12e+03 (0.97) | 12.2 (0.73) | 0.0219 (0.56) |
 | pv_fa_ama4 | fa_1 | 10.948 (0.55) | 389 (0.40) | 660 (0.57) | 14.1 (0.84) | 0.0283 (0.72) |
@@ -68,10 +70,9 @@ Our bench on the magic R+C extraction vs the kit's published tables, interpolate
 
 ## Notes
 
-- pv_fa_mirror: not drawn yet (no cells/pv_fa_mirror.py)
 - pv_fa_9t: reduced-swing outputs (pass network, degraded levels); not in our Liberty and not measurable with the 20-80 % bench: not compared
 - pv_fa_ama2..5 are approximate adders (their Sum/Cout differ from a full adder for some inputs): the ratios against the exact fa_1 compare cost, not function
 
 ## Wall time
 
-build+extract 3.0 s, characterise (parallel) 156.6 s, total 159.6 s
+build+extract 3.4 s, characterise (parallel) 115.6 s, total 119.0 s

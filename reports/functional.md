@@ -12,7 +12,7 @@ Ties: output level with 5 uA load within 10% of the rail. Decap, tap, fill: leak
 | pv_aoi21_1 | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_buf_2 | PASS: 2 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 2 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_buf_4 | PASS: 2 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 2 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
-| pv_decap_4 | PASS: VPWR->VGND leakage 3.322e-16 A, capacitance 6.90 fF | PASS: VPWR->VGND leakage 6.265e-16 A, capacitance 6.80 fF |
+| pv_decap_4 | PASS: VPWR->VGND leakage 2.112e-16 A, capacitance 6.90 fF | PASS: VPWR->VGND leakage 2.309e-16 A, capacitance 6.80 fF |
 | pv_eta_csgc | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_eta_xor | PASS: 8 vectors, worst level 0.1 % of VDD off the rail (limit 10 %) | PASS: 8 vectors, worst level 0.2 % of VDD off the rail (limit 10 %) |
 | pv_fa_9t | FAIL: 8 vectors, worst level 49.8 % of VDD off the rail (limit 45 %) (011: S=0.896 V, model 0; 100: CO=0.884 V, model 0; 111: S=0.980 V, model 1) | FAIL: 8 vectors, worst level 85.5 % of VDD off the rail (limit 45 %) (011: S=0.944 V, model 0; 011: CO=0.233 V, model 1; 101: CO=0.826 V, model 1) |
@@ -21,6 +21,7 @@ Ties: output level with 5 uA load within 10% of the rail. Decap, tap, fill: leak
 | pv_fa_ama3 | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_fa_ama4 | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_fa_ama5 | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
+| pv_fa_mirror | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_fill_1 | PASS: VPWR->VGND leakage 0.000e+00 A, capacitance 0.34 fF | PASS: VPWR->VGND leakage 0.000e+00 A, capacitance 0.34 fF |
 | pv_fill_2 | PASS: VPWR->VGND leakage 0.000e+00 A, capacitance 0.56 fF | PASS: VPWR->VGND leakage 0.000e+00 A, capacitance 0.56 fF |
 | pv_fill_4 | PASS: VPWR->VGND leakage 0.000e+00 A, capacitance 1.00 fF | PASS: VPWR->VGND leakage 0.000e+00 A, capacitance 1.00 fF |
@@ -28,8 +29,11 @@ Ties: output level with 5 uA load within 10% of the rail. Decap, tap, fill: leak
 | pv_inv_1 | PASS: 2 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 2 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_inv_2 | PASS: 2 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 2 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_inv_4 | PASS: 2 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 2 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
+| pv_mux2_1 | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_nand2_1 | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
+| pv_nand3_1 | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_nor2_1 | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
+| pv_nor3_1 | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_oai21_1 | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_or2_1 | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_tap_1 | PASS: VPWR->VGND leakage 0.000e+00 A, capacitance 0.00 fF | PASS: VPWR->VGND leakage 0.000e+00 A, capacitance 0.00 fF |
@@ -41,4 +45,4 @@ Ties: output level with 5 uA load within 10% of the rail. Decap, tap, fill: leak
 Notes:
 - pv_tap_1: R+C extraction failed (magic did not finish script /work/main/build/functional/ext/pv_tap_1/pv_tap_1.magic_ext_pex.tcl (rc -11), log /work/main/build/functional/ext/pv_tap_1/pv_tap_1.magic_ext_pex.log); checked on the C-less netlist
 
-Wall time 20.7 s.
+Wall time 62.2 s.

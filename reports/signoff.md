@@ -19,6 +19,7 @@ Magic-extracted cell against its hand-written CDL (kit setup; property errors fa
 | pv_fa_ama3 | 0 | 0 | match |
 | pv_fa_ama4 | 0 | 0 | match |
 | pv_fa_ama5 | 0 | 0 | match |
+| pv_fa_mirror | 0 | 0 | match |
 | pv_fill_1 | 0 | 0 | match (no devices) |
 | pv_fill_2 | 0 | 0 | match (no devices) |
 | pv_fill_4 | 0 | 0 | match (no devices) |
@@ -26,8 +27,11 @@ Magic-extracted cell against its hand-written CDL (kit setup; property errors fa
 | pv_inv_1 | 0 | 0 | match |
 | pv_inv_2 | 0 | 0 | match |
 | pv_inv_4 | 0 | 0 | match |
+| pv_mux2_1 | 0 | 0 | match |
 | pv_nand2_1 | 0 | 0 | match |
+| pv_nand3_1 | 0 | 0 | match |
 | pv_nor2_1 | 0 | 0 | match |
+| pv_nor3_1 | 0 | 0 | match |
 | pv_oai21_1 | 0 | 0 | match |
 | pv_or2_1 | 0 | 0 | match |
 | pv_tap_1 | 0 | 0 | match (no devices) |
@@ -36,12 +40,12 @@ Magic-extracted cell against its hand-written CDL (kit setup; property errors fa
 | pv_xnor2 | 0 | 0 | match |
 | pv_xor2 | 0 | 0 | match |
 
-Abutment array (6577 placements, every ordered pair in N/N, N/FN, FN/N, rows alternating N/FS): Magic 0 errors, KLayout 0 errors.
-Sign-off wall time 88.6 s.
+Abutment array (7365 placements, every ordered pair in N/N, N/FN, FN/N, rows alternating N/FS, a tap wherever the logic since the last tap would exceed the template's tap pitch of 28.98 um; 0 ordered pairs too wide to fit together between two taps at that pitch, which no legal placement can abut, are placed A | tap | B: not a waiver, every other meeting and orientation is still placed): Magic 0 errors, KLayout 0 errors.
+Sign-off wall time 67.0 s.
 
 ## Originality: our cells XOR the kit's cells
 
-29 pv_ cells against 771 kit cells (sky130_fd_sc_hd, sky130_fd_sc_hdll) in the kit cell's 8 orientations, on diff, tap, poly, li1 and met1.
-- (ours, kit, orientation) triples compared by device-layer box: 178872
+33 pv_ cells against 771 kit cells (sky130_fd_sc_hd, sky130_fd_sc_hdll) in the kit cell's 8 orientations, on diff, tap, poly, li1 and met1.
+- (ours, kit, orientation) triples compared by device-layer box: 203544
 - of those with equal box size, XORed layer by layer: 0
 - equal (empty XOR on all five layers): 0

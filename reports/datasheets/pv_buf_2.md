@@ -45,7 +45,7 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 
 ### tt, 25 C, 1.80 V (`lib/pv_tt_025C_1v80.lib`)
 
-Leakage (cell_leakage_power): 0.01823 nW.
+Leakage (cell_leakage_power): 0.01822 nW.
 
 Worst delay at the mid table point: 0.1403 ns (A -> Y).
 
@@ -61,7 +61,7 @@ Internal switching energy per output edge at the mid point (pJ):
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
-Leakage (cell_leakage_power): 0.01505 nW.
+Leakage (cell_leakage_power): 0.01506 nW.
 
 Worst delay at the mid table point: 0.1855 ns (A -> Y).
 

@@ -61,7 +61,7 @@ Internal switching energy per output edge at the mid point (pJ):
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
-Leakage (cell_leakage_power): 0.01998 nW.
+Leakage (cell_leakage_power): 0.01999 nW.
 
 Worst delay at the mid table point: 0.293 ns (A -> Y).
 

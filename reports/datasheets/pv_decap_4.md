@@ -42,7 +42,7 @@ No timing arcs.
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
-Leakage (cell_leakage_power): -7e-07 nW.
+Leakage (cell_leakage_power): 0 nW.
 
 No timing arcs.
 

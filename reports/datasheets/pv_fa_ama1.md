@@ -45,9 +45,9 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A | input | signal | li1 | 3.427 | 3.342 |
-| B | input | signal | li1 | 4.517 | 4.433 |
-| CI | input | signal | li1 | 5.233 | 5.144 |
+| A | input | signal | li1 | 3.423 | 3.338 |
+| B | input | signal | li1 | 4.516 | 4.432 |
+| CI | input | signal | li1 | 5.231 | 5.142 |
 | CO | output | signal | li1 | - | - |
 | S | output | signal | li1 | - | - |
 
@@ -57,61 +57,61 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 
 Leakage (cell_leakage_power): 0.03477 nW.
 
-Worst delay at the mid table point: 0.4907 ns (B -> S, when !A&CI).
+Worst delay at the mid table point: 0.4903 ns (B -> S, when !A&CI).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> S | !B&CI | 0.1225 | 0.00634 | 0.4654 | 0.3197 |
+| A -> S | !B&CI | 0.1225 | 0.00634 | 0.465 | 0.3195 |
 | A -> S | B&CI | 0.1225 | 0.00634 | 0.2641 | 0.2943 |
-| B -> S | !A&CI | 0.1225 | 0.00634 | 0.4907 | 0.3288 |
-| B -> S | A&CI | 0.1225 | 0.00634 | 0.2562 | 0.2611 |
+| B -> S | !A&CI | 0.1225 | 0.00634 | 0.4903 | 0.3286 |
+| B -> S | A&CI | 0.1225 | 0.00634 | 0.2562 | 0.261 |
 | CI -> S | - | 0.1225 | 0.00634 | 0.2775 | 0.2171 |
-| A -> CO | - | 0.1225 | 0.006403 | 0.2438 | 0.3524 |
-| B -> CO | - | 0.1225 | 0.006403 | 0.2199 | 0.3776 |
-| CI -> CO | - | 0.1225 | 0.006403 | 0.2386 | 0.303 |
+| A -> CO | - | 0.1225 | 0.006403 | 0.2436 | 0.352 |
+| B -> CO | - | 0.1225 | 0.006403 | 0.2198 | 0.3772 |
+| CI -> CO | - | 0.1225 | 0.006403 | 0.2384 | 0.3026 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> S | !B&CI | 0.01388 | 0.006802 |
-| A -> S | B&CI | 0.005525 | 0.01573 |
-| B -> S | !A&CI | 0.01499 | 0.008209 |
-| B -> S | A&CI | 0.004329 | 0.01514 |
-| CI -> S | - | 0.003389 | 0.01923 |
-| A -> CO | - | 0.006802 | 0.01388 |
-| B -> CO | - | 0.007225 | 0.0181 |
-| CI -> CO | - | 0.005239 | 0.02321 |
+| A -> S | !B&CI | 0.01386 | 0.006801 |
+| A -> S | B&CI | 0.005525 | 0.01572 |
+| B -> S | !A&CI | 0.01497 | 0.008208 |
+| B -> S | A&CI | 0.004329 | 0.01513 |
+| CI -> S | - | 0.003389 | 0.01924 |
+| A -> CO | - | 0.006801 | 0.01386 |
+| B -> CO | - | 0.007224 | 0.01807 |
+| CI -> CO | - | 0.005225 | 0.02318 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
 Leakage (cell_leakage_power): 0.03753 nW.
 
-Worst delay at the mid table point: 0.727 ns (B -> S, when !A&CI).
+Worst delay at the mid table point: 0.7263 ns (B -> S, when !A&CI).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> S | !B&CI | 0.1225 | 0.005339 | 0.6869 | 0.51 |
-| A -> S | B&CI | 0.1225 | 0.005339 | 0.4025 | 0.4269 |
-| B -> S | !A&CI | 0.1225 | 0.005339 | 0.727 | 0.4978 |
+| A -> S | !B&CI | 0.1225 | 0.005339 | 0.6862 | 0.5096 |
+| A -> S | B&CI | 0.1225 | 0.005339 | 0.4025 | 0.4268 |
+| B -> S | !A&CI | 0.1225 | 0.005339 | 0.7263 | 0.4975 |
 | B -> S | A&CI | 0.1225 | 0.005339 | 0.3822 | 0.3817 |
 | CI -> S | - | 0.1225 | 0.005339 | 0.4335 | 0.2989 |
-| A -> CO | - | 0.1225 | 0.005385 | 0.3624 | 0.5142 |
-| B -> CO | - | 0.1225 | 0.005385 | 0.3035 | 0.5542 |
-| CI -> CO | - | 0.1225 | 0.005385 | 0.3462 | 0.4475 |
+| A -> CO | - | 0.1225 | 0.005385 | 0.362 | 0.5136 |
+| B -> CO | - | 0.1225 | 0.005385 | 0.3033 | 0.5536 |
+| CI -> CO | - | 0.1225 | 0.005385 | 0.3459 | 0.4469 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> S | !B&CI | 0.01108 | 0.005548 |
+| A -> S | !B&CI | 0.01107 | 0.005547 |
 | A -> S | B&CI | 0.00477 | 0.0124 |
-| B -> S | !A&CI | 0.01191 | 0.006775 |
+| B -> S | !A&CI | 0.0119 | 0.006774 |
 | B -> S | A&CI | 0.003884 | 0.01195 |
-| CI -> S | - | 0.003089 | 0.01526 |
-| A -> CO | - | 0.005548 | 0.01108 |
-| B -> CO | - | 0.006114 | 0.01436 |
-| CI -> CO | - | 0.00392 | 0.01843 |
+| CI -> S | - | 0.003088 | 0.01526 |
+| A -> CO | - | 0.005547 | 0.01107 |
+| B -> CO | - | 0.006114 | 0.01434 |
+| CI -> CO | - | 0.003911 | 0.0184 |
 
 ## Verification
 

@@ -55,7 +55,7 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 
 ### tt, 25 C, 1.80 V (`lib/pv_tt_025C_1v80.lib`)
 
-Leakage (cell_leakage_power): 0.02061 nW.
+Leakage (cell_leakage_power): 0.0206 nW.
 
 Worst delay at the mid table point: 0.4667 ns (A -> S).
 

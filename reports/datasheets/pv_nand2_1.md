@@ -48,7 +48,7 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 
 ### tt, 25 C, 1.80 V (`lib/pv_tt_025C_1v80.lib`)
 
-Leakage (cell_leakage_power): 0.006607 nW.
+Leakage (cell_leakage_power): 0.006606 nW.
 
 Worst delay at the mid table point: 0.1751 ns (A -> Y).
 
@@ -61,26 +61,26 @@ Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.007809 | -0.0001763 |
-| B -> Y | - | 0.006149 | -0.0002485 |
+| A -> Y | - | 0.007817 | -0.0001764 |
+| B -> Y | - | 0.006148 | -0.0002486 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
-Leakage (cell_leakage_power): 0.006508 nW.
+Leakage (cell_leakage_power): 0.006507 nW.
 
-Worst delay at the mid table point: 0.2112 ns (A -> Y).
+Worst delay at the mid table point: 0.2111 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.005329 | 0.2112 | 0.1798 |
-| B -> Y | - | 0.1225 | 0.005329 | 0.1973 | 0.1738 |
+| A -> Y | - | 0.1225 | 0.005325 | 0.2111 | 0.1797 |
+| B -> Y | - | 0.1225 | 0.005325 | 0.1972 | 0.1737 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.006234 | 9.232e-06 |
-| B -> Y | - | 0.004982 | -4.785e-05 |
+| A -> Y | - | 0.006244 | 9.053e-06 |
+| B -> Y | - | 0.004982 | -4.806e-05 |
 
 ## Verification
 

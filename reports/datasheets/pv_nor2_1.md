@@ -48,39 +48,39 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 
 ### tt, 25 C, 1.80 V (`lib/pv_tt_025C_1v80.lib`)
 
-Leakage (cell_leakage_power): 0.006583 nW.
+Leakage (cell_leakage_power): 0.006584 nW.
 
-Worst delay at the mid table point: 0.2291 ns (A -> Y).
+Worst delay at the mid table point: 0.2292 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.004561 | 0.2291 | 0.0889 |
-| B -> Y | - | 0.1225 | 0.004561 | 0.2152 | 0.0832 |
+| A -> Y | - | 0.1225 | 0.004561 | 0.2292 | 0.08889 |
+| B -> Y | - | 0.1225 | 0.004561 | 0.2152 | 0.08319 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.007542 | 0.0006351 |
-| B -> Y | - | 0.006163 | -0.0001963 |
+| A -> Y | - | 0.007546 | 0.0006433 |
+| B -> Y | - | 0.006163 | -0.000196 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
 Leakage (cell_leakage_power): 0.006996 nW.
 
-Worst delay at the mid table point: 0.2926 ns (A -> Y).
+Worst delay at the mid table point: 0.2929 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.003755 | 0.2926 | 0.1171 |
+| A -> Y | - | 0.1225 | 0.003755 | 0.2929 | 0.1171 |
 | B -> Y | - | 0.1225 | 0.003755 | 0.2697 | 0.1097 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.00603 | 0.0006875 |
-| B -> Y | - | 0.005011 | -4.454e-05 |
+| A -> Y | - | 0.006036 | 0.0006972 |
+| B -> Y | - | 0.005011 | -4.435e-05 |
 
 ## Verification
 

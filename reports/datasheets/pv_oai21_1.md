@@ -53,7 +53,7 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 
 ### tt, 25 C, 1.80 V (`lib/pv_tt_025C_1v80.lib`)
 
-Leakage (cell_leakage_power): 0.007629 nW.
+Leakage (cell_leakage_power): 0.00763 nW.
 
 Worst delay at the mid table point: 0.2696 ns (A1 -> Y).
 
@@ -61,15 +61,15 @@ Worst delay at the mid table point: 0.2696 ns (A1 -> Y).
 |---|---|---|---|---|---|
 | A1 -> Y | - | 0.1225 | 0.004489 | 0.2696 | 0.1236 |
 | A2 -> Y | - | 0.1225 | 0.004489 | 0.2565 | 0.1132 |
-| B1 -> Y | - | 0.1225 | 0.004489 | 0.144 | 0.1195 |
+| B1 -> Y | - | 0.1225 | 0.004489 | 0.144 | 0.1194 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A1 -> Y | - | 0.01084 | 0.00108 |
-| A2 -> Y | - | 0.009458 | 0.0002992 |
-| B1 -> Y | - | 0.00689 | 0.0003183 |
+| A1 -> Y | - | 0.01084 | 0.001079 |
+| A2 -> Y | - | 0.009458 | 0.0002995 |
+| B1 -> Y | - | 0.006889 | 0.0003181 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
@@ -81,15 +81,15 @@ Worst delay at the mid table point: 0.3497 ns (A1 -> Y).
 |---|---|---|---|---|---|
 | A1 -> Y | - | 0.1225 | 0.003681 | 0.3497 | 0.186 |
 | A2 -> Y | - | 0.1225 | 0.003681 | 0.3281 | 0.1684 |
-| B1 -> Y | - | 0.1225 | 0.003681 | 0.1709 | 0.1696 |
+| B1 -> Y | - | 0.1225 | 0.003681 | 0.1709 | 0.1695 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A1 -> Y | - | 0.00853 | 0.001056 |
-| A2 -> Y | - | 0.007517 | 0.0003784 |
-| B1 -> Y | - | 0.005546 | 0.0004195 |
+| A1 -> Y | - | 0.008528 | 0.001056 |
+| A2 -> Y | - | 0.007517 | 0.0003788 |
+| B1 -> Y | - | 0.005543 | 0.0004191 |
 
 ## Verification
 

@@ -50,19 +50,19 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 
 Leakage (cell_leakage_power): 0.01051 nW.
 
-Worst delay at the mid table point: 0.2323 ns (B -> X).
+Worst delay at the mid table point: 0.2322 ns (B -> X).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
 | A -> X | - | 0.1225 | 0.00638 | 0.1767 | 0.2178 |
-| B -> X | - | 0.1225 | 0.00638 | 0.1848 | 0.2323 |
+| B -> X | - | 0.1225 | 0.00638 | 0.1848 | 0.2322 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
 | A -> X | - | 0.004601 | 0.01058 |
-| B -> X | - | 0.005388 | 0.01192 |
+| B -> X | - | 0.005387 | 0.01192 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
@@ -80,7 +80,7 @@ Internal switching energy per output edge at the mid point (pJ):
 | arc | when | rise | fall |
 |---|---|---|---|
 | A -> X | - | 0.00392 | 0.008544 |
-| B -> X | - | 0.004656 | 0.009571 |
+| B -> X | - | 0.004655 | 0.00957 |
 
 ## Verification
 
