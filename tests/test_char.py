@@ -245,8 +245,10 @@ def _spot(lib_tt: dict, tmp_path, only=None) -> list[str]:
         arc = next(a for a in s.func.arcs
                    if a.input == tg["attrs"]["related_pin"] and a.output == out_pin["args"][0])
         when = tg["attrs"].get("when")
-        st = next(x for x in arc.states if x.when == when) if when else arc.states[0]
-        func = dataclasses.replace(s.func, arcs=[Arc(arc.input, arc.output, [st])])
+        # a conditional group is one state; a unate group without when is the elementwise
+        # worst over all its sensitising states (measure.py), so all of them are re-run
+        states = [next(x for x in arc.states if x.when == when)] if when else list(arc.states)
+        func = dataclasses.replace(s.func, arcs=[Arc(arc.input, arc.output, states)])
         reduced.append(dataclasses.replace(s, func=func))
         picks[s.name] = tg
     assert picks, "no cell with timing arcs in the library"
