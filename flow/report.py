@@ -124,10 +124,10 @@ def write_report(names, out: Path, md: Path, wall: float) -> Path:
           "against this reference for all 65536 inputs.", "",
           "## Logic our cells cannot build", "",
           "add16 needs none: Yosys turns the adder into 15 pv_fa_mirror + 1 pv_ha and leaves nothing for ABC. "
-          "Any other logic would: the row cells are inv, buf, xor2, xnor2, ha, fa (two-output cells; ABC's Liberty mapper works with single-output gates) "
-          "and ties, and {NOT, XOR, XNOR, constants} cannot build AND/OR. Missing for ABC: a NAND2 or NOR2 at least "
-          "(either one completes the set); for usable results also AND2/OR2, AOI21/OAI21, MUX2, and a DFF for "
-          "sequential logic.", ""]
+          "For other combinational logic ABC now has a complete single-output set on our Liberty: inv, buf, "
+          "nand2/3, nor2/3, and2, or2, aoi21, oai21, mux2, xor2, xnor2 (and ties). Still missing: sequential "
+          "cells (a DFF and a latch), so registered designs cannot be mapped yet; wider AOI/OAI and drive "
+          "strengths above 1 for the logic gates would give better results.", ""]
     add16 = dict(rows).get("add16") or {}
     probe = (add16.get("synth") or {}).get("and2_probe")
     if probe:

@@ -91,7 +91,7 @@ Approximation: AMA5 of the mirror adder (pv_fa_ama5, S = B, CO = A) on the 4 LSB
 
 ## Logic our cells cannot build
 
-add16 needs none: Yosys turns the adder into 15 pv_fa_mirror + 1 pv_ha and leaves nothing for ABC. Any other logic would: the row cells are inv, buf, xor2, xnor2, ha, fa (two-output cells; ABC's Liberty mapper works with single-output gates) and ties, and {NOT, XOR, XNOR, constants} cannot build AND/OR. Missing for ABC: a NAND2 or NOR2 at least (either one completes the set); for usable results also AND2/OR2, AOI21/OAI21, MUX2, and a DFF for sequential logic.
+add16 needs none: Yosys turns the adder into 15 pv_fa_mirror + 1 pv_ha and leaves nothing for ABC. For other combinational logic ABC now has a complete single-output set on our Liberty: inv, buf, nand2/3, nor2/3, and2, or2, aoi21, oai21, mux2, xor2, xnor2 (and ties). Still missing: sequential cells (a DFF and a latch), so registered designs cannot be mapped yet; wider AOI/OAI and drive strengths above 1 for the logic gates would give better results.
 
 Probe in the last run (flow/synth.py `abc_probe`): Yosys `abc -liberty lib/pv_tt_025C_1v80.lib` on `y = a & b`: mapped to pv_and2_1.
 
@@ -115,4 +115,4 @@ Inside OpenROAD:
 | all_cells | 0.035 | 0.002 | 0.001 | 0.009 | 0.018 | 0.093 | 14.100 | 0.015 | 0.007 | 0.025 |
 | add16 | 0.038 | 0.003 | 0.000 | 0.009 | 0.017 | 0.095 | 14.816 | 0.014 | 0.005 | 0.028 |
 
-Whole run: 172.5 s wall (8 CPUs visible; detailed_route and the KLayout deck use 2 threads).
+Whole run: 172.8 s wall (8 CPUs visible; detailed_route and the KLayout deck use 2 threads).
