@@ -1,26 +1,57 @@
-# Closing note (session 1, 2026-12-16)
+# Closing note (session 2, 2026-12-16)
 
-## What works end to end (fresh clone: `make` and `make test`)
-- Geometry core (integer nm, 5 nm grid, kit layer names/numbers), GDS via gdstk, Magic .mag written directly (Magic reads .mag and GDS to identical layers/labels: XOR-tested on every cell).
-- Template `cells/template.toml` (2.38 um row = 7 x 0.34, 0.46 um site, 0.48 um met1 rails, li1 pin tracks, nwell/implant/hvtp edges, devices, LU.2/LU.3 tap distance). Own SITE `pavel_site`; `lib/pv.lef` with SITE + 29 MACROs.
-- pavelint check: six checkers (site width, abutment for every ordered pair N/FN + mirrored rows, pin on track with via-free access, LEF = labelled li1 + OBS, nwell/implant edges, tap distance); per-cell reports, nonzero exit, one-line errors for bad sources/template. 33 tests incl. the five defect kinds (tests/cases).
-- Sign-off: 29 cells Magic DRC(full) 0, KLayout sky130A_mr.drc (feol/beol/offgrid/floating_met on) 0, netgen LVS match (no property errors), abutment array of 6577 placements 0/0, originality XOR vs 771 hd/hdll cells in 8 orientations: 0 equal.
-- Cells (sites): inv 1/2/4 (3/3/5), buf 2/4 (6/7), tiehi/tielo (3), tap (1), fill 1/2/4, decap 4, nand2/nor2 (3), aoi21/oai21 (4), and2/or2 (5), xor2/xnor2 (7), ha (10), eta_csgc (6), eta_xor (13), fa_ama1 (15), ama2 (13), ama3 (8), ama4 (10), ama5 (8), fa_9t (11).
-- Arithmetic: switch-level enumeration of every CDL; all approximations agree 8/8 with ref. 001 Table I; mean error/variance exhaustive n<=8 and exact propagation n=16/32; closed forms agree (intermediate appendix steps found wrong); ref. 003 NE, ETA 12/20 accuracy (reports/arith.md).
-- Characterisation: libngspice per corner, models loaded once per process, tt/ss in parallel; 5x5 NLDM, power, leakage, pin caps; Liberty tt/ss read by OpenSTA without warnings; Verilog with specify (Icarus/Yosys). Full run 328 s on 8 cores (load ~9); spot re-simulation within 0.6 %. pv_inv_1 tt 50 ps/10 fF: tpHL 84.7 ps, tpLH 173.5 ps.
-- Extracted functional check (all vectors, tt and ss, vs Verilog model; tie/decap/tap/fill DC): 28 of 29 cells pass.
-- Blocks: own OpenROAD Tcl flow; support_chain and rca8_approx_ha (4 LSB ama5 + exact bits from 2 x ha + or2) route with 0 DRVs, Magic/KLayout 0, LVS match, exhaustive 2^16 Icarus check of the routed netlist.
-- CI guard: damages caught by the right gate (spacing->Magic+KLayout, contact removal->LVS, inner cut and input swaps->LVS+functional, LEF pin off shape->pavelint, halved Liberty delay->re-simulation); committed LEF, Liberty and Verilog must equal the regenerated ones byte for byte; per-stage timing table.
-- Kit comparison (same extraction and bench): ama3/ama5 0.44x fa_1 area; inv_1/xor2/ha 0.87x area but 1.3-2.1x slower (reports/compare_kit.md).
+## What landed this session
+- **pv_fa_mirror**, the exact 28T mirror adder, is a library cell at last: 18 sites =
+  19.71 µm², Magic DRC 0, KLayout 0, LVS match, pavelint clean, extracted functional check
+  pass at tt and ss. Against sky130_fd_sc_hd__fa_1 with the same extraction and bench (tt):
+  area 0.98×, worst delay 470 ps @ 5 fF (0.81×) and 662 ps @ 20 fF (0.93×), energy 0.98×,
+  leakage 0.94× (`reports/compare_kit.md`). Under the kit on every number, but by 2 % in area,
+  not "well under".
+- **pavelint.lanecell**: cells from a column list (Euler path shared by n and p networks,
+  poly bridges between same-net gates), a width-aware negotiated-congestion lane router, a
+  one-dimensional compactor over every spacing rule, li.5-aware pads and contacts, pin columns
+  with a via1 landing kept clear. `tools/fa_mirror_search.py` enumerated 228 096 Euler orders
+  of the mirror adder; the cell stores its route table, so builds do not depend on the search.
+- **pin_access.escape** (helper): a pin needs a via1 landing or a clean met1 way out, not just
+  an mcon pad; it caught exactly the two pins where the all_cells router failed on
+  pv_fa_ama1, which was redrawn (still 15 sites).
+- New logic cells (helper): pv_nand3_1, pv_nor3_1 (4 sites), pv_mux2_1 (9 sites); ABC now has
+  a complete combinational set on our Liberty; sequential cells are what is missing.
+- Taps at the template pitch (helper): the sign-off array and the block flow put taps every
+  28.98 µm (LU.2/LU.3 checked by Magic; the kit's KLayout deck has no latch-up rule), a tap at
+  both row ends, and the widest tap-free run is checked on the routed DEF. A pair that cannot
+  fit between two taps is placed A | tap | B and counted (only pv_cmp42 | pv_cmp42).
+- Blocks, all clean (0 router DRVs, Magic 0, KLayout 0, LVS match): support_chain,
+  **rca8_approx** (4 × ama5 + 4 × pv_fa_mirror, the issue's block 1, routed netlist right on
+  all 2^16 inputs), rca8_approx_ha, **all_cells** (28 instances, every row cell),
+  **add16** (Yosys `$fa` → 15 pv_fa_mirror + pv_ha). CI now routes rca8_approx and all_cells.
+- Damage cases added for the mux (contact → LVS) and the mirror adder (contact → LVS; inner
+  cut of SN → LVS + extracted functional).
+- ngspice KLU in the characterisation and functional decks: 2.2× on R+C netlists
+  (pv_fa_mirror deck 114 s → 53 s per 3 ns window).
+- The spot re-simulation test compared a unate group (worst over its side states) with one
+  state only; it now re-runs all states of that group, as the table is defined.
 
 ## What does not work (reported, not hidden)
-- pv_fa_mirror (exact 24T mirror adder): not drawn; three attempts ran out of li1/met1 lanes. Netlist in cells/pending. Hence rca8_approx (mirror MSBs) and the Yosys add16 ($fa -> pv_fa_mirror) are blocked.
-- pv_cmp42: drawn (40 sites, 43.8 um2, clean alone) but parked in cells/pending: two side by side break LU.2/LU.3 in the abutment array, and it does not fit between the block taps.
-- pv_fa_9t: DRC/LVS clean but fails the extracted functional check (outputs near mid-rail for some vectors); Liberty lists it dont_use without timing; its test is xfail(strict).
-- all_cells block: 5 router DRVs, all at pv_fa_ama1 (its in-cell met1 blocks pin access) -> merged DRC/LVS fail. pavelint's pin_access check did not catch this: it should test an access path along a met1 track, not only the landing pad.
-- Library gaps for synthesis: no DFF/MUX; NAND2/NOR2/AOI/OAI now exist but add16 needs the mirror adder.
-- Debt: several arithmetic cell sources repeat local drawing helpers (lic/gate/pad/mcon) instead of a shared pen in stdcell; tap R+C extraction segfaults in Magic's extresist (falls back to C-less netlist).
+- **pv_cmp42**: redrawn by lanecell at 38 sites (17.48 µm, 41.6 µm²), clean in pavelint,
+  Magic, KLayout, LVS and the abutment array, but left in `cells/pending/`: characterising
+  it like every other cell (80 sensitising benches × 56T R+C per corner) would take hours and
+  does not fit CI. Needed: when-condition classes with one representative bench each.
+- **pv_fa_9t**: still fails the extracted functional check (tt 49.8 %, ss 85.5 % off the rail,
+  limit 45 %); the bare CDL fails too, and a helper's search of 9–11T topologies found none
+  that meets the limit in the 2 ns hold. dont_use, untimed, xfail(strict).
+- add16 misses its 5 ns virtual clock (WNS tt −0.73 ns, ss −4.03 ns): 15 ripple stages.
+- pv_tap_1's R+C extraction still segfaults in Magic's extresist (falls back to C-less).
 
-## Measured times
-- CI (.ci/run = make test) on a clean clone under taskset -c 0,1 (machine shared with other jobs): 17 min 45 s wall; 168 passed, 1 skipped, 1 xfailed (pv_fa_9t). Longest stage: Liberty/Verilog regeneration 779 s.
-- Sign-off of 29 cells + 6577-placement array: 89 s (8 cores, loaded). Char: 328 s (8 cores), ~14 min on 2 cores.
+## Measured
+- Characterisation, 33 cells, 8 cores: 588 s wall (tt corner 581 s; pv_fa_mirror's deck is
+  the long pole), 563 sims per corner.
+- Sign-off of 33 cells + abutment array: 67 s. Blocks: 173 s for all five.
+- CI (`.ci/run` on a clean clone under `taskset -c 0,1`): see the last line of this note.
+- CI measurement at stop: `.ci/run` on a clean clone under `taskset -c 0,1`, started 07:32:
+  `make check` clean, pytest 76 % (all tests before `test_regen`, 1 skip, 1 xfail) passed by
+  ~07:55, `test_regen` (full extraction + characterisation on 2 cores) still running at
+  08:08. The run shared cores 0–1 for its first ~35 minutes with leftover ngspice workers of
+  a killed earlier run, so its wall time is not a clean number; the estimate for a clean
+  2-core run is about 45–55 minutes (characterisation ≈ 3000 CPU-s of it). That margin is thin:
+  next session should cut pv_fa_mirror's characterisation CPU (it is 40 % of the total).
