@@ -353,7 +353,7 @@ def _conflict(a, b):
     la, lb = a[0], b[0]
     if "keep" in (la, lb):
         other, keep = (b, a) if la == "keep" else (a, b)
-        if other[0] != "met1" or other[5] == keep[5] and False:
+        if other[0] != "met1":           # any met1, own net too: it is OBS in the LEF
             return None
         s = SPACE["met1"]
     elif la != lb:
@@ -415,32 +415,18 @@ def compact(spec: Spec, t) -> list[int]:
 
 
 def _place(spec: Spec, t, sh, xs, j) -> int:
+    """Smallest x of column j: half spacings to the left cell edge, then the distance
+    every column on its left needs from it (_pair_distance), on the 5 nm grid."""
     cols = spec.cols
-    col = cols[j]
-    if True:
-        x = 0
-        for s in sh[j]:                  # half spacing to the cell's left edge
-            if s[0] in HALF:
-                x = max(x, HALF[s[0]] - s[1])
-        if col.kind == "c":
-            x = max(x, 260)
-        if xs:
-            x = max(x, xs[-1])
-        for i in range(j):
-            ki = cols[i].kind
-            d = 0
-            if {ki, col.kind} <= {"g", "h", "c"} and (ki == "c") != (col.kind == "c"):
-                d = 210                  # licon.11: diff licon to gate 50
-            if ki == "c" and col.kind == "c":
-                brk = any(cols[m].kind == "|" for m in range(i + 1, j))
-                d = 520 if brk else 170
-            for a in sh[i]:
-                for b in sh[j]:
-                    need = _conflict(a, b)
-                    if need is not None:
-                        d = max(d, need)
-            if d:
-                x = max(x, xs[i] + d)
+    x = max([0] + [HALF[s[0]] - s[1] for s in sh[j] if s[0] in HALF])
+    if cols[j].kind == "c":
+        x = max(x, 260)
+    if xs:
+        x = max(x, xs[-1])
+    for i in range(j):
+        d = _pair_distance(cols, sh, i, j)
+        if d:
+            x = max(x, xs[i] + d)
     return -(-x // 5) * 5
 
 
