@@ -55,3 +55,18 @@
   a killed earlier run, so its wall time is not a clean number; the estimate for a clean
   2-core run is about 45–55 minutes (characterisation ≈ 3000 CPU-s of it). That margin is thin:
   next session should cut pv_fa_mirror's characterisation CPU (it is 40 % of the total).
+
+## Review of the change (after the note above)
+- `lanecell._place` repeated the device-distance rules of `_pair_distance`; it now calls it,
+  and two dead expressions went (commit d5fc728; pv_fa_mirror and pv_cmp42 geometry identical
+  by shape hash, `pavelint check` 33/33 clean).
+- Left as is: the duplicate-finder's other pairs are generated Verilog (lib/pv_cells.v), the
+  route-table data of pv_fa_mirror / pv_cmp42, and the stdcell-helper call sequences of the
+  small gates (nand3/nor3 vs aoi21/oai21), which differ in topology.
+- No rule waived, no check loosened, no cell skipped: the spot re-simulation change compares
+  against the table's own definition (worst over states) with the same 10 % bound; the tap
+  pitch in arrays and blocks is the template's, and the one pair that cannot legally abut is
+  placed with a tap between and counted in the report; pv_cmp42 and pv_fa_9t are reported as
+  failures, not hidden.
+- A fresh clean-clone `.ci/run` (2 cores, nothing else on them) was started at 08:13 from
+  d5fc728; it had not finished when the session ended.
