@@ -22,6 +22,10 @@ GATES = {
     "pv_nand3_1": (("A", "B", "C"), "Y", lambda a, b, c: not (a and b and c)),
     "pv_nor3_1": (("A", "B", "C"), "Y", lambda a, b, c: not (a or b or c)),
     "pv_mux2_1": (("A0", "A1", "S"), "X", lambda a0, a1, s: a1 if s else a0),
+    "pv_nand2_2": (("A", "B"), "Y", lambda a, b: not (a and b)),
+    "pv_nor2_2": (("A", "B"), "Y", lambda a, b: not (a or b)),
+    "pv_aoi22_1": (("A1", "A2", "B1", "B2"), "Y", lambda a1, a2, b1, b2: not ((a1 and a2) or (b1 and b2))),
+    "pv_oai22_1": (("A1", "A2", "B1", "B2"), "Y", lambda a1, a2, b1, b2: not ((a1 or a2) and (b1 or b2))),
 }
 
 
