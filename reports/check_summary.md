@@ -6,6 +6,7 @@ Cells: `cells`. Each entry is PASS or the number of violations.
 |---|---|---|---|---|---|---|
 | pv_and2_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_aoi21_1 | PASS | PASS | PASS | PASS | PASS | PASS |
+| pv_aoi22_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_buf_2 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_buf_4 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_decap_4 | PASS | PASS | PASS | PASS | PASS | PASS |
@@ -27,10 +28,13 @@ Cells: `cells`. Each entry is PASS or the number of violations.
 | pv_inv_4 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_mux2_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_nand2_1 | PASS | PASS | PASS | PASS | PASS | PASS |
+| pv_nand2_2 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_nand3_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_nor2_1 | PASS | PASS | PASS | PASS | PASS | PASS |
+| pv_nor2_2 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_nor3_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_oai21_1 | PASS | PASS | PASS | PASS | PASS | PASS |
+| pv_oai22_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_or2_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_tap_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_tiehi_1 | PASS | PASS | PASS | PASS | PASS | PASS |
@@ -38,5 +42,5 @@ Cells: `cells`. Each entry is PASS or the number of violations.
 | pv_xnor2 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_xor2 | PASS | PASS | PASS | PASS | PASS | PASS |
 
-33 cells, 33 clean, 0 failing.
-Wall time: 5.49 s.
+37 cells, 37 clean, 0 failing.
+Wall time: 5.37 s.
