@@ -28,6 +28,15 @@ class Mismatch:
         return f"line {self.line}: {self.what}"
 
 
+def _where(lines: list[str], n: int) -> str:
+    """The Liberty cell / Verilog module that line n belongs to."""
+    for ln in reversed(lines[:n]):
+        m = re.search(r'cell \("([^"]+)"\)|^module (\w+)', ln.strip())
+        if m:
+            return m.group(1) or m.group(2)
+    return "header"
+
+
 def _split(text: str) -> tuple[list[str], list[tuple[float, str, int]]]:
     skeleton, numbers = [], []
     for n, line in enumerate(text.splitlines(), 1):
@@ -51,6 +60,7 @@ def compare(committed: str, regenerated: str, rel: float = REL, abs_: float = AB
             out.append(Mismatch(min(len(sk_a), len(sk_b)) + 1, f"length differs: {len(sk_a)} vs {len(sk_b)} lines"))
         return out, float("inf")
     worst = 0.0
+    lines = committed.splitlines()
     for (a, sa, n), (b, sb, _) in zip(num_a, num_b):
         d = abs(a - b)
         if d <= abs_:
@@ -58,5 +68,5 @@ def compare(committed: str, regenerated: str, rel: float = REL, abs_: float = AB
         r = d / max(abs(a), abs(b))
         worst = max(worst, r)
         if r > rel and len(out) < 20:
-            out.append(Mismatch(n, f"{sa} committed, {sb} regenerated ({100 * r:.2f} % off)"))
+            out.append(Mismatch(n, f"{_where(lines, n)}: {sa} committed, {sb} regenerated ({100 * r:.2f} % off)"))
     return out, worst
