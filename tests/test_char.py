@@ -245,9 +245,12 @@ def _spot(lib_tt: dict, tmp_path, only=None) -> list[str]:
         arc = next(a for a in s.func.arcs
                    if a.input == tg["attrs"]["related_pin"] and a.output == out_pin["args"][0])
         when = tg["attrs"].get("when")
-        # a conditional group is one state; a unate group without when is the elementwise
-        # worst over all its sensitising states (measure.py), so all of them are re-run
-        states = [next(x for x in arc.states if x.when == when)] if when else list(arc.states)
+        # a conditional group is one state; a group without when is the elementwise
+        # worst over all its sensitising states of its sense (measure.py; for a wide
+        # cell, the representative chosen as the slowest of them), so all are re-run
+        sense = tg["attrs"]["timing_sense"]
+        states = [next(x for x in arc.states if x.when == when)] if when else \
+            [x for x in arc.states if x.sense == sense]
         func = dataclasses.replace(s.func, arcs=[Arc(arc.input, arc.output, states)])
         reduced.append(dataclasses.replace(s, func=func))
         picks[s.name] = tg

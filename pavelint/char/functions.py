@@ -52,6 +52,9 @@ class Arc:
     input: str
     output: str
     states: list[ArcState]
+    # set when this arc stands for a sense class of a wider arc (measure.represent):
+    # ``states`` is then the one representative state, ``represents`` the whole class
+    represents: tuple[ArcState, ...] = ()
 
     @property
     def sense(self) -> str:

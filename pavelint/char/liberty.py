@@ -53,6 +53,26 @@ def _pg_pins(ind: str) -> list[str]:
     return out
 
 
+def _power_groups(arcs) -> list[dict]:
+    """One internal_power per (related pin, when): the two sense classes of a
+    non-unate arc characterised without conditions share one group, their
+    energies averaged (energy is what a toggle of the pin costs, either sense)."""
+    groups: dict[tuple, list[dict]] = {}
+    for a in arcs:
+        groups.setdefault((a["input"], a["when"]), []).append(a)
+    out = []
+    for same in groups.values():
+        if len(same) == 1:
+            out.append(same[0])
+            continue
+        merged = dict(same[0])
+        for t in ("rise_power", "fall_power"):
+            merged[t] = [[sig(sum(a[t][i][j] for a in same) / len(same)) for j in range(len(row))]
+                         for i, row in enumerate(same[0][t])]
+        out.append(merged)
+    return out
+
+
 def _cell(name: str, c: dict, slews) -> list[str]:
     I = " " * 4
     out = [f"{I}cell ({_q(name)}) {{", f"{I * 2}area : {num(c['area'])};"]
@@ -90,7 +110,7 @@ def _cell(name: str, c: dict, slews) -> list[str]:
         out += [f"{I * 3}power_down_function : \"(!VPWR + VGND)\";",
                 f"{I * 3}related_ground_pin : \"VGND\";",
                 f"{I * 3}related_power_pin : \"VPWR\";"]
-        for arc in (a for a in c["arcs"] if a["output"] == o):
+        for arc in _power_groups(a for a in c["arcs"] if a["output"] == o):
             idx2 = info["load_index"]
             out += [f"{I * 3}internal_power () {{", f"{I * 4}related_pin : {_q(arc['input'])};"]
             if arc["when"]:

@@ -39,6 +39,13 @@ VPWR through the taps in a placed row).
 A unate arc sensitised by several side-input states gets one timing group:
 the elementwise worst (max) delay and transition and the mean energy over
 the states.  A non-unate arc gets one conditional group (``when``) per state.
+A cell with more than REP_BENCHES sensitising states (pv_cmp42: 80, where a
+sum output is the XOR of five inputs) is characterised by sense classes, as the
+kit does for its XOR3 (one positive_unate and one negative_unate group per
+input -> output, no ``when``): ``select_representatives`` simulates every
+state once at the mid slew with the first probe load, and the slowest state
+of each (input, output, sense) class by 50 % delay is then swept over the full
+tables in place of the class.
 A cell whose outputs do not reach the rails statically (pass networks with
 degraded levels), or that never settles, is reported in ``failed`` instead.
 """
@@ -51,7 +58,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .functions import CellFunction
+from .functions import Arc, CellFunction
 from .session import CORNERS, Corner, CornerSession, SimError, model_lib
 
 N_INDEX = 5
@@ -62,6 +69,7 @@ SLEW_LO, SLEW_HI = 0.2, 0.8              # hd slew_lower/upper_threshold_pct
 DELAY_TH = 0.5                           # hd input/output_threshold_pct
 PROBE_LOADS = (0.005, 0.05)              # pF, for the max_capacitance extrapolation
 MID = (2, 2)                             # the "mid point" of the 5x5 tables
+REP_BENCHES = 32                         # more sensitising states than this: sense classes
 T0 = 0.05                                # ns, first edge starts here
 SETTLE = 0.01                            # outputs within 1 % of the rail at a window end
 
@@ -256,6 +264,7 @@ class CornerChar:
         self.failed: dict[str, str] = {}   # cell -> why it could not be characterised
         self.tr_model: dict[tuple[str, str], tuple[float, float]] = {}
         self.tr_fast: dict[tuple[str, str], tuple[float, float]] = {}
+        self.delay_model: dict[tuple[str, str], tuple[float, float]] = {}
         self.log: list[str] = []
 
     # -- analyses -------------------------------------------------------------
@@ -400,18 +409,22 @@ class CornerChar:
                 tmax = max(tmax, min(trs) * PROBE_LOADS[-1] / c / 25)
         worst: dict[tuple[str, str], list[float]] = {}
         best: dict[tuple[str, str], list[float]] = {}
+        late: dict[tuple[str, str], list[float]] = {}
         for m in meas:
             seen: dict[tuple[str, str], float] = {}
             fast: dict[tuple[str, str], float] = {}
+            slow: dict[tuple[str, str], float] = {}
             for b in self.deck.benches:
                 for (o, edge), v in m.get(b.k, {}).items():
                     if o == "cin":
                         continue
                     seen[(b.cell, o)] = max(seen.get((b.cell, o), 0.0), v["transition"])
                     fast[(b.cell, o)] = min(fast.get((b.cell, o), math.inf), v["transition"])
+                    slow[(b.cell, o)] = max(slow.get((b.cell, o), 0.0), v["delay"])
             for key, v in seen.items():
                 worst.setdefault(key, []).append(v)
                 best.setdefault(key, []).append(fast[key])
+                late.setdefault(key, []).append(slow[key])
         out = {}
         c1, c2 = PROBE_LOADS
         worst = {key: v for key, v in worst.items() if len(v) == 2 and key[0] not in self.failed}
@@ -428,6 +441,7 @@ class CornerChar:
         # slower edge (windows) and faster edge (time step) of each output vs load
         self.tr_model = {key: line(*worst[key]) for key in out}
         self.tr_fast = {key: line(*best[key]) for key in out}
+        self.delay_model = {key: line(*late[key]) for key in out}
         return out
 
     # -- the sweep ------------------------------------------------------------
@@ -443,7 +457,12 @@ class CornerChar:
             loads = {key: idx[j] for key, idx in load_index.items()}
             trs = [a + b * loads[key] for key, (a, b) in self.tr_model.items()] or [0.05]
             ramp = slew / (SLEW_HI - SLEW_LO)
-            window = 1.2 * ramp + 0.1 + 5 * max(trs)
+            # long enough for the slowest output to settle: 5 transitions, or its delay
+            # plus 3 (a window too short is retried at twice the length: a wasted run)
+            late = [a + b * loads[key] + 3 * (ta + tb * loads[key])
+                    for key, (a, b) in self.delay_model.items()
+                    for ta, tb in [self.tr_model[key]]] or [0.0]
+            window = 1.2 * ramp + 0.1 + max(5 * max(trs), max(late))
             # input ramps are exact (PULSE breakpoints); the step limit resolves the
             # fastest output edge at this point: <= 1/25 of its estimated 20-80 time
             # (a slow input stretches the edges; a buffer regenerates them: >= ~0.03 x slew).
@@ -498,7 +517,8 @@ def assemble(cc: CornerChar, raw: dict, load_index, max_cap, leakage, points) ->
                          "arc_sense": arc.sense,
                          "when": states[0].when if arc.sense == "non_unate" else None,
                          "sdf_cond": states[0].sdf_cond() if arc.sense == "non_unate" else None,
-                         "states": [st.when for st in states]}
+                         "states": [st.when for st in (arc.represents or states)],
+                         "representative": states[0].when if arc.represents else None}
                 for oedge in ("rise", "fall"):
                     key = (arc.output, oedge)
                     entry[f"cell_{oedge}"] = _worst([_table(raw, points, lambda r, b=b: r[b.k][key]["delay"]) for b in bs])
@@ -507,6 +527,43 @@ def assemble(cc: CornerChar, raw: dict, load_index, max_cap, leakage, points) ->
                 rec["arcs"].append(entry)
         cells[name] = rec
     return cells
+
+
+def select_representatives(corner_key: str, spec: CellSpec, workdir: str) -> dict:
+    """Every sensitising state of *spec* simulated once (mid slew, first probe load,
+    one deck): {(input, output, sense): side of the slowest state}.  Own process."""
+    corner = CORNERS[corner_key]
+    cc = CornerChar(corner, [spec], Path(workdir), leak=False)
+    loads = {(spec.name, o): PROBE_LOADS[0] for o in spec.func.outputs}
+    res = cc._tran(SLEW_INDEX[MID[0]], loads, window=2.0, tmax=0.01)   # ranking only
+    if spec.name in cc.failed:
+        return {"reps": {}, "failed": cc.failed[spec.name], "sims": cc.sess.n_sims,
+                "load_s": cc.sess.load_seconds, "sim_s": cc.sess.sim_seconds}
+    by_side = {(b.input, b.side): res[b.k] for b in cc.deck.benches}
+    reps = {}
+    for arc in spec.func.arcs:
+        for st in arc.states:       # states are in sorted order: ties keep the first
+            r = by_side[(arc.input, st.side)]
+            d = max(r[(arc.output, e)]["delay"] for e in ("rise", "fall"))
+            key = (arc.input, arc.output, st.sense)
+            if key not in reps or d > reps[key][0] + 1e-6:
+                reps[key] = (d, st.side)
+    return {"reps": {k: v[1] for k, v in reps.items()}, "failed": None, "sims": cc.sess.n_sims,
+            "load_s": cc.sess.load_seconds, "sim_s": cc.sess.sim_seconds}
+
+
+def represent(spec: CellSpec, reps: dict) -> CellSpec:
+    """*spec* with every (input, output, sense) class of its arcs replaced by one arc
+    holding the class's representative state."""
+    arcs = []
+    for arc in spec.func.arcs:
+        for sense in sorted({st.sense for st in arc.states}):
+            cls = tuple(st for st in arc.states if st.sense == sense)
+            rep = next(st for st in cls if st.side == reps[(arc.input, arc.output, sense)])
+            arcs.append(Arc(arc.input, arc.output, [rep], represents=cls))
+    func = CellFunction(spec.func.name, spec.func.inputs, spec.func.outputs, spec.func.table,
+                        dict(spec.func.functions), arcs, spec.func.degraded)
+    return CellSpec(spec.name, spec.width, spec.height, spec.cls, func, spec.netlist, spec.ports)
 
 
 def characterise(corner_key: str, specs: list[CellSpec], workdir: str, load_index=None,

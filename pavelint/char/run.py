@@ -17,7 +17,7 @@ import os
 import re
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from pavelint import template
@@ -27,7 +27,9 @@ from pavelint.signoff.magic import extract_lvs, extract_pex, subckt_ports
 
 from . import liberty, verilog
 from .functions import analyse
-from .measure import MID, SLEW_INDEX, CellSpec, benches_of, characterise
+from .reduce import short_small_resistors
+from .measure import (MID, REP_BENCHES, SLEW_INDEX, CellSpec, benches_of, characterise, represent,
+                      select_representatives)
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 
@@ -44,6 +46,13 @@ def extract(gds: Path, name: str, ext: Path, has_arcs: bool) -> tuple[Path, str]
                                              f"its leakage uses the LVS extraction (no R, no C)")
 
 
+def _sorted_nodes(ln: str) -> str:
+    w = ln.split()
+    if w[0][0].upper() in "RC" and len(w) >= 4:
+        w[1:3] = sorted(w[1:3])                        # two-terminal: node order free
+    return " ".join(w)
+
+
 def canonical_netlist(src: Path, dst: Path) -> Path:
     """Copy of an extracted netlist with its element lines in a fixed order.
 
@@ -51,7 +60,8 @@ def canonical_netlist(src: Path, dst: Path) -> Path:
     every run; the matrix is then assembled in another order and a value can flip
     in its 5th digit.  Sorting the element lines (name removed; R and C nodes in
     name order; zero capacitors dropped) and renumbering them per type makes the
-    simulation, and the Liberty, repeatable."""
+    simulation, and the Liberty, repeatable.  Resistors below reduce.R_MIN are
+    shorted (pavelint.char.reduce)."""
     lines, cur = [], None
     for raw in Path(src).read_text().splitlines():
         if raw.startswith("+") and lines:
@@ -66,6 +76,7 @@ def canonical_netlist(src: Path, dst: Path) -> Path:
         elif head == ".ends":
             count: dict[str, int] = {}
             out.append(cur)
+            body = [_sorted_nodes(b) for b in short_small_resistors(body, cur.split()[2:])]
             for rest, kind in sorted((b.split(None, 1)[1], b[0].upper()) for b in body):
                 n = count.get(kind, 0)
                 count[kind] = n + 1
@@ -190,18 +201,46 @@ def merge(parts: list[dict]) -> dict:
     return rec
 
 
+def _select(args):
+    key, spec, workdir = args
+    return key, spec.name, select_representatives(key, spec, workdir)
+
+
 def run_corners(specs: list[CellSpec], workdir: Path, corners=("tt", "ss"), jobs: int = 0) -> dict[str, dict]:
     """Every (corner, chunk) in its own spawned process (libngspice is a per-process
     singleton, and a corner switch inside one session is slow); both corners run
-    in parallel, the biggest chunks first."""
-    parts = chunks(specs)
+    in parallel, the biggest chunks first.  A cell with more than REP_BENCHES
+    sensitising states first gets its representatives chosen (one process per
+    corner), then its reduced deck joins the queue."""
+    wide = [s for s in specs if len(benches_of(s)) > REP_BENCHES]
+    parts = chunks([s for s in specs if s not in wide])
     tasks = [(k, c, str(workdir / k / f"deck{n}")) for n, c in enumerate(parts) for k in corners]
     tasks.sort(key=lambda t: -sum(bench_devices(s) for s in t[1]))
-    jobs = max(1, min(jobs or os.cpu_count() or 2, len(tasks)))
-    ctx = mp.get_context("spawn")
-    with ctx.Pool(jobs, maxtasksperchild=1) as pool:   # a fresh process (libngspice) per task
-        res = pool.map(_job, tasks, chunksize=1)
-    return {k: merge([r for kk, r in res if kk == k]) for k in corners}
+    jobs = max(1, min(jobs or os.cpu_count() or 2, len(tasks) + len(wide) * len(corners)))
+    res, selections = [], {}
+    with ProcessPoolExecutor(jobs, mp_context=mp.get_context("spawn"), max_tasks_per_child=1) as pool:
+        sel = [pool.submit(_select, (k, s, str(workdir / k / f"select_{s.name}"))) for s in wide for k in corners]
+        rest = [pool.submit(_job, t) for t in tasks]
+        late = []
+        for f in as_completed(sel):
+            k, name, r = f.result()
+            selections[(k, name)] = r
+            spec = next(s for s in wide if s.name == name)
+            if r["failed"]:     # characterised whole so that the failure is reported as for any cell
+                late.append(pool.submit(_job, (k, [spec], str(workdir / k / f"deck_{name}"))))
+            else:
+                late.append(pool.submit(_job, (k, [represent(spec, r["reps"])], str(workdir / k / f"deck_{name}"))))
+        res = [f.result() for f in rest + late]
+    out = {k: merge([r for kk, r in res if kk == k]) for k in corners}
+    for (k, name), r in sorted(selections.items()):
+        st = out[k]["stats"]
+        st["sims"] += r["sims"]
+        st["sim_s"] = round(st["sim_s"] + r["sim_s"], 3)
+        st["load_s"] = round(st["load_s"] + r["load_s"], 3)
+        st["cpu_s"] = round(st["cpu_s"] + r["load_s"] + r["sim_s"], 3)
+        st["log"].append(f"{name}: representatives of {len(r['reps'])} sense classes chosen "
+                         f"from all states ({r['sim_s']:.1f} s)")
+    return out
 
 
 def report(results: dict[str, dict], specs, errors, warnings, walls: dict, jobs: int) -> str:

@@ -47,7 +47,17 @@ def module(spec: CellSpec, rec: dict | None) -> list[str]:
     arcs = (rec or {}).get("arcs", [])
     if arcs:
         out += ["`ifndef FUNCTIONAL", "    specify"]
-        for a in arcs:
+        paths: dict[tuple, dict] = {}
+        for a in arcs:   # sense classes of one non-unate arc (no when): one path, worst of both
+            key = (a["input"], a["output"], a["when"])
+            if key in paths:
+                p = paths[key]
+                paths[key] = dict(p, sense="non_unate",
+                                  cell_rise=[[max(x, y) for x, y in zip(r1, r2)] for r1, r2 in zip(p["cell_rise"], a["cell_rise"])],
+                                  cell_fall=[[max(x, y) for x, y in zip(r1, r2)] for r1, r2 in zip(p["cell_fall"], a["cell_fall"])])
+            else:
+                paths[key] = a
+        for a in paths.values():
             # plain '=>' paths: (rise, fall) select by the output edge; polarity
             # operators (+=> -=>) make Yosys' read_verilog fail without -specify
             cond = ""
