@@ -9,6 +9,7 @@ Cells: `cells`. Each entry is PASS or the number of violations.
 | pv_aoi22_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_buf_2 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_buf_4 | PASS | PASS | PASS | PASS | PASS | PASS |
+| pv_cmp42 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_decap_4 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_eta_csgc | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_eta_xor | PASS | PASS | PASS | PASS | PASS | PASS |
@@ -42,5 +43,5 @@ Cells: `cells`. Each entry is PASS or the number of violations.
 | pv_xnor2 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_xor2 | PASS | PASS | PASS | PASS | PASS | PASS |
 
-37 cells, 37 clean, 0 failing.
-Wall time: 5.37 s.
+38 cells, 38 clean, 0 failing.
+Wall time: 7.32 s.
