@@ -9,12 +9,14 @@ C's n licon is VGND. B: one poly bar over both B gates, its low-lane pad over C.
 A: a low-lane pad over each end column, taken up to the lower p licon row and joined
 by a met1 strap at y 1.385-1.615 (LEF OBS).
 """
-from pavelint.stdcell import NLICON_Y, PLICON_HI, PLICON_LO, dedupe, frame, gnd_strap, mos_strip, poly_contact, pwr_strap
+from pavelint.stdcell import (NLICON_Y, PLICON_HI, dedupe, frame, gnd_strap, mos_strip, pwr_strap,
+                              two_finger_inputs)
 
 
 def build(t):
     c = frame(t, "pv_nor2_2", 5)
-    s0, ga0, m1, gb1, cc, gb2, m3, ga3, s4 = mos_strip(c, t, "S.hi G M.n G C.hi@1150 G M.n G S.hi")
+    cols = mos_strip(c, t, "S.hi G M.n G C.hi@1150 G M.n G S.hi")
+    s0, _, m1, _, cc, _, m3, _, s4 = cols
     li = lambda *a: c.box("li1", *a)
     for s in (s0, s4):
         gnd_strap(c, s)
@@ -24,15 +26,7 @@ def build(t):
     y = [li(m1.x0, NLICON_Y[0] - 80, m1.x1, PLICON_HI[1]),
          li(m3.x0, NLICON_Y[0] - 80, m3.x1, PLICON_HI[1]),
          li(m1.x0, PLICON_HI[0], m3.x1, PLICON_HI[1])]
-    # B: one poly bar over both B gates, pad over C
-    b = poly_contact(c, cc.x0, "low", (gb1.x0, gb2.x1))
-    # A: pads over both ends, up to the lower p row, joined in met1
-    a = poly_contact(c, s0.x0, "low", (ga0.x0, ga0.x1), li_x=(145, s0.x1))
-    a4 = poly_contact(c, s4.x0, "low", (ga3.x0, ga3.x1), li_x=(s4.x0, s4.x1 + 80))
-    for s, pad in ((s0, a), (s4, a4)):
-        li(s.x0, pad.y0, s.x1, PLICON_LO[1] + 10)
-        c.box("mcon", s.x0, PLICON_LO[0], s.x1, PLICON_LO[1])
-    c.box("met1", s0.x0 - 60, PLICON_LO[0] - 30, s4.x1 + 60, PLICON_LO[1] + 30)
+    a, b = two_finger_inputs(c, cols)
     c.pin("A", a, 230, 850, "INPUT")
     c.pin("B", b, 1150, 850, "INPUT")
     c.pin("Y", y, 690, 510, "OUTPUT")

@@ -211,3 +211,19 @@ def dedupe(c: Cell) -> Cell:
             out.append(r)
     c.shapes = out
     return c
+
+
+def two_finger_inputs(c: Cell, cols) -> tuple[Rect, Rect]:
+    """Inputs of a two-finger NAND2/NOR2 strip ``S G(A) M G(B) C G(B) M G(A) S``:
+    B on one poly bar over both B gates with its pad over C; A on a low-lane pad
+    over each end column, each taken up to the lower p licon row and joined by a
+    met1 strap (LEF OBS) clear of the B and Y access points.  Returns (A pad, B pad)."""
+    s0, ga0, _, gb1, cc, gb2, _, ga3, s4 = cols
+    b = poly_contact(c, cc.x0, "low", (gb1.x0, gb2.x1))
+    a = poly_contact(c, s0.x0, "low", (ga0.x0, ga0.x1), li_x=(145, s0.x1))
+    a4 = poly_contact(c, s4.x0, "low", (ga3.x0, ga3.x1), li_x=(s4.x0, s4.x1 + 80))
+    for s, pad in ((s0, a), (s4, a4)):
+        c.box("li1", s.x0, pad.y0, s.x1, PLICON_LO[1] + 10)
+        c.box("mcon", s.x0, PLICON_LO[0], s.x1, PLICON_LO[1])
+    c.box("met1", s0.x0 - 60, PLICON_LO[0] - 30, s4.x1 + 60, PLICON_LO[1] + 30)
+    return a, b
