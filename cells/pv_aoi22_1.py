@@ -12,16 +12,9 @@ crossing li1: Y goes from Q's n licon (li1 bar 0.605-1.275, which also carries t
 pin at x 0.69) up through a met1 column at x 0.995-1.285 and along the top to R's
 upper p licon (LEF OBS), clear of the A2/B2 access points.
 """
-from pavelint.stdcell import NLICON_Y, NPC_Y, PCON_Y, PLICON_HI, PLICON_LO, dedupe, frame, gnd_strap, mos_strip, poly_contact, pwr_strap
+from pavelint.stdcell import centred_poly_pad, NLICON_Y, NPC_Y, PCON_Y, PLICON_HI, PLICON_LO, dedupe, frame, gnd_strap, mos_strip, poly_contact, pwr_strap
 
 LC = 170
-
-
-def _centred_pad(c, g):
-    y0, y1 = PCON_Y["high"]
-    c.box("poly", g.x0 - 60, y0 - 80, g.x1 + 60, y1 + 80)
-    c.box("licon1", g.x0 - 10, y0, g.x1 + 10, y1)
-    return y0, y1
 
 
 def build(t):
@@ -44,9 +37,9 @@ def build(t):
     c.box("met1", 995, PLICON_HI[0] - 30, r.x1 + 60, PLICON_HI[1] + 30)
     # pads
     a1 = poly_contact(c, p.x0, "low", (ga1.x0, ga1.x1), li_x=(145, p.x1))
-    y0, y1 = _centred_pad(c, ga2)
+    y0, y1 = centred_poly_pad(c, ga2)
     a2 = [li(v.x0, y0 - 80, ga2.x1 + 10, y1 + 80), li(v.x0, 765, v.x1, y0 - 80)]
-    _centred_pad(c, gb2)
+    centred_poly_pad(c, gb2)
     b2 = [li(gb2.x0 - 10, y0 - 80, r.x1 + 80, y1 + 80), li(1525, 765, 1695, y0 - 80)]
     b1 = poly_contact(c, s.x0, "low", (gb1.x0, gb1.x1), li_x=(s.x0, s.x1 + 120))
     c.box("npc", 0, NPC_Y[0], c.width, NPC_Y[1])

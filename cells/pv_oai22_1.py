@@ -15,16 +15,9 @@ Pads: A1 high lane over P, A2 and B2 high lane centred on their gates (Q sits 0.
 right of its tightest place so that these two pads are 0.21 apart), B1 high lane
 over S; all input pins on the y = 1.19 track (clear of the n1 met1).
 """
-from pavelint.stdcell import NLICON_Y, NPC_Y, PCON_Y, PLICON_HI, dedupe, frame, gnd_strap, mos_strip, poly_contact, pwr_strap
+from pavelint.stdcell import centred_poly_pad, NLICON_Y, NPC_Y, PCON_Y, PLICON_HI, dedupe, frame, gnd_strap, mos_strip, poly_contact, pwr_strap
 
 LC = 170
-
-
-def _centred_pad(c, g):
-    y0, y1 = PCON_Y["high"]
-    c.box("poly", g.x0 - 60, y0 - 80, g.x1 + 60, y1 + 80)
-    c.box("licon1", g.x0 - 10, y0, g.x1 + 10, y1)
-    return y0, y1
 
 
 def build(t):
@@ -46,9 +39,9 @@ def build(t):
     y0, y1 = PCON_Y["high"]
     poly_contact(c, p.x0, "high", (ga1.x0, ga1.x1), li_x=(145, p.x1))
     a1 = li(145, y0 - 80, p.x1, 1275)
-    _centred_pad(c, ga2)
+    centred_poly_pad(c, ga2)
     a2 = [li(v.x0, y0 - 80, ga2.x1 + 10, y1 + 80), li(v.x0, y1 + 80, v.x1, 1275)]
-    _centred_pad(c, gb2)
+    centred_poly_pad(c, gb2)
     b2 = li(gb2.x0 - 10, y0 - 80, 1695, 1275)
     poly_contact(c, s.x0, "high", (gb1.x0, gb1.x1), li_x=(s.x0, 2615))
     b1 = li(s.x0, y0 - 80, 2615, 1275)

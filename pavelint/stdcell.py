@@ -227,3 +227,12 @@ def two_finger_inputs(c: Cell, cols) -> tuple[Rect, Rect]:
         c.box("mcon", s.x0, PLICON_LO[0], s.x1, PLICON_LO[1])
     c.box("met1", s0.x0 - 60, PLICON_LO[0] - 30, s4.x1 + 60, PLICON_LO[1] + 30)
     return a, b
+
+
+def centred_poly_pad(c: Cell, g: Rect) -> tuple[int, int]:
+    """A poly pad with its licon centred on gate *g* in the high lane (no li1): for
+    inner gates whose neighbours leave no room for an offset pad.  Returns its licon y span."""
+    y0, y1 = PCON_Y["high"]
+    c.box("poly", g.x0 - 60, y0 - 80, g.x1 + 60, y1 + 80)
+    c.box("licon1", g.x0 - 10, y0, g.x1 + 10, y1)
+    return y0, y1
