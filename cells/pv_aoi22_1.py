@@ -12,7 +12,7 @@ crossing li1: Y goes from Q's n licon (li1 bar 0.605-1.275, which also carries t
 pin at x 0.69) up through a met1 column at x 0.995-1.285 and along the top to R's
 upper p licon (LEF OBS), clear of the A2/B2 access points.
 """
-from pavelint.stdcell import centred_poly_pad, NLICON_Y, NPC_Y, PCON_Y, PLICON_HI, PLICON_LO, dedupe, frame, gnd_strap, mos_strip, poly_contact, pwr_strap
+from pavelint.stdcell import centred_poly_pad, NLICON_Y, NPC_Y, PLICON_HI, PLICON_LO, dedupe, frame, gnd_strap, mos_strip, poly_contact, pwr_strap
 
 LC = 170
 
