@@ -26,6 +26,10 @@ GATES = {
     "pv_nor2_2": (("A", "B"), "Y", lambda a, b: not (a or b)),
     "pv_aoi22_1": (("A1", "A2", "B1", "B2"), "Y", lambda a1, a2, b1, b2: not ((a1 and a2) or (b1 and b2))),
     "pv_oai22_1": (("A1", "A2", "B1", "B2"), "Y", lambda a1, a2, b1, b2: not ((a1 or a2) and (b1 or b2))),
+    "pv_and3_1": (("A", "B", "C"), "X", lambda a, b, c: a and b and c),
+    "pv_or3_1": (("A", "B", "C"), "X", lambda a, b, c: a or b or c),
+    "pv_maj3_1": (("A", "B", "C"), "X", lambda a, b, c: (a and b) or (c and (a or b))),
+    "pv_mux2i_1": (("A0", "A1", "S"), "Y", lambda a0, a1, s: not (a1 if s else a0)),
 }
 
 
