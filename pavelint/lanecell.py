@@ -521,6 +521,23 @@ def pick_pins(spec: Spec) -> dict[str, int]:
     return out
 
 
+def check_pins(spec: Spec) -> None:
+    """Reject pin columns that the router and the drawing would turn into shorts:
+    an output pin takes its contact column's whole li1 strip, so both of that
+    contact's nodes must be the output; an input pin sits on a gate's own pad,
+    not on a bridge pad over a contact column (whose li1 belongs to the contact)."""
+    for name, ci, d in spec.pins:
+        if not 0 <= ci < len(spec.cols):
+            raise LaneError(f"{spec.name}: pin {name} on column {ci}, outside the cell")
+        col = spec.cols[ci]
+        if d == "OUTPUT" and not (col.kind == "c" and col.n == name and col.p == name):
+            raise LaneError(f"{spec.name}: output pin {name} on column {ci} ({col.kind}:{col.n}/{col.p}): "
+                            f"an output pin needs a contact column whose n and p nodes are both {name}")
+        if d == "INPUT" and not (col.kind == "g" and col.pad_net == name):
+            raise LaneError(f"{spec.name}: input pin {name} on column {ci} ({col.kind}:{col.n}): "
+                            f"an input pin needs a gate column with its own pad on {name}")
+
+
 def format_route(spec: Spec) -> dict[str, str]:
     """The routing as text: one row per lane, one token per column ('.' empty,
     a trailing '*' marks an mcon at that li1 lane)."""
@@ -575,6 +592,7 @@ def build(t, spec: Spec, pin_cols: dict[str, int], adj: float = 2.0, seed: int =
     for i, dx in (pad_dx or {}).items():
         spec.cols[i].pad_dx = dx
     spec.pins = [(n, pin_cols[n], d) for n, _, d in spec.pins]
+    check_pins(spec)
     if table is None:
         route(spec, pin_cols, adj=adj, seed=seed)
         lean_pads(spec, t, fixed=set(pad_dx or ()))
