@@ -5,6 +5,7 @@ Cells: `cells`. Each entry is PASS or the number of violations.
 | cell | site_width | abutment | pin_access | lef_match | well_implant | tap_distance |
 |---|---|---|---|---|---|---|
 | pv_and2_1 | PASS | PASS | PASS | PASS | PASS | PASS |
+| pv_and3_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_aoi21_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_aoi22_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_buf_2 | PASS | PASS | PASS | PASS | PASS | PASS |
@@ -27,7 +28,9 @@ Cells: `cells`. Each entry is PASS or the number of violations.
 | pv_inv_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_inv_2 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_inv_4 | PASS | PASS | PASS | PASS | PASS | PASS |
+| pv_maj3_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_mux2_1 | PASS | PASS | PASS | PASS | PASS | PASS |
+| pv_mux2i_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_nand2_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_nand2_2 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_nand3_1 | PASS | PASS | PASS | PASS | PASS | PASS |
@@ -37,11 +40,12 @@ Cells: `cells`. Each entry is PASS or the number of violations.
 | pv_oai21_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_oai22_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_or2_1 | PASS | PASS | PASS | PASS | PASS | PASS |
+| pv_or3_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_tap_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_tiehi_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_tielo_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_xnor2 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_xor2 | PASS | PASS | PASS | PASS | PASS | PASS |
 
-38 cells, 38 clean, 0 failing.
-Wall time: 7.32 s.
+42 cells, 42 clean, 0 failing.
+Wall time: 10.29 s.
