@@ -43,9 +43,9 @@ A cell with more than REP_BENCHES sensitising states (pv_cmp42: 80, where a
 sum output is the XOR of five inputs) is characterised by sense classes, as the
 kit does for its XOR3 (one positive_unate and one negative_unate group per
 input -> output, no ``when``): ``select_representatives`` simulates every
-state once at the mid slew with the first probe load, and the slowest state
-of each (input, output, sense) class by 50 % delay is then swept over the full
-tables in place of the class.
+state once at the mid slew with the first probe load, and the slowest states
+of each (input, output, sense) class by 50 % delay, one for a rising and one
+for a falling output, are then swept over the full tables in place of the class.
 A cell whose outputs do not reach the rails statically (pass networks with
 degraded levels), or that never settles, is reported in ``failed`` instead.
 """
@@ -518,7 +518,7 @@ def assemble(cc: CornerChar, raw: dict, load_index, max_cap, leakage, points) ->
                          "when": states[0].when if arc.sense == "non_unate" else None,
                          "sdf_cond": states[0].sdf_cond() if arc.sense == "non_unate" else None,
                          "states": [st.when for st in (arc.represents or states)],
-                         "representative": states[0].when if arc.represents else None}
+                         "representatives": [st.when for st in states] if arc.represents else None}
                 for oedge in ("rise", "fall"):
                     key = (arc.output, oedge)
                     entry[f"cell_{oedge}"] = _worst([_table(raw, points, lambda r, b=b: r[b.k][key]["delay"]) for b in bs])
@@ -544,23 +544,26 @@ def select_representatives(corner_key: str, spec: CellSpec, workdir: str) -> dic
     for arc in spec.func.arcs:
         for st in arc.states:       # states are in sorted order: ties keep the first
             r = by_side[(arc.input, st.side)]
-            d = max(r[(arc.output, e)]["delay"] for e in ("rise", "fall"))
-            key = (arc.input, arc.output, st.sense)
-            if key not in reps or d > reps[key][0] + 1e-6:
-                reps[key] = (d, st.side)
+            for e in ("rise", "fall"):   # the slowest state for a rising output may not be for a falling one
+                d = r[(arc.output, e)]["delay"]
+                key = (arc.input, arc.output, st.sense, e)
+                if key not in reps or d > reps[key][0] + 1e-6:
+                    reps[key] = (d, st.side)
     return {"reps": {k: v[1] for k, v in reps.items()}, "failed": None, "sims": cc.sess.n_sims,
             "load_s": cc.sess.load_seconds, "sim_s": cc.sess.sim_seconds}
 
 
 def represent(spec: CellSpec, reps: dict) -> CellSpec:
     """*spec* with every (input, output, sense) class of its arcs replaced by one arc
-    holding the class's representative state."""
+    holding the class's representative states: the slowest for a rising and for a
+    falling output (one state when they coincide; the tables take the worst of them)."""
     arcs = []
     for arc in spec.func.arcs:
         for sense in sorted({st.sense for st in arc.states}):
             cls = tuple(st for st in arc.states if st.sense == sense)
-            rep = next(st for st in cls if st.side == reps[(arc.input, arc.output, sense)])
-            arcs.append(Arc(arc.input, arc.output, [rep], represents=cls))
+            sides = [reps[(arc.input, arc.output, sense, e)] for e in ("rise", "fall")]
+            chosen = [st for st in cls if st.side in sides]
+            arcs.append(Arc(arc.input, arc.output, chosen, represents=cls))
     func = CellFunction(spec.func.name, spec.func.inputs, spec.func.outputs, spec.func.table,
                         dict(spec.func.functions), arcs, spec.func.degraded)
     return CellSpec(spec.name, spec.width, spec.height, spec.cls, func, spec.netlist, spec.ports)

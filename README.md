@@ -79,6 +79,15 @@ Results: `reports/signoff.md`.
   Liberty), internal power, leakage per state, input capacitance → `lib/pv_tt_025C_1v80.lib`,
   `lib/pv_ss_100C_1v60.lib`, `lib/pv_cells.v` (Verilog with specify blocks). Sims/s and wall
   times in `reports/char.md`. OpenSTA reads both files without warnings.
+  Resistors below 20 Ω of the extracted network are shorted before simulation
+  (`pavelint/char/reduce.py`; under 0.3 % on any table entry, measured against the full
+  network, 10 % less CPU). A cell with more than 32 sensitising states (pv_cmp42: 80) is
+  characterised by sense classes, as the kit does for its xor3: every state is simulated once
+  at the mid slew, and the slowest states of each (input, output, sense) class (one for a
+  rising, one for a falling output) are swept over the full 5×5 tables; such an arc appears as
+  one positive_unate and one negative_unate group without `when`. No library cell needs it yet
+  (pv_cmp42 would; see below). `tests/test_regen.py` compares the committed files with regenerated ones with
+  numbers masked, then every number within 2 % (`pavelint/char/libdiff.py`).
 - `make functional`: every input vector on the extracted netlist at tt and ss against the
   Verilog model (Icarus); tie, decap, tap and fill DC tests → `reports/functional.md`.
 - `make blocks` (`python -m flow.blocks`): our own OpenROAD Tcl flow on `pavel_site`, taps at
@@ -97,10 +106,12 @@ Results: `reports/signoff.md`.
 
 ## State of the library (this release)
 
-33 cells signed off (Magic DRC 0, KLayout 0, LVS match, pavelint clean, abutment array with
+41 cells signed off (Magic DRC 0, KLayout 0, LVS match, pavelint clean, abutment array with
 taps at the template pitch clean): inv 1/2/4, buf 2/4, tiehi, tielo, tap, fill 1/2/4, decap 4,
-nand2, nor2, nand3, nor3, aoi21, oai21, and2, or2, mux2, xor2, xnor2, ha, eta_xor, eta_csgc,
-fa_mirror, fa_ama1..5, fa_9t. Areas in sites: `reports/datasheets/README.md`.
+nand2 1/2, nor2 1/2, nand3, nor3, aoi21, oai21, aoi22, oai22, and2, or2, and3, or3, maj3, mux2,
+mux2i, xor2, xnor2, ha,
+eta_xor, eta_csgc, fa_mirror, fa_ama1..5, fa_9t.
+Areas in sites: `reports/datasheets/README.md`.
 
 Dense cells come from a column list (`pavelint/lanecell.py`, `cells/DRAWING.md`): an Euler path
 shared by the n and p networks, poly bridges between same-net gates, a lane router and a
@@ -110,8 +121,9 @@ and route were chosen by `tools/fa_mirror_search.py` over 228 096 Euler orders.
 
 Known failures, reported rather than hidden:
 - **pv_cmp42** is drawn (38 sites, clean in every layout gate) but stays in `cells/pending/`:
-  its characterisation (80 sensitising benches of a 56T R+C netlist per corner) does not fit
-  the CI budget (`cells/pending/README.md`).
+  even with sense classes its characterisation costs about as much CPU as the rest of the
+  library and does not fit the 60-minute two-core CI (`cells/pending/README.md`, with the
+  measurements and the spot-check error that sense classes of one representative showed).
 - **pv_fa_9t** is DRC/LVS clean but fails the extracted functional check at tt and ss (a 0
   passed through an hvt pfet or a 1 through an nfet is still creeping after the 2 ns hold; the
   bare CDL fails too, so it is the topology, not the layout). A search of 9–11T topologies found
