@@ -24,7 +24,35 @@ module pv_and2_1 (
 `ifndef FUNCTIONAL
     specify
         (A => X) = (197, 169);  // positive_unate
-        (B => X) = (198, 180);  // positive_unate
+        (B => X) = (198, 179);  // positive_unate
+    endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module pv_and3_1 (
+    A, B, C, X
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input  A;
+    input  B;
+    input  C;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+    assign X = (A&B&C);
+`ifndef FUNCTIONAL
+    specify
+        (A => X) = (232, 180);  // positive_unate
+        (B => X) = (239, 193);  // positive_unate
+        (C => X) = (239, 202);  // positive_unate
     endspecify
 `endif
 endmodule
@@ -52,7 +80,37 @@ module pv_aoi21_1 (
     specify
         (A1 => Y) = (264, 117);  // negative_unate
         (A2 => Y) = (236, 118);  // negative_unate
-        (B1 => Y) = (241, 83);  // negative_unate
+        (B1 => Y) = (240, 83);  // negative_unate
+    endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module pv_aoi22_1 (
+    A1, A2, B1, B2, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input  A1;
+    input  A2;
+    input  B1;
+    input  B2;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+    assign Y = (~A1&~B1)|(~A1&~B2)|(~A2&~B1)|(~A2&~B2);
+`ifndef FUNCTIONAL
+    specify
+        (A1 => Y) = (305, 131);  // negative_unate
+        (A2 => Y) = (284, 133);  // negative_unate
+        (B1 => Y) = (271, 109);  // negative_unate
+        (B2 => Y) = (249, 109);  // negative_unate
     endspecify
 `endif
 endmodule
@@ -226,12 +284,12 @@ module pv_fa_ama1 (
     specify
         if (B == 1'b0 && CI == 1'b1) (A => S) = (465, 319);  // negative_unate
         if (B == 1'b1 && CI == 1'b1) (A => S) = (264, 294);  // positive_unate
-        (A => CO) = (244, 352);  // positive_unate
-        if (A == 1'b0 && CI == 1'b1) (B => S) = (490, 329);  // negative_unate
+        (A => CO) = (243, 352);  // positive_unate
+        if (A == 1'b0 && CI == 1'b1) (B => S) = (490, 328);  // negative_unate
         if (A == 1'b1 && CI == 1'b1) (B => S) = (256, 261);  // positive_unate
         (B => CO) = (220, 377);  // positive_unate
         (CI => S) = (277, 217);  // positive_unate
-        (CI => CO) = (238, 303);  // positive_unate
+        (CI => CO) = (238, 302);  // positive_unate
     endspecify
 `endif
 endmodule
@@ -260,7 +318,7 @@ module pv_fa_ama2 (
 `ifndef FUNCTIONAL
     specify
         (A => S) = (467, 364);  // negative_unate
-        (A => CO) = (255, 313);  // positive_unate
+        (A => CO) = (254, 313);  // positive_unate
         (B => S) = (453, 364);  // negative_unate
         (B => CO) = (254, 300);  // positive_unate
         (CI => S) = (436, 356);  // negative_unate
@@ -293,7 +351,7 @@ module pv_fa_ama3 (
 `ifndef FUNCTIONAL
     specify
         (A => S) = (423, 334);  // negative_unate
-        (A => CO) = (224, 271);  // positive_unate
+        (A => CO) = (224, 270);  // positive_unate
         (B => S) = (448, 327);  // negative_unate
         (B => CO) = (217, 296);  // positive_unate
         (CI => S) = (387, 334);  // negative_unate
@@ -325,7 +383,7 @@ module pv_fa_ama4 (
     assign CO = (A);
 `ifndef FUNCTIONAL
     specify
-        (A => S) = (311, 266);  // negative_unate
+        (A => S) = (310, 266);  // negative_unate
         (A => CO) = (191, 198);  // positive_unate
         (B => S) = (247, 249);  // positive_unate
         (CI => S) = (264, 211);  // positive_unate
@@ -389,16 +447,16 @@ module pv_fa_mirror (
         if (B == 1'b0 && CI == 1'b1) (A => S) = (521, 363);  // negative_unate
         if (B == 1'b1 && CI == 1'b0) (A => S) = (498, 400);  // negative_unate
         if (B == 1'b1 && CI == 1'b1) (A => S) = (282, 321);  // positive_unate
-        (A => CO) = (265, 365);  // positive_unate
+        (A => CO) = (264, 365);  // positive_unate
         if (A == 1'b0 && CI == 1'b0) (B => S) = (238, 412);  // positive_unate
         if (A == 1'b0 && CI == 1'b1) (B => S) = (508, 376);  // negative_unate
-        if (A == 1'b1 && CI == 1'b0) (B => S) = (479, 407);  // negative_unate
+        if (A == 1'b1 && CI == 1'b0) (B => S) = (479, 406);  // negative_unate
         if (A == 1'b1 && CI == 1'b1) (B => S) = (283, 285);  // positive_unate
         (B => CO) = (262, 360);  // positive_unate
-        if (A == 1'b0 && B == 1'b0) (CI => S) = (265, 443);  // positive_unate
-        if (A == 1'b0 && B == 1'b1) (CI => S) = (470, 374);  // negative_unate
+        if (A == 1'b0 && B == 1'b0) (CI => S) = (265, 444);  // positive_unate
+        if (A == 1'b0 && B == 1'b1) (CI => S) = (470, 373);  // negative_unate
         if (A == 1'b1 && B == 1'b0) (CI => S) = (466, 355);  // negative_unate
-        if (A == 1'b1 && B == 1'b1) (CI => S) = (282, 347);  // positive_unate
+        if (A == 1'b1 && B == 1'b1) (CI => S) = (282, 348);  // positive_unate
         (CI => CO) = (255, 335);  // positive_unate
     endspecify
 `endif
@@ -472,8 +530,8 @@ module pv_ha (
 `ifndef FUNCTIONAL
     specify
         if (B == 1'b0) (A => S) = (256, 251);  // positive_unate
-        if (B == 1'b1) (A => S) = (415, 333);  // negative_unate
-        (A => CO) = (224, 196);  // positive_unate
+        if (B == 1'b1) (A => S) = (415, 332);  // negative_unate
+        (A => CO) = (224, 195);  // positive_unate
         if (A == 1'b0) (B => S) = (248, 236);  // positive_unate
         if (A == 1'b1) (B => S) = (402, 332);  // negative_unate
         (B => CO) = (224, 183);  // positive_unate
@@ -555,6 +613,34 @@ endmodule
 `endcelldefine
 
 `celldefine
+module pv_maj3_1 (
+    A, B, C, X
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input  A;
+    input  B;
+    input  C;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+    assign X = (A&B)|(A&C)|(B&C);
+`ifndef FUNCTIONAL
+    specify
+        (A => X) = (232, 300);  // positive_unate
+        (B => X) = (234, 296);  // positive_unate
+        (C => X) = (227, 271);  // positive_unate
+    endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
 module pv_mux2_1 (
     A0, A1, S, X
 `ifdef USE_POWER_PINS
@@ -584,6 +670,35 @@ endmodule
 `endcelldefine
 
 `celldefine
+module pv_mux2i_1 (
+    A0, A1, S, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input  A0;
+    input  A1;
+    input  S;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+    assign Y = (~A0&~S)|(~A1&S);
+`ifndef FUNCTIONAL
+    specify
+        (A0 => Y) = (261, 112);  // negative_unate
+        (A1 => Y) = (299, 135);  // negative_unate
+        if (A0 == 1'b0 && A1 == 1'b1) (S => Y) = (295, 126);  // negative_unate
+        if (A0 == 1'b1 && A1 == 1'b0) (S => Y) = (275, 186);  // positive_unate
+    endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
 module pv_nand2_1 (
     A, B, Y
 `ifdef USE_POWER_PINS
@@ -604,6 +719,32 @@ module pv_nand2_1 (
     specify
         (A => Y) = (175, 121);  // negative_unate
         (B => Y) = (165, 122);  // negative_unate
+    endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module pv_nand2_2 (
+    A, B, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input  A;
+    input  B;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+    assign Y = (~A)|(~B);
+`ifndef FUNCTIONAL
+    specify
+        (A => Y) = (150, 104);  // negative_unate
+        (B => Y) = (143, 104);  // negative_unate
     endspecify
 `endif
 endmodule
@@ -664,6 +805,32 @@ endmodule
 `endcelldefine
 
 `celldefine
+module pv_nor2_2 (
+    A, B, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input  A;
+    input  B;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+    assign Y = (~A&~B);
+`ifndef FUNCTIONAL
+    specify
+        (A => Y) = (194, 79);  // negative_unate
+        (B => Y) = (178, 74);  // negative_unate
+    endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
 module pv_nor3_1 (
     A, B, C, Y
 `ifdef USE_POWER_PINS
@@ -683,7 +850,7 @@ module pv_nor3_1 (
     assign Y = (~A&~B&~C);
 `ifndef FUNCTIONAL
     specify
-        (A => Y) = (282, 83);  // negative_unate
+        (A => Y) = (281, 83);  // negative_unate
         (B => Y) = (315, 89);  // negative_unate
         (C => Y) = (328, 91);  // negative_unate
     endspecify
@@ -720,6 +887,36 @@ endmodule
 `endcelldefine
 
 `celldefine
+module pv_oai22_1 (
+    A1, A2, B1, B2, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input  A1;
+    input  A2;
+    input  B1;
+    input  B2;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+    assign Y = (~A1&~A2)|(~B1&~B2);
+`ifndef FUNCTIONAL
+    specify
+        (A1 => Y) = (301, 142);  // negative_unate
+        (A2 => Y) = (287, 134);  // negative_unate
+        (B1 => Y) = (244, 132);  // negative_unate
+        (B2 => Y) = (225, 121);  // negative_unate
+    endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
 module pv_or2_1 (
     A, B, X
 `ifdef USE_POWER_PINS
@@ -740,6 +937,34 @@ module pv_or2_1 (
     specify
         (A => X) = (177, 218);  // positive_unate
         (B => X) = (185, 232);  // positive_unate
+    endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module pv_or3_1 (
+    A, B, C, X
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input  A;
+    input  B;
+    input  C;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+    assign X = (A)|(B)|(C);
+`ifndef FUNCTIONAL
+    specify
+        (A => X) = (186, 294);  // positive_unate
+        (B => X) = (194, 329);  // positive_unate
+        (C => X) = (198, 341);  // positive_unate
     endspecify
 `endif
 endmodule
@@ -846,7 +1071,7 @@ module pv_xor2 (
         if (B == 1'b0) (A => X) = (253, 238);  // positive_unate
         if (B == 1'b1) (A => X) = (287, 122);  // negative_unate
         if (A == 1'b0) (B => X) = (264, 222);  // positive_unate
-        if (A == 1'b1) (B => X) = (255, 124);  // negative_unate
+        if (A == 1'b1) (B => X) = (255, 123);  // negative_unate
     endspecify
 `endif
 endmodule
