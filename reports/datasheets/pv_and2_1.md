@@ -41,7 +41,7 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
 | A | input | signal | li1 | 1.795 | 1.751 |
-| B | input | signal | li1 | 1.800 | 1.755 |
+| B | input | signal | li1 | 1.800 | 1.754 |
 | X | output | signal | li1 | - | - |
 
 ## Timing and power
@@ -50,19 +50,19 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 
 Leakage (cell_leakage_power): 0.0118 nW.
 
-Worst delay at the mid table point: 0.1978 ns (B -> X).
+Worst delay at the mid table point: 0.1977 ns (B -> X).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
 | A -> X | - | 0.1225 | 0.00638 | 0.1974 | 0.1685 |
-| B -> X | - | 0.1225 | 0.00638 | 0.1978 | 0.1795 |
+| B -> X | - | 0.1225 | 0.00638 | 0.1977 | 0.1795 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
 | A -> X | - | 0.004444 | 0.01056 |
-| B -> X | - | 0.004535 | 0.0121 |
+| B -> X | - | 0.004535 | 0.01209 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
@@ -73,14 +73,14 @@ Worst delay at the mid table point: 0.2827 ns (B -> X).
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
 | A -> X | - | 0.1225 | 0.005367 | 0.2759 | 0.2271 |
-| B -> X | - | 0.1225 | 0.005367 | 0.2827 | 0.2423 |
+| B -> X | - | 0.1225 | 0.005367 | 0.2827 | 0.2422 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> X | - | 0.003859 | 0.008508 |
-| B -> X | - | 0.003943 | 0.009727 |
+| A -> X | - | 0.003859 | 0.008507 |
+| B -> X | - | 0.003943 | 0.009708 |
 
 ## Verification
 

@@ -60,8 +60,8 @@ Worst delay at the mid table point: 0.264 ns (A1 -> Y).
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
 | A1 -> Y | - | 0.1225 | 0.004455 | 0.264 | 0.117 |
-| A2 -> Y | - | 0.1225 | 0.004455 | 0.2364 | 0.1179 |
-| B1 -> Y | - | 0.1225 | 0.004455 | 0.2405 | 0.0831 |
+| A2 -> Y | - | 0.1225 | 0.004455 | 0.2363 | 0.1179 |
+| B1 -> Y | - | 0.1225 | 0.004455 | 0.2405 | 0.08309 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
@@ -69,7 +69,7 @@ Internal switching energy per output edge at the mid point (pJ):
 |---|---|---|---|
 | A1 -> Y | - | 0.01018 | 0.001225 |
 | A2 -> Y | - | 0.008413 | 0.001224 |
-| B1 -> Y | - | 0.007045 | -0.0002903 |
+| B1 -> Y | - | 0.007045 | -0.0002901 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
@@ -79,7 +79,7 @@ Worst delay at the mid table point: 0.3406 ns (A1 -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A1 -> Y | - | 0.1225 | 0.003667 | 0.3406 | 0.1761 |
+| A1 -> Y | - | 0.1225 | 0.003667 | 0.3406 | 0.176 |
 | A2 -> Y | - | 0.1225 | 0.003667 | 0.304 | 0.1699 |
 | B1 -> Y | - | 0.1225 | 0.003667 | 0.3044 | 0.1095 |
 

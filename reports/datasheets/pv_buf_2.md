@@ -45,35 +45,35 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 
 ### tt, 25 C, 1.80 V (`lib/pv_tt_025C_1v80.lib`)
 
-Leakage (cell_leakage_power): 0.01822 nW.
+Leakage (cell_leakage_power): 0.01823 nW.
 
 Worst delay at the mid table point: 0.1403 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.008944 | 0.1354 | 0.1403 |
+| A -> Y | - | 0.1225 | 0.008972 | 0.1354 | 0.1403 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.005502 | 0.0162 |
+| A -> Y | - | 0.005505 | 0.0162 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
 Leakage (cell_leakage_power): 0.01506 nW.
 
-Worst delay at the mid table point: 0.1855 ns (A -> Y).
+Worst delay at the mid table point: 0.1853 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.007583 | 0.1855 | 0.1843 |
+| A -> Y | - | 0.1225 | 0.007583 | 0.1853 | 0.1842 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.004634 | 0.01286 |
+| A -> Y | - | 0.004636 | 0.01286 |
 
 ## Verification
 

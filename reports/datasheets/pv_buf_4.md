@@ -45,13 +45,13 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 
 ### tt, 25 C, 1.80 V (`lib/pv_tt_025C_1v80.lib`)
 
-Leakage (cell_leakage_power): 0.02278 nW.
+Leakage (cell_leakage_power): 0.02279 nW.
 
-Worst delay at the mid table point: 0.213 ns (A -> Y).
+Worst delay at the mid table point: 0.2128 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.01257 | 0.1683 | 0.213 |
+| A -> Y | - | 0.1225 | 0.01259 | 0.1682 | 0.2128 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
@@ -61,13 +61,13 @@ Internal switching energy per output edge at the mid point (pJ):
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
-Leakage (cell_leakage_power): 0.01999 nW.
+Leakage (cell_leakage_power): 0.02 nW.
 
-Worst delay at the mid table point: 0.293 ns (A -> Y).
+Worst delay at the mid table point: 0.2929 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.01065 | 0.2332 | 0.293 |
+| A -> Y | - | 0.1225 | 0.01068 | 0.2331 | 0.2929 |
 
 Internal switching energy per output edge at the mid point (pJ):
 

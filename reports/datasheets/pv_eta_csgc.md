@@ -55,33 +55,33 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 
 Leakage (cell_leakage_power): 0.01603 nW.
 
-Worst delay at the mid table point: 0.2837 ns (CTLI -> CTLO).
+Worst delay at the mid table point: 0.2836 ns (CTLI -> CTLO).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
 | A -> CTLO | - | 0.1225 | 0.006348 | 0.2022 | 0.2587 |
 | B -> CTLO | - | 0.1225 | 0.006348 | 0.202 | 0.2242 |
-| CTLI -> CTLO | - | 0.1225 | 0.006348 | 0.1954 | 0.2837 |
+| CTLI -> CTLO | - | 0.1225 | 0.006348 | 0.1954 | 0.2836 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> CTLO | - | 0.004649 | 0.01258 |
+| A -> CTLO | - | 0.00465 | 0.01258 |
 | B -> CTLO | - | 0.004576 | 0.0108 |
-| CTLI -> CTLO | - | 0.006327 | 0.01344 |
+| CTLI -> CTLO | - | 0.006328 | 0.01344 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
 Leakage (cell_leakage_power): 0.01673 nW.
 
-Worst delay at the mid table point: 0.4105 ns (CTLI -> CTLO).
+Worst delay at the mid table point: 0.4107 ns (CTLI -> CTLO).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> CTLO | - | 0.1225 | 0.005353 | 0.2905 | 0.3709 |
-| B -> CTLO | - | 0.1225 | 0.005353 | 0.2833 | 0.3242 |
-| CTLI -> CTLO | - | 0.1225 | 0.005353 | 0.2648 | 0.4105 |
+| A -> CTLO | - | 0.1225 | 0.005357 | 0.2905 | 0.371 |
+| B -> CTLO | - | 0.1225 | 0.005357 | 0.2834 | 0.3243 |
+| CTLI -> CTLO | - | 0.1225 | 0.005357 | 0.2649 | 0.4107 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
@@ -89,7 +89,7 @@ Internal switching energy per output edge at the mid point (pJ):
 |---|---|---|---|
 | A -> CTLO | - | 0.003907 | 0.0101 |
 | B -> CTLO | - | 0.003852 | 0.00876 |
-| CTLI -> CTLO | - | 0.005397 | 0.01074 |
+| CTLI -> CTLO | - | 0.005399 | 0.01075 |
 
 ## Verification
 

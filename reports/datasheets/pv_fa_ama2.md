@@ -46,7 +46,7 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
 | A | input | signal | li1 | 3.449 | 3.363 |
-| B | input | signal | li1 | 4.070 | 3.982 |
+| B | input | signal | li1 | 4.070 | 3.981 |
 | CI | input | signal | li1 | 1.979 | 1.936 |
 | CO | output | signal | li1 | - | - |
 | S | output | signal | li1 | - | - |
@@ -55,55 +55,55 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 
 ### tt, 25 C, 1.80 V (`lib/pv_tt_025C_1v80.lib`)
 
-Leakage (cell_leakage_power): 0.0206 nW.
+Leakage (cell_leakage_power): 0.02063 nW.
 
-Worst delay at the mid table point: 0.4667 ns (A -> S).
+Worst delay at the mid table point: 0.4666 ns (A -> S).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> S | - | 0.1225 | 0.006269 | 0.4667 | 0.3644 |
-| B -> S | - | 0.1225 | 0.006269 | 0.4533 | 0.3638 |
-| CI -> S | - | 0.1225 | 0.006269 | 0.4357 | 0.3563 |
-| A -> CO | - | 0.1225 | 0.006241 | 0.2545 | 0.313 |
-| B -> CO | - | 0.1225 | 0.006241 | 0.2539 | 0.3003 |
-| CI -> CO | - | 0.1225 | 0.006241 | 0.2465 | 0.282 |
+| A -> S | - | 0.1225 | 0.006273 | 0.4666 | 0.3643 |
+| B -> S | - | 0.1225 | 0.006273 | 0.4531 | 0.3637 |
+| CI -> S | - | 0.1225 | 0.006273 | 0.4356 | 0.3562 |
+| A -> CO | - | 0.1225 | 0.006245 | 0.2544 | 0.3129 |
+| B -> CO | - | 0.1225 | 0.006245 | 0.2537 | 0.3001 |
+| CI -> CO | - | 0.1225 | 0.006245 | 0.2464 | 0.2819 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
 | A -> S | - | 0.01194 | 0.004817 |
-| B -> S | - | 0.01132 | 0.004494 |
-| CI -> S | - | 0.009277 | 0.005532 |
+| B -> S | - | 0.01133 | 0.004494 |
+| CI -> S | - | 0.009278 | 0.005532 |
 | A -> CO | - | 0.004817 | 0.01194 |
-| B -> CO | - | 0.004494 | 0.01132 |
-| CI -> CO | - | 0.005532 | 0.009277 |
+| B -> CO | - | 0.004494 | 0.01133 |
+| CI -> CO | - | 0.005532 | 0.009278 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
-Leakage (cell_leakage_power): 0.0218 nW.
+Leakage (cell_leakage_power): 0.02182 nW.
 
-Worst delay at the mid table point: 0.6618 ns (A -> S).
+Worst delay at the mid table point: 0.6617 ns (A -> S).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> S | - | 0.1225 | 0.005277 | 0.6618 | 0.5394 |
-| B -> S | - | 0.1225 | 0.005277 | 0.6429 | 0.5307 |
-| CI -> S | - | 0.1225 | 0.005277 | 0.6161 | 0.5164 |
-| A -> CO | - | 0.1225 | 0.005244 | 0.3705 | 0.4542 |
-| B -> CO | - | 0.1225 | 0.005244 | 0.3616 | 0.4361 |
-| CI -> CO | - | 0.1225 | 0.005244 | 0.3476 | 0.4085 |
+| A -> S | - | 0.1225 | 0.005277 | 0.6617 | 0.5392 |
+| B -> S | - | 0.1225 | 0.005277 | 0.6427 | 0.5305 |
+| CI -> S | - | 0.1225 | 0.005277 | 0.616 | 0.5163 |
+| A -> CO | - | 0.1225 | 0.005249 | 0.3704 | 0.4541 |
+| B -> CO | - | 0.1225 | 0.005249 | 0.3615 | 0.436 |
+| CI -> CO | - | 0.1225 | 0.005249 | 0.3475 | 0.4084 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> S | - | 0.00943 | 0.003963 |
-| B -> S | - | 0.008981 | 0.003696 |
-| CI -> S | - | 0.007422 | 0.004495 |
-| A -> CO | - | 0.003963 | 0.00943 |
-| B -> CO | - | 0.003696 | 0.008981 |
-| CI -> CO | - | 0.004495 | 0.007422 |
+| A -> S | - | 0.009433 | 0.003964 |
+| B -> S | - | 0.008982 | 0.003696 |
+| CI -> S | - | 0.007423 | 0.004496 |
+| A -> CO | - | 0.003964 | 0.009433 |
+| B -> CO | - | 0.003696 | 0.008982 |
+| CI -> CO | - | 0.004496 | 0.007423 |
 
 ## Verification
 

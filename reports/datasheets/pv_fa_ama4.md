@@ -46,7 +46,7 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
 | A | input | signal | li1 | 2.658 | 2.591 |
-| B | input | signal | li1 | 1.858 | 1.814 |
+| B | input | signal | li1 | 1.858 | 1.815 |
 | CI | input | signal | li1 | 1.683 | 1.637 |
 | CO | output | signal | li1 | - | - |
 | S | output | signal | li1 | - | - |
@@ -57,14 +57,14 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 
 Leakage (cell_leakage_power): 0.02668 nW.
 
-Worst delay at the mid table point: 0.3106 ns (A -> S).
+Worst delay at the mid table point: 0.3105 ns (A -> S).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> S | - | 0.1225 | 0.006352 | 0.3106 | 0.2657 |
-| B -> S | - | 0.1225 | 0.006352 | 0.247 | 0.2487 |
+| A -> S | - | 0.1225 | 0.006352 | 0.3105 | 0.2657 |
+| B -> S | - | 0.1225 | 0.006352 | 0.247 | 0.2486 |
 | CI -> S | - | 0.1225 | 0.006352 | 0.2641 | 0.2114 |
-| A -> CO | - | 0.1225 | 0.00636 | 0.1908 | 0.1977 |
+| A -> CO | - | 0.1225 | 0.006364 | 0.1907 | 0.1977 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
@@ -73,29 +73,29 @@ Internal switching energy per output edge at the mid point (pJ):
 | A -> S | - | 0.01036 | 0.007333 |
 | B -> S | - | 0.005619 | 0.01263 |
 | CI -> S | - | 0.005722 | 0.015 |
-| A -> CO | - | 0.00623 | 0.01215 |
+| A -> CO | - | 0.00623 | 0.01216 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
 Leakage (cell_leakage_power): 0.02831 nW.
 
-Worst delay at the mid table point: 0.4371 ns (A -> S).
+Worst delay at the mid table point: 0.437 ns (A -> S).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> S | - | 0.1225 | 0.005353 | 0.4371 | 0.403 |
-| B -> S | - | 0.1225 | 0.005353 | 0.3663 | 0.3639 |
+| A -> S | - | 0.1225 | 0.005353 | 0.437 | 0.4029 |
+| B -> S | - | 0.1225 | 0.005353 | 0.3663 | 0.3638 |
 | CI -> S | - | 0.1225 | 0.005353 | 0.4099 | 0.2906 |
-| A -> CO | - | 0.1225 | 0.005362 | 0.2568 | 0.2694 |
+| A -> CO | - | 0.1225 | 0.005367 | 0.2568 | 0.2694 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> S | - | 0.008328 | 0.005993 |
+| A -> S | - | 0.008329 | 0.005993 |
 | B -> S | - | 0.004781 | 0.0101 |
 | CI -> S | - | 0.004791 | 0.012 |
-| A -> CO | - | 0.00517 | 0.00975 |
+| A -> CO | - | 0.00517 | 0.009752 |
 
 ## Verification
 

@@ -55,14 +55,14 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 
 ### tt, 25 C, 1.80 V (`lib/pv_tt_025C_1v80.lib`)
 
-Leakage (cell_leakage_power): 0.01822 nW.
+Leakage (cell_leakage_power): 0.01824 nW.
 
 Worst delay at the mid table point: 0.1694 ns (B -> S).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| B -> S | - | 0.1225 | 0.006395 | 0.1694 | 0.1616 |
-| A -> CO | - | 0.1225 | 0.006403 | 0.1691 | 0.1618 |
+| B -> S | - | 0.1225 | 0.006399 | 0.1694 | 0.1615 |
+| A -> CO | - | 0.1225 | 0.006407 | 0.169 | 0.1617 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
@@ -75,12 +75,12 @@ Internal switching energy per output edge at the mid point (pJ):
 
 Leakage (cell_leakage_power): 0.02005 nW.
 
-Worst delay at the mid table point: 0.2286 ns (B -> S).
+Worst delay at the mid table point: 0.2285 ns (B -> S).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| B -> S | - | 0.1225 | 0.005385 | 0.2286 | 0.2158 |
-| A -> CO | - | 0.1225 | 0.00539 | 0.2282 | 0.2161 |
+| B -> S | - | 0.1225 | 0.005385 | 0.2285 | 0.2157 |
+| A -> CO | - | 0.1225 | 0.00539 | 0.2281 | 0.2159 |
 
 Internal switching energy per output edge at the mid point (pJ):
 

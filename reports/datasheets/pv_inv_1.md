@@ -47,33 +47,33 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 
 Leakage (cell_leakage_power): 0.004559 nW.
 
-Worst delay at the mid table point: 0.159 ns (A -> Y).
+Worst delay at the mid table point: 0.1591 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.00636 | 0.159 | 0.09142 |
+| A -> Y | - | 0.1225 | 0.006364 | 0.1591 | 0.09143 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.005039 | -0.0005541 |
+| A -> Y | - | 0.005039 | -0.0005539 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
 Leakage (cell_leakage_power): 0.005013 nW.
 
-Worst delay at the mid table point: 0.1891 ns (A -> Y).
+Worst delay at the mid table point: 0.189 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.005367 | 0.1891 | 0.1194 |
+| A -> Y | - | 0.1225 | 0.005367 | 0.189 | 0.1193 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.004096 | -0.0003132 |
+| A -> Y | - | 0.004097 | -0.0003131 |
 
 ## Verification
 

@@ -47,17 +47,17 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 
 Leakage (cell_leakage_power): 0.009116 nW.
 
-Worst delay at the mid table point: 0.131 ns (A -> Y).
+Worst delay at the mid table point: 0.1311 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.008944 | 0.131 | 0.0766 |
+| A -> Y | - | 0.1225 | 0.008972 | 0.1311 | 0.07666 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.008582 | -0.002056 |
+| A -> Y | - | 0.008582 | -0.002055 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 

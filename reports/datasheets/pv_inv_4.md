@@ -45,13 +45,13 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 
 ### tt, 25 C, 1.80 V (`lib/pv_tt_025C_1v80.lib`)
 
-Leakage (cell_leakage_power): 0.01822 nW.
+Leakage (cell_leakage_power): 0.01823 nW.
 
-Worst delay at the mid table point: 0.1162 ns (A -> Y).
+Worst delay at the mid table point: 0.1161 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.01251 | 0.1162 | 0.06764 |
+| A -> Y | - | 0.1225 | 0.01251 | 0.1161 | 0.06755 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
@@ -61,13 +61,13 @@ Internal switching energy per output edge at the mid point (pJ):
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
-Leakage (cell_leakage_power): 0.01498 nW.
+Leakage (cell_leakage_power): 0.01499 nW.
 
-Worst delay at the mid table point: 0.1357 ns (A -> Y).
+Worst delay at the mid table point: 0.1356 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.01061 | 0.1357 | 0.09234 |
+| A -> Y | - | 0.1225 | 0.01061 | 0.1356 | 0.09226 |
 
 Internal switching energy per output edge at the mid point (pJ):
 

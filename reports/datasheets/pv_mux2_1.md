@@ -46,7 +46,7 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VNB | inout | ground | pwell | - | - |
 | A0 | input | signal | li1 | 1.776 | 1.733 |
 | A1 | input | signal | li1 | 1.848 | 1.804 |
-| S | input | signal | li1 | 3.514 | 3.424 |
+| S | input | signal | li1 | 3.514 | 3.425 |
 | X | output | signal | li1 | - | - |
 
 ## Timing and power
@@ -55,45 +55,45 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 
 Leakage (cell_leakage_power): 0.02091 nW.
 
-Worst delay at the mid table point: 0.3173 ns (A1 -> X).
+Worst delay at the mid table point: 0.3172 ns (A1 -> X).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A0 -> X | - | 0.1225 | 0.006403 | 0.2231 | 0.2744 |
-| A1 -> X | - | 0.1225 | 0.006403 | 0.2475 | 0.3173 |
-| S -> X | !A0&A1 | 0.1225 | 0.006403 | 0.2354 | 0.3103 |
-| S -> X | A0&!A1 | 0.1225 | 0.006403 | 0.298 | 0.2954 |
+| A0 -> X | - | 0.1225 | 0.006403 | 0.2231 | 0.2743 |
+| A1 -> X | - | 0.1225 | 0.006403 | 0.2474 | 0.3172 |
+| S -> X | !A0&A1 | 0.1225 | 0.006403 | 0.2353 | 0.3102 |
+| S -> X | A0&!A1 | 0.1225 | 0.006403 | 0.298 | 0.2952 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A0 -> X | - | 0.0046 | 0.01377 |
-| A1 -> X | - | 0.007252 | 0.01717 |
-| S -> X | !A0&A1 | 0.006661 | 0.02598 |
+| A0 -> X | - | 0.004599 | 0.01378 |
+| A1 -> X | - | 0.007251 | 0.01717 |
+| S -> X | !A0&A1 | 0.006667 | 0.02597 |
 | S -> X | A0&!A1 | 0.01848 | 0.01145 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
 Leakage (cell_leakage_power): 0.02314 nW.
 
-Worst delay at the mid table point: 0.4635 ns (A1 -> X).
+Worst delay at the mid table point: 0.4637 ns (A1 -> X).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A0 -> X | - | 0.1225 | 0.00538 | 0.32 | 0.4001 |
-| A1 -> X | - | 0.1225 | 0.00538 | 0.3622 | 0.4635 |
-| S -> X | !A0&A1 | 0.1225 | 0.00538 | 0.3501 | 0.4532 |
-| S -> X | A0&!A1 | 0.1225 | 0.00538 | 0.4216 | 0.451 |
+| A0 -> X | - | 0.1225 | 0.00538 | 0.32 | 0.4 |
+| A1 -> X | - | 0.1225 | 0.00538 | 0.362 | 0.4637 |
+| S -> X | !A0&A1 | 0.1225 | 0.00538 | 0.35 | 0.4534 |
+| S -> X | A0&!A1 | 0.1225 | 0.00538 | 0.4216 | 0.4508 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
 | A0 -> X | - | 0.003861 | 0.01111 |
-| A1 -> X | - | 0.006068 | 0.01364 |
-| S -> X | !A0&A1 | 0.005806 | 0.02068 |
-| S -> X | A0&!A1 | 0.0147 | 0.009359 |
+| A1 -> X | - | 0.006075 | 0.01365 |
+| S -> X | !A0&A1 | 0.005816 | 0.02069 |
+| S -> X | A0&!A1 | 0.0147 | 0.009363 |
 
 ## Verification
 

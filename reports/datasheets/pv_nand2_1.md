@@ -40,7 +40,7 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A | input | signal | li1 | 1.871 | 1.826 |
+| A | input | signal | li1 | 1.871 | 1.825 |
 | B | input | signal | li1 | 1.946 | 1.902 |
 | Y | output | signal | li1 | - | - |
 
@@ -61,26 +61,26 @@ Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.007817 | -0.0001764 |
+| A -> Y | - | 0.007803 | -0.0001764 |
 | B -> Y | - | 0.006148 | -0.0002486 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
 Leakage (cell_leakage_power): 0.006507 nW.
 
-Worst delay at the mid table point: 0.2111 ns (A -> Y).
+Worst delay at the mid table point: 0.2112 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.005325 | 0.2111 | 0.1797 |
-| B -> Y | - | 0.1225 | 0.005325 | 0.1972 | 0.1737 |
+| A -> Y | - | 0.1225 | 0.005329 | 0.2112 | 0.1798 |
+| B -> Y | - | 0.1225 | 0.005329 | 0.1973 | 0.1738 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.006244 | 9.053e-06 |
-| B -> Y | - | 0.004982 | -4.806e-05 |
+| A -> Y | - | 0.006227 | 9.137e-06 |
+| B -> Y | - | 0.004982 | -4.795e-05 |
 
 ## Verification
 

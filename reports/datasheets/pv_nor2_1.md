@@ -40,7 +40,7 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A | input | signal | li1 | 1.883 | 1.840 |
+| A | input | signal | li1 | 1.883 | 1.839 |
 | B | input | signal | li1 | 1.945 | 1.901 |
 | Y | output | signal | li1 | - | - |
 
@@ -50,37 +50,37 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 
 Leakage (cell_leakage_power): 0.006584 nW.
 
-Worst delay at the mid table point: 0.2292 ns (A -> Y).
+Worst delay at the mid table point: 0.2289 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.004561 | 0.2292 | 0.08889 |
-| B -> Y | - | 0.1225 | 0.004561 | 0.2152 | 0.08319 |
+| A -> Y | - | 0.1225 | 0.004561 | 0.2289 | 0.08887 |
+| B -> Y | - | 0.1225 | 0.004561 | 0.2152 | 0.08317 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.007546 | 0.0006433 |
-| B -> Y | - | 0.006163 | -0.000196 |
+| A -> Y | - | 0.007538 | 0.00063 |
+| B -> Y | - | 0.006162 | -0.000196 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
 Leakage (cell_leakage_power): 0.006996 nW.
 
-Worst delay at the mid table point: 0.2929 ns (A -> Y).
+Worst delay at the mid table point: 0.2924 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.003755 | 0.2929 | 0.1171 |
+| A -> Y | - | 0.1225 | 0.003755 | 0.2924 | 0.117 |
 | B -> Y | - | 0.1225 | 0.003755 | 0.2697 | 0.1097 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.006036 | 0.0006972 |
-| B -> Y | - | 0.005011 | -4.435e-05 |
+| A -> Y | - | 0.006026 | 0.0006813 |
+| B -> Y | - | 0.00501 | -4.436e-05 |
 
 ## Verification
 

@@ -45,7 +45,7 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
 | A | input | signal | li1 | 1.935 | 1.891 |
-| B | input | signal | li1 | 2.044 | 2.001 |
+| B | input | signal | li1 | 2.044 | 2.000 |
 | C | input | signal | li1 | 1.919 | 1.875 |
 | Y | output | signal | li1 | - | - |
 
@@ -59,17 +59,17 @@ Worst delay at the mid table point: 0.3277 ns (C -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.003647 | 0.2815 | 0.08258 |
-| B -> Y | - | 0.1225 | 0.003647 | 0.3155 | 0.08899 |
-| C -> Y | - | 0.1225 | 0.003647 | 0.3277 | 0.09146 |
+| A -> Y | - | 0.1225 | 0.003647 | 0.2815 | 0.08256 |
+| B -> Y | - | 0.1225 | 0.003647 | 0.3155 | 0.08897 |
+| C -> Y | - | 0.1225 | 0.003647 | 0.3277 | 0.09144 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.00873 | -5.805e-05 |
+| A -> Y | - | 0.008731 | -5.817e-05 |
 | B -> Y | - | 0.01012 | 0.0009218 |
-| C -> Y | - | 0.01138 | 0.001681 |
+| C -> Y | - | 0.01139 | 0.001681 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
@@ -87,9 +87,9 @@ Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.007132 | 4.857e-05 |
-| B -> Y | - | 0.008167 | 0.0009059 |
-| C -> Y | - | 0.009104 | 0.001557 |
+| A -> Y | - | 0.007133 | 4.849e-05 |
+| B -> Y | - | 0.008167 | 0.0009061 |
+| C -> Y | - | 0.009104 | 0.001558 |
 
 ## Verification
 

@@ -53,33 +53,33 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 
 ### tt, 25 C, 1.80 V (`lib/pv_tt_025C_1v80.lib`)
 
-Leakage (cell_leakage_power): 0.00763 nW.
+Leakage (cell_leakage_power): 0.007628 nW.
 
-Worst delay at the mid table point: 0.2696 ns (A1 -> Y).
+Worst delay at the mid table point: 0.2695 ns (A1 -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A1 -> Y | - | 0.1225 | 0.004489 | 0.2696 | 0.1236 |
-| A2 -> Y | - | 0.1225 | 0.004489 | 0.2565 | 0.1132 |
-| B1 -> Y | - | 0.1225 | 0.004489 | 0.144 | 0.1194 |
+| A1 -> Y | - | 0.1225 | 0.004489 | 0.2695 | 0.1235 |
+| A2 -> Y | - | 0.1225 | 0.004489 | 0.2564 | 0.1131 |
+| B1 -> Y | - | 0.1225 | 0.004489 | 0.1439 | 0.1194 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A1 -> Y | - | 0.01084 | 0.001079 |
-| A2 -> Y | - | 0.009458 | 0.0002995 |
-| B1 -> Y | - | 0.006889 | 0.0003181 |
+| A1 -> Y | - | 0.01084 | 0.00108 |
+| A2 -> Y | - | 0.009458 | 0.0002998 |
+| B1 -> Y | - | 0.006889 | 0.0003182 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
-Leakage (cell_leakage_power): 0.007364 nW.
+Leakage (cell_leakage_power): 0.007362 nW.
 
-Worst delay at the mid table point: 0.3497 ns (A1 -> Y).
+Worst delay at the mid table point: 0.3496 ns (A1 -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A1 -> Y | - | 0.1225 | 0.003681 | 0.3497 | 0.186 |
+| A1 -> Y | - | 0.1225 | 0.003681 | 0.3496 | 0.186 |
 | A2 -> Y | - | 0.1225 | 0.003681 | 0.3281 | 0.1684 |
 | B1 -> Y | - | 0.1225 | 0.003681 | 0.1709 | 0.1695 |
 
@@ -88,8 +88,8 @@ Internal switching energy per output edge at the mid point (pJ):
 | arc | when | rise | fall |
 |---|---|---|---|
 | A1 -> Y | - | 0.008528 | 0.001056 |
-| A2 -> Y | - | 0.007517 | 0.0003788 |
-| B1 -> Y | - | 0.005543 | 0.0004191 |
+| A2 -> Y | - | 0.007517 | 0.0003789 |
+| B1 -> Y | - | 0.005543 | 0.0004193 |
 
 ## Verification
 

@@ -40,15 +40,15 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A | input | signal | li1 | 3.218 | 3.132 |
-| B | input | signal | li1 | 3.258 | 3.201 |
+| A | input | signal | li1 | 3.219 | 3.132 |
+| B | input | signal | li1 | 3.259 | 3.201 |
 | Y | output | signal | li1 | - | - |
 
 ## Timing and power
 
 ### tt, 25 C, 1.80 V (`lib/pv_tt_025C_1v80.lib`)
 
-Leakage (cell_leakage_power): 0.01649 nW.
+Leakage (cell_leakage_power): 0.01648 nW.
 
 Worst delay at the mid table point: 0.2798 ns (A -> Y, when !B).
 
@@ -56,8 +56,8 @@ Worst delay at the mid table point: 0.2798 ns (A -> Y, when !B).
 |---|---|---|---|---|---|
 | A -> Y | !B | 0.1225 | 0.004494 | 0.2798 | 0.1306 |
 | A -> Y | B | 0.1225 | 0.004494 | 0.1932 | 0.2105 |
-| B -> Y | !A | 0.1225 | 0.004494 | 0.2665 | 0.1206 |
-| B -> Y | A | 0.1225 | 0.004494 | 0.1928 | 0.2012 |
+| B -> Y | !A | 0.1225 | 0.004494 | 0.2664 | 0.1205 |
+| B -> Y | A | 0.1225 | 0.004494 | 0.1927 | 0.2012 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
@@ -66,7 +66,7 @@ Internal switching energy per output edge at the mid point (pJ):
 | A -> Y | !B | 0.01224 | 0.001149 |
 | A -> Y | B | 0.004095 | 0.01697 |
 | B -> Y | !A | 0.01135 | 0.000489 |
-| B -> Y | A | 0.005068 | 0.01482 |
+| B -> Y | A | 0.005069 | 0.01482 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
@@ -77,9 +77,9 @@ Worst delay at the mid table point: 0.3653 ns (A -> Y, when !B).
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
 | A -> Y | !B | 0.1225 | 0.003667 | 0.3653 | 0.1982 |
-| A -> Y | B | 0.1225 | 0.003667 | 0.2831 | 0.2957 |
+| A -> Y | B | 0.1225 | 0.003667 | 0.2831 | 0.2956 |
 | B -> Y | !A | 0.1225 | 0.003667 | 0.3434 | 0.1821 |
-| B -> Y | A | 0.1225 | 0.003667 | 0.2756 | 0.2823 |
+| B -> Y | A | 0.1225 | 0.003667 | 0.2756 | 0.2822 |
 
 Internal switching energy per output edge at the mid point (pJ):
 

@@ -63,7 +63,7 @@ Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> X | !B | 0.006107 | 0.01513 |
+| A -> X | !B | 0.006108 | 0.01513 |
 | A -> X | B | 0.0146 | -0.000918 |
 | B -> X | !A | 0.00594 | 0.0141 |
 | B -> X | A | 0.01183 | 0.0001753 |
@@ -86,7 +86,7 @@ Internal switching energy per output edge at the mid point (pJ):
 | arc | when | rise | fall |
 |---|---|---|---|
 | A -> X | !B | 0.00523 | 0.01205 |
-| A -> X | B | 0.01154 | -0.0004681 |
+| A -> X | B | 0.01154 | -0.0004682 |
 | B -> X | !A | 0.005132 | 0.01131 |
 | B -> X | A | 0.009486 | 0.0003495 |
 

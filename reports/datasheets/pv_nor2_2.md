@@ -1,0 +1,94 @@
+# pv_nor2_2
+
+Class `CORE`. 2 input(s), 1 output(s).
+
+![pv_nor2_2 layout](pv_nor2_2.png)
+
+Layout from the built GDS, drawn with KLayout, kit layer properties sky130A.lyp.
+
+## Function
+
+| output | function | from |
+|---|---|---|
+| Y | `(!A&!B)` | Liberty |
+
+## Truth table
+
+Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a level passed through the weak device type (nfet for 1, pfet for 0).
+
+| A | B | Y |
+|---|---|---|
+| 0 | 0 | 1 |
+| 0 | 1 | 0 |
+| 1 | 0 | 0 |
+| 1 | 1 | 0 |
+
+## Physical
+
+| quantity | value |
+|---|---|
+| width | 2.300 um (5 sites of 0.46 um) |
+| height | 2.38 um |
+| area | 5.4740 um2 |
+| transistors | 8 |
+
+## Pins
+
+| pin | direction | use | layer | C tt (fF) | C ss (fF) |
+|---|---|---|---|---|---|
+| VGND | inout | ground | met1 | - | - |
+| VPWR | inout | power | met1 | - | - |
+| VPB | inout | power | nwell | - | - |
+| VNB | inout | ground | pwell | - | - |
+| A | input | signal | li1 | 4.732 | 4.646 |
+| B | input | signal | li1 | 3.638 | 3.550 |
+| Y | output | signal | li1 | - | - |
+
+## Timing and power
+
+### tt, 25 C, 1.80 V (`lib/pv_tt_025C_1v80.lib`)
+
+Leakage (cell_leakage_power): 0.01317 nW.
+
+Worst delay at the mid table point: 0.1941 ns (A -> Y).
+
+| arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
+|---|---|---|---|---|---|
+| A -> Y | - | 0.1225 | 0.006407 | 0.1941 | 0.07926 |
+| B -> Y | - | 0.1225 | 0.006407 | 0.1779 | 0.07404 |
+
+Internal switching energy per output edge at the mid point (pJ):
+
+| arc | when | rise | fall |
+|---|---|---|---|
+| A -> Y | - | 0.01591 | -0.0003054 |
+| B -> Y | - | 0.0122 | -0.001378 |
+
+### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
+
+Leakage (cell_leakage_power): 0.01173 nW.
+
+Worst delay at the mid table point: 0.2501 ns (A -> Y).
+
+| arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
+|---|---|---|---|---|---|
+| A -> Y | - | 0.1225 | 0.005292 | 0.2501 | 0.1064 |
+| B -> Y | - | 0.1225 | 0.005292 | 0.2229 | 0.09956 |
+
+Internal switching energy per output edge at the mid point (pJ):
+
+| arc | when | rise | fall |
+|---|---|---|---|
+| A -> Y | - | 0.01275 | 0.000105 |
+| B -> Y | - | 0.009911 | -0.0009075 |
+
+## Verification
+
+From `reports/signoff.md` and `reports/check_summary.md`.
+
+| check | result |
+|---|---|
+| Magic DRC | 0 |
+| KLayout DRC | 0 |
+| LVS | match |
+| pavelint check | all PASS |
