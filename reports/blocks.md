@@ -8,11 +8,11 @@ Flow: OpenROAD (flow/pnr.tcl: kit tech LEF + lib/pv.lef, floorplan on pavel_site
 
 | block | status | instances | die / core µm² | cell µm² | util | wire µm | router DRVs | Magic DRC | KLayout DRC | LVS | WNS tt / ss ns |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| support_chain | clean | 13 | 275.9 / 131.4 | 59.1 | 45% | 79.3 | 0 | 0 | 0 | match | 4.398 / 4.095 |
-| rca8_approx | clean | 9 | 453.2 / 260.6 | 117.1 | 45% | 462.7 | 0 | 0 | 0 | match | 3.272 / 2.288 |
-| rca8_approx_ha | clean | 17 | 547.4 / 332.8 | 147.8 | 44% | 449.0 | 0 | 0 | 0 | match | 2.872 / 1.603 |
-| all_cells | clean | 28 | 1026.9 / 722.6 | 215.7 | 30% | 1260.0 | 0 | 0 | 0 | match | 3.654 / 2.909 |
-| add16 | clean | 16 | 982.0 / 686.4 | 306.5 | 45% | 1268.0 | 0 | 0 | 0 | match | -0.726 / -4.033 |
+| support_chain | clean | 13 | 275.9 / 131.4 | 59.1 | 45% | 79.3 | 0 | 0 | 0 | match | 4.399 / 4.096 |
+| rca8_approx | clean | 9 | 453.2 / 260.6 | 117.1 | 45% | 462.7 | 0 | 0 | 0 | match | 3.273 / 2.289 |
+| rca8_approx_ha | clean | 17 | 547.4 / 332.8 | 147.8 | 44% | 449.0 | 0 | 0 | 0 | match | 2.873 / 1.604 |
+| all_cells | clean | 36 | 1231.7 / 896.6 | 268.2 | 30% | 2278.3 | 0 | 0 | 0 | match | 3.496 / 2.662 |
+| add16 | clean | 16 | 982.0 / 686.4 | 306.5 | 45% | 1268.0 | 0 | 0 | 0 | match | -0.722 / -4.030 |
 
 Utilisation = row-cell area / core area (taps and fillers not counted). WNS: all inputs and outputs constrained to a virtual clock of the block's period (input slew 50 ps, 10 fF output load), so WNS = period − worst in→out delay.
 
@@ -27,7 +27,7 @@ Floorplan: die `0 0 16.560 16.660`, core `2.760 2.380 13.800 14.280` (5 rows × 
 Taps + fillers: 30 instances, 72.3 µm².
 Taps: 10 pv_tap_1 in 5 rows; widest run without a tap 10.12 µm (room between taps at the 28.98 µm pitch: 28.52 µm).
 LVS report: `build/blocks/support_chain/signoff/support_chain.lvs.out`.
-Timing (period 5.0 ns): worst arrival tt 0.6020 ns at y, ss 0.9048 ns at y; WNS tt 4.3980, ss 4.0952 ns.
+Timing (period 5.0 ns): worst arrival tt 0.6015 ns at y, ss 0.9043 ns at y; WNS tt 4.3985, ss 4.0957 ns.
 
 ![support_chain](block_support_chain.png)
 
@@ -40,7 +40,7 @@ Floorplan: die `0 0 21.160 21.420`, core `2.760 2.380 18.400 19.040` (7 rows × 
 Taps + fillers: 57 instances, 143.4 µm².
 Taps: 18 pv_tap_1 in 7 rows; widest run without a tap 14.72 µm (room between taps at the 28.98 µm pitch: 28.52 µm).
 LVS report: `build/blocks/rca8_approx/signoff/rca8_approx.lvs.out`.
-Timing (period 5.0 ns): worst arrival tt 1.7285 ns at s[7], ss 2.7118 ns at s[7]; WNS tt 3.2715, ss 2.2882 ns.
+Timing (period 5.0 ns): worst arrival tt 1.7274 ns at s[7], ss 2.7110 ns at s[7]; WNS tt 3.2726, ss 2.2890 ns.
 
 ![rca8_approx](block_rca8_approx.png)
 
@@ -53,7 +53,7 @@ Floorplan: die `0 0 23.000 23.800`, core `2.760 2.380 20.240 21.420` (8 rows × 
 Taps + fillers: 71 instances, 185.0 µm².
 Taps: 21 pv_tap_1 in 8 rows; widest run without a tap 16.56 µm (room between taps at the 28.98 µm pitch: 28.52 µm).
 LVS report: `build/blocks/rca8_approx_ha/signoff/rca8_approx_ha.lvs.out`.
-Timing (period 5.0 ns): worst arrival tt 2.1278 ns at s[7], ss 3.3975 ns at s[7]; WNS tt 2.8722, ss 1.6025 ns.
+Timing (period 5.0 ns): worst arrival tt 2.1270 ns at s[7], ss 3.3964 ns at s[7]; WNS tt 2.8730, ss 1.6036 ns.
 
 ![rca8_approx_ha](block_rca8_approx_ha.png)
 
@@ -61,12 +61,12 @@ Timing (period 5.0 ns): worst arrival tt 2.1278 ns at s[7], ss 3.3975 ns at s[7]
 
 every row cell of lib/pv.lef at least once, generated from the LEF + CDLs
 
-Cells: pv_and2_1 ×1, pv_aoi21_1 ×1, pv_buf_2 ×1, pv_buf_4 ×1, pv_eta_csgc ×1, pv_eta_xor ×1, pv_fa_9t ×1, pv_fa_ama1 ×1, pv_fa_ama2 ×1, pv_fa_ama3 ×1, pv_fa_ama4 ×1, pv_fa_ama5 ×1, pv_fa_mirror ×1, pv_ha ×1, pv_inv_1 ×1, pv_inv_2 ×1, pv_inv_4 ×1, pv_mux2_1 ×1, pv_nand2_1 ×1, pv_nand3_1 ×1, pv_nor2_1 ×1, pv_nor3_1 ×1, pv_oai21_1 ×1, pv_or2_1 ×1, pv_tiehi_1 ×1, pv_tielo_1 ×1, pv_xnor2 ×1, pv_xor2 ×1.
-Floorplan: die `0 0 30.820 33.320`, core `2.760 2.380 28.060 30.940` (12 rows × 55 sites).
-Taps + fillers: 161 instances, 506.9 µm².
-Taps: 31 pv_tap_1 in 12 rows; widest run without a tap 24.38 µm (room between taps at the 28.98 µm pitch: 28.52 µm).
+Cells: pv_and2_1 ×1, pv_and3_1 ×1, pv_aoi21_1 ×1, pv_aoi22_1 ×1, pv_buf_2 ×1, pv_buf_4 ×1, pv_eta_csgc ×1, pv_eta_xor ×1, pv_fa_9t ×1, pv_fa_ama1 ×1, pv_fa_ama2 ×1, pv_fa_ama3 ×1, pv_fa_ama4 ×1, pv_fa_ama5 ×1, pv_fa_mirror ×1, pv_ha ×1, pv_inv_1 ×1, pv_inv_2 ×1, pv_inv_4 ×1, pv_maj3_1 ×1, pv_mux2_1 ×1, pv_mux2i_1 ×1, pv_nand2_1 ×1, pv_nand2_2 ×1, pv_nand3_1 ×1, pv_nor2_1 ×1, pv_nor2_2 ×1, pv_nor3_1 ×1, pv_oai21_1 ×1, pv_oai22_1 ×1, pv_or2_1 ×1, pv_or3_1 ×1, pv_tiehi_1 ×1, pv_tielo_1 ×1, pv_xnor2 ×1, pv_xor2 ×1.
+Floorplan: die `0 0 34.500 35.700`, core `2.760 2.380 31.740 33.320` (13 rows × 63 sites).
+Taps + fillers: 193 instances, 628.4 µm².
+Taps: 33 pv_tap_1 in 13 rows; widest run without a tap 28.06 µm (room between taps at the 28.98 µm pitch: 28.52 µm).
 LVS report: `build/blocks/all_cells/signoff/all_cells.lvs.out`.
-Timing (period 5.0 ns): worst arrival tt 1.3457 ns at o_fa_ama3_s, ss 2.0912 ns at o_fa_ama3_s; WNS tt 3.6543, ss 2.9088 ns.
+Timing (period 5.0 ns): worst arrival tt 1.5039 ns at o_fa_ama3_s, ss 2.3382 ns at o_fa_ama3_s; WNS tt 3.4961, ss 2.6618 ns.
 
 ![all_cells](block_all_cells.png)
 
@@ -81,7 +81,7 @@ Floorplan: die `0 0 31.740 30.940`, core `2.760 2.380 28.980 28.560` (11 rows ×
 Taps + fillers: 123 instances, 379.9 µm².
 Taps: 28 pv_tap_1 in 11 rows; widest run without a tap 25.30 µm (room between taps at the 28.98 µm pitch: 28.52 µm).
 LVS report: `build/blocks/add16/signoff/add16.lvs.out`.
-Timing (period 5.0 ns): worst arrival tt 5.7257 ns at s[15], ss 9.0332 ns at s[15]; WNS tt -0.7257, ss -4.0332 ns.
+Timing (period 5.0 ns): worst arrival tt 5.7223 ns at s[15], ss 9.0304 ns at s[15]; WNS tt -0.7223, ss -4.0304 ns.
 
 ![add16](block_add16.png)
 
@@ -99,20 +99,20 @@ Probe in the last run (flow/synth.py `abc_probe`): Yosys `abc -liberty lib/pv_tt
 
 | block | generate | synth | openroad | def2gds | magic_drc | klayout_drc | magic_extract | netgen_lvs | sta | png | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| support_chain | – | – | 2.64 | 0.46 | 3.84 | 13.51 | 2.53 | 0.17 | 0.22 | 0.70 | 24.11 |
-| rca8_approx | – | – | 13.30 | 0.03 | 2.49 | 14.81 | 8.78 | 0.07 | 0.22 | 0.32 | 40.06 |
-| rca8_approx_ha | – | – | 6.21 | 0.03 | 2.03 | 7.16 | 7.06 | 0.07 | 0.17 | 0.35 | 23.12 |
-| all_cells | 0.05 | – | 14.57 | 0.04 | 2.79 | 8.68 | 15.77 | 0.17 | 0.17 | 0.39 | 42.66 |
-| add16 | – | 0.33 | 15.31 | 0.02 | 2.33 | 7.00 | 16.61 | 0.07 | 0.17 | 0.41 | 42.50 |
+| support_chain | – | – | 1.02 | 0.18 | 1.42 | 4.68 | 1.02 | 0.06 | 0.17 | 0.31 | 8.89 |
+| rca8_approx | – | – | 5.78 | 0.01 | 1.52 | 4.03 | 3.27 | 0.07 | 0.17 | 0.29 | 15.16 |
+| rca8_approx_ha | – | – | 5.13 | 0.01 | 1.37 | 4.73 | 4.33 | 0.06 | 0.11 | 0.21 | 15.98 |
+| all_cells | 0.03 | – | 14.10 | 0.03 | 2.12 | 5.13 | 15.46 | 0.17 | 0.16 | 0.39 | 37.62 |
+| add16 | – | 0.24 | 9.34 | 0.02 | 1.52 | 4.13 | 9.74 | 0.03 | 0.12 | 0.26 | 25.63 |
 
 Inside OpenROAD:
 
 | block | read | floorplan | tapcell | pdn | place | global_route | detailed_route | write | reports | rcx |
 |---|---|---|---|---|---|---|---|---|---|---|
-| support_chain | 0.036 | 0.002 | 0.000 | 0.005 | 0.035 | 0.146 | 1.668 | 0.005 | 0.002 | 0.007 |
-| rca8_approx | 0.067 | 0.006 | 0.001 | 0.016 | 0.023 | 0.266 | 12.386 | 0.015 | 0.008 | 0.026 |
-| rca8_approx_ha | 0.039 | 0.003 | 0.001 | 0.007 | 0.016 | 0.093 | 5.758 | 0.007 | 0.003 | 0.016 |
-| all_cells | 0.035 | 0.002 | 0.001 | 0.009 | 0.018 | 0.093 | 14.100 | 0.015 | 0.007 | 0.025 |
-| add16 | 0.038 | 0.003 | 0.000 | 0.009 | 0.017 | 0.095 | 14.816 | 0.014 | 0.005 | 0.028 |
+| support_chain | 0.025 | 0.002 | 0.001 | 0.004 | 0.011 | 0.060 | 0.657 | 0.005 | 0.002 | 0.006 |
+| rca8_approx | 0.042 | 0.002 | 0.000 | 0.005 | 0.007 | 0.075 | 5.420 | 0.005 | 0.003 | 0.014 |
+| rca8_approx_ha | 0.026 | 0.001 | 0.001 | 0.004 | 0.009 | 0.078 | 4.768 | 0.006 | 0.002 | 0.010 |
+| all_cells | 0.025 | 0.002 | 0.000 | 0.006 | 0.011 | 0.074 | 13.752 | 0.009 | 0.004 | 0.021 |
+| add16 | 0.025 | 0.001 | 0.001 | 0.005 | 0.009 | 0.073 | 9.034 | 0.007 | 0.002 | 0.014 |
 
-Whole run: 172.8 s wall (8 CPUs visible; detailed_route and the KLayout deck use 2 threads).
+Whole run: 103.3 s wall (8 CPUs visible; detailed_route and the KLayout deck use 2 threads).
