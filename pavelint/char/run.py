@@ -201,6 +201,14 @@ def merge(parts: list[dict]) -> dict:
     return rec
 
 
+def _cpus() -> int:
+    """CPUs this process may run on (taskset / cgroup affinity), not the machine's count."""
+    try:
+        return len(os.sched_getaffinity(0)) or 2
+    except AttributeError:
+        return os.cpu_count() or 2
+
+
 def _select(args):
     key, spec, workdir = args
     return key, spec.name, select_representatives(key, spec, workdir)
@@ -216,7 +224,7 @@ def run_corners(specs: list[CellSpec], workdir: Path, corners=("tt", "ss"), jobs
     parts = chunks([s for s in specs if s not in wide])
     tasks = [(k, c, str(workdir / k / f"deck{n}")) for n, c in enumerate(parts) for k in corners]
     tasks.sort(key=lambda t: -sum(bench_devices(s) for s in t[1]))
-    jobs = max(1, min(jobs or os.cpu_count() or 2, len(tasks) + len(wide) * len(corners)))
+    jobs = max(1, min(jobs or _cpus(), len(tasks) + len(wide) * len(corners)))
     res, selections = [], {}
     with ProcessPoolExecutor(jobs, mp_context=mp.get_context("spawn"), max_tasks_per_child=1) as pool:
         sel = [pool.submit(_select, (k, s, str(workdir / k / f"select_{s.name}"))) for s in wide for k in corners]
@@ -331,7 +339,7 @@ def main(argv=None) -> int:
     atomic_write(libdir / "pv_cells.v",
                  lambda p: p.write_text(verilog.write(all_specs, results["tt"])))
     walls["total"] = time.perf_counter() - t0
-    text = report(results, specs, errors, warnings, walls, a.jobs or os.cpu_count() or 2).replace(f"{ROOT}/", "")
+    text = report(results, specs, errors, warnings, walls, a.jobs or _cpus()).replace(f"{ROOT}/", "")
     atomic_write(repdir / "char.md", lambda p: p.write_text(text))
     print(text)
     return 1 if errors else 0
