@@ -531,14 +531,15 @@ def assemble(cc: CornerChar, raw: dict, load_index, max_cap, leakage, points) ->
 
 def select_representatives(corner_key: str, spec: CellSpec, workdir: str) -> dict:
     """Every sensitising state of *spec* simulated once (mid slew, first probe load,
-    one deck): {(input, output, sense): side of the slowest state}.  Own process."""
+    one deck): {"reps": {(input, output, sense, output edge): side of the slowest state},
+    "failed", and run statistics}.  Own process."""
     corner = CORNERS[corner_key]
     cc = CornerChar(corner, [spec], Path(workdir), leak=False)
     loads = {(spec.name, o): PROBE_LOADS[0] for o in spec.func.outputs}
     res = cc._tran(SLEW_INDEX[MID[0]], loads, window=2.0, tmax=0.01)   # ranking only
+    stats = {"sims": cc.sess.n_sims, "load_s": cc.sess.load_seconds, "sim_s": cc.sess.sim_seconds}
     if spec.name in cc.failed:
-        return {"reps": {}, "failed": cc.failed[spec.name], "sims": cc.sess.n_sims,
-                "load_s": cc.sess.load_seconds, "sim_s": cc.sess.sim_seconds}
+        return {"reps": {}, "failed": cc.failed[spec.name], **stats}
     by_side = {(b.input, b.side): res[b.k] for b in cc.deck.benches}
     reps = {}
     for arc in spec.func.arcs:
@@ -549,8 +550,7 @@ def select_representatives(corner_key: str, spec: CellSpec, workdir: str) -> dic
                 key = (arc.input, arc.output, st.sense, e)
                 if key not in reps or d > reps[key][0] + 1e-6:
                     reps[key] = (d, st.side)
-    return {"reps": {k: v[1] for k, v in reps.items()}, "failed": None, "sims": cc.sess.n_sims,
-            "load_s": cc.sess.load_seconds, "sim_s": cc.sess.sim_seconds}
+    return {"reps": {k: v[1] for k, v in reps.items()}, "failed": None, **stats}
 
 
 def represent(spec: CellSpec, reps: dict) -> CellSpec:

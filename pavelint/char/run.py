@@ -85,11 +85,9 @@ def canonical_netlist(src: Path, dst: Path) -> Path:
             body, cur = [], None
         elif cur is not None:
             w = ln.split()
-            if w[0][0].upper() in "RC" and len(w) >= 4:
-                if w[0][0].upper() == "C" and re.fullmatch(r"0+(\.0*)?[a-zA-Z]*", w[3]):
-                    continue                                   # zero capacitor: nothing
-                w[1:3] = sorted(w[1:3])                        # two-terminal: node order free
-            body.append(" ".join(w))
+            if w[0][0].upper() == "C" and len(w) >= 4 and re.fullmatch(r"0+(\.0*)?[a-zA-Z]*", w[3]):
+                continue                                       # zero capacitor: nothing
+            body.append(" ".join(w))                           # node order: after the reduction
         else:
             out.append(ln)
     atomic_write(dst, lambda p: p.write_text("\n".join(out) + "\n"))
@@ -234,10 +232,9 @@ def run_corners(specs: list[CellSpec], workdir: Path, corners=("tt", "ss"), jobs
             k, name, r = f.result()
             selections[(k, name)] = r
             spec = next(s for s in wide if s.name == name)
-            if r["failed"]:     # characterised whole so that the failure is reported as for any cell
-                late.append(pool.submit(_job, (k, [spec], str(workdir / k / f"deck_{name}"))))
-            else:
-                late.append(pool.submit(_job, (k, [represent(spec, r["reps"])], str(workdir / k / f"deck_{name}"))))
+            # a failed selection: characterised whole, so the failure is reported as for any cell
+            run_spec = spec if r["failed"] else represent(spec, r["reps"])
+            late.append(pool.submit(_job, (k, [run_spec], str(workdir / k / f"deck_{name}"))))
         res = [f.result() for f in rest + late]
     out = {k: merge([r for kk, r in res if kk == k]) for k in corners}
     for (k, name), r in sorted(selections.items()):

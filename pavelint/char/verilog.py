@@ -52,9 +52,9 @@ def module(spec: CellSpec, rec: dict | None) -> list[str]:
             key = (a["input"], a["output"], a["when"])
             if key in paths:
                 p = paths[key]
-                paths[key] = dict(p, sense="non_unate",
-                                  cell_rise=[[max(x, y) for x, y in zip(r1, r2)] for r1, r2 in zip(p["cell_rise"], a["cell_rise"])],
-                                  cell_fall=[[max(x, y) for x, y in zip(r1, r2)] for r1, r2 in zip(p["cell_fall"], a["cell_fall"])])
+                paths[key] = dict(p, sense="non_unate", **{
+                    t: [[max(x, y) for x, y in zip(r1, r2)] for r1, r2 in zip(p[t], a[t])]
+                    for t in ("cell_rise", "cell_fall")})
             else:
                 paths[key] = a
         for a in paths.values():
