@@ -92,7 +92,12 @@ def test_all_cells_simulates_without_x():
     src = BLOCKS / "all_cells.v"
     ins, _ = sim.ports(src, "all_cells")
     n = sum(w for _, w in ins)
-    vecs = None if n <= 12 else random.Random(5).sample(range(2 ** n), 2000)
+    vecs = None
+    if n > 12:   # 2000 distinct random vectors (random.sample(range(2**n)) overflows past 63 inputs)
+        rng, seen = random.Random(5), set()
+        while len(seen) < 2000:
+            seen.add(rng.getrandbits(n))
+        vecs = sorted(seen)
     table, _, _, _ = sim.simulate(src, "all_cells", WORK / "all_cells", vecs)
     assert all(v >= 0 for v in table.values()), "x/z on an output"
 
