@@ -59,6 +59,23 @@
 - Sign-off of 41 cells plus the abutment array: 98 s (4 cores). Blocks: 104 s for all five, all
   clean. Functional check: 77 s, 82 cell-corners, 2 failing (pv_fa_9t tt/ss).
 
+## Review of the change (after the above)
+- A clean-clone CI run after the review caught a failure I had introduced: with the eight new
+  gates, the all_cells block has more than 63 input bits, and
+  `random.sample(range(2**n))` overflows. The test now draws its 2 000 distinct random vectors
+  with `getrandbits`, keeping the same count, seed and assertion (d644ca9). The 30-minute
+  measurement above was made on 74748bd, before all_cells.v was regenerated.
+- Simplified without changing behaviour (be0ab57): R/C nodes are now sorted once, after the
+  resistor reduction (all 41 netlists byte-identical); the representative selection builds its
+  statistics once, and its docstring names the per-edge keys; a wide cell's deck is submitted
+  from one place; the Verilog merges sense-class paths in one expression.
+- Left as they are: the duplicate finder also pairs shape-alike call sequences of different
+  gates (aoi22/or3, and3/or3, maj3/fa_mirror route tables) and the generated Verilog. Their
+  topologies differ, so no helper would serve both sides.
+- **Final CI**: `bash .ci/run` on a clean clone of d644ca9 under `taskset -c 0,1` **passed in
+  29 min 42 s** (test_regen 1175 s, test_char 114 s, test_damage 112 s, test_blocks 109 s,
+  test_functional 102 s, test_library 96 s).
+
 ## No rule waived
 - The regeneration comparison changed from byte-for-byte to the normalised comparison the issue
   allows ("or by a stated normalised comparison"). The 2 % bound is stated in the module and is
