@@ -196,7 +196,7 @@ def extract_lvs(gds: Path, top: str, workdir: Path, timeout: float = 600) -> Pat
 
 # The flattened copy gets a temporary name, then the original top is deleted and
 # the copy renamed back, so the .subckt carries the top's own name and ports.
-_PEX_BODY = """\
+_FLAT = """\
 set flat "${{top}}__pvflat"
 flatten $flat
 load $flat
@@ -204,7 +204,10 @@ cellname delete $top
 cellname rename $flat $top
 load $top
 select top cell
-extract do resistance
+"""
+
+_PEX_BODY = _FLAT + """\
+{ignore}extract do resistance
 extract all
 ext2sim labels on
 ext2sim
@@ -217,19 +220,64 @@ ext2spice extresist on
 ext2spice -o {tmp}
 """
 
+# Plain (no R) flat extraction; only its .ext is read, by _alias_ports.
+_ALIAS_BODY = _FLAT + """\
+extract no resistance
+extract all
+"""
+
+_EXT_NAME_RE = re.compile(r'^(node|substrate|equiv)\s+"([^"]*)"(?:\s+"([^"]*)")?', re.MULTILINE)
+
+
+def _alias_ports(gds: Path, top: str, workdir: Path, timeout: float) -> list[str]:
+    """Names that the flat .ext of *top* lists only in ``equiv`` lines, not as a
+    ``node``/``substrate`` of their own: ports shorted to another port's net.
+
+    Why: in a well tap VPWR-ntap-nwell is one net with VPB and VGND-ptap-substrate
+    one with VNB, so the .ext has ``node "VPB"`` + ``equiv "VPB" "VPWR"`` (and
+    ``substrate "VNB"`` + ``equiv "VNB" "VGND"``).  Magic 8.3's resistance
+    extraction (``extract all`` under ``extract do resistance``, and
+    ``extresist all``) makes a node record for the alias port VPWR/VGND from its
+    ``port`` line with no location of its own, and segfaults on it
+    (ResExtractNet -> DBTreeCopyConnect -> DBSrPaintArea, rc -11).  These names
+    are given to ``extresist ignore``: the net itself is still R+C extracted
+    under its node name, and ext2spice still writes every port.
+
+    Run as a separate magic process so that the R+C script of a cell without
+    aliases (every cell but the taps) is exactly the one it was before."""
+    ext = workdir / f"{top}.ext"
+    _clear(ext)
+    _, _, log = _run_magic(_script(gds, top, _ALIAS_BODY.format()), f"{top}.magic_ext_alias", workdir, timeout)
+    try:
+        text = ext.read_text(errors="replace")
+    except OSError as e:
+        raise SignoffError(f"magic wrote no {ext} ({e}), log {log}")
+    nodes, aliases = set(), []
+    for kind, a, b in _EXT_NAME_RE.findall(text):
+        if kind == "equiv":
+            aliases += [n for n in (a, b) if n]
+        else:
+            nodes.add(a)
+    return sorted({n for n in aliases if n not in nodes})
+
 
 def extract_pex(gds: Path, top: str, workdir: Path, timeout: float = 600) -> Path:
     """Flat R+C extraction -> ``workdir/<top>.pex.spice`` (``.subckt <top> <ports>``).
 
     Order as measured in the toolchain notes: flatten; extract do resistance;
     extract all; ext2sim; extresist; ext2spice lvs *before* cthresh 0 / rthresh 0
-    (``lvs`` resets them); extresist on."""
+    (``lvs`` resets them); extresist on.  Ports shorted to another port (tap
+    cells) are first put on ``extresist ignore`` (see _alias_ports)."""
     gds = _input(gds, "GDS")
     workdir = _workdir(workdir)
     tmp = workdir / f"{top}.pex.spice.tmp"
     final = workdir / f"{top}.pex.spice"
     _clear(tmp, final)
+    ignore = "".join(f"extresist ignore {_tcl_quote(n)}\n" for n in _alias_ports(gds, top, workdir, timeout))
     _, _, log = _run_magic(
-        _script(gds, top, _PEX_BODY.format(tmp=_tcl_quote(tmp))), f"{top}.magic_ext_pex", workdir, timeout
+        _script(gds, top, _PEX_BODY.format(tmp=_tcl_quote(tmp), ignore=ignore)),
+        f"{top}.magic_ext_pex",
+        workdir,
+        timeout,
     )
     return _finish_netlist(tmp, final, top, log)
