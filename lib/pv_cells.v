@@ -24,7 +24,7 @@ module pv_and2_1 (
 `ifndef FUNCTIONAL
     specify
         (A => X) = (197, 169);  // positive_unate
-        (B => X) = (198, 179);  // positive_unate
+        (B => X) = (198, 180);  // positive_unate
     endspecify
 `endif
 endmodule
@@ -51,7 +51,7 @@ module pv_and3_1 (
 `ifndef FUNCTIONAL
     specify
         (A => X) = (232, 180);  // positive_unate
-        (B => X) = (239, 193);  // positive_unate
+        (B => X) = (240, 193);  // positive_unate
         (C => X) = (239, 202);  // positive_unate
     endspecify
 `endif
@@ -108,9 +108,9 @@ module pv_aoi22_1 (
 `ifndef FUNCTIONAL
     specify
         (A1 => Y) = (305, 131);  // negative_unate
-        (A2 => Y) = (284, 133);  // negative_unate
+        (A2 => Y) = (283, 132);  // negative_unate
         (B1 => Y) = (271, 109);  // negative_unate
-        (B2 => Y) = (249, 109);  // negative_unate
+        (B2 => Y) = (248, 109);  // negative_unate
     endspecify
 `endif
 endmodule
@@ -134,7 +134,7 @@ module pv_buf_2 (
     assign Y = (A);
 `ifndef FUNCTIONAL
     specify
-        (A => Y) = (135, 140);  // positive_unate
+        (A => Y) = (136, 140);  // positive_unate
     endspecify
 `endif
 endmodule
@@ -159,6 +159,50 @@ module pv_buf_4 (
 `ifndef FUNCTIONAL
     specify
         (A => Y) = (168, 213);  // positive_unate
+    endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module pv_cmp42 (
+    X1, X2, X3, X4, CIN, SUM, CARRY, COUT
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input  X1;
+    input  X2;
+    input  X3;
+    input  X4;
+    input  CIN;
+    output SUM;
+    output CARRY;
+    output COUT;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+    assign SUM = (~X1&~X2&~X3&~X4&CIN)|(~X1&~X2&~X3&X4&~CIN)|(~X1&~X2&X3&~X4&~CIN)|(~X1&~X2&X3&X4&CIN)|(~X1&X2&~X3&~X4&~CIN)|(~X1&X2&~X3&X4&CIN)|(~X1&X2&X3&~X4&CIN)|(~X1&X2&X3&X4&~CIN)|(X1&~X2&~X3&~X4&~CIN)|(X1&~X2&~X3&X4&CIN)|(X1&~X2&X3&~X4&CIN)|(X1&~X2&X3&X4&~CIN)|(X1&X2&~X3&~X4&CIN)|(X1&X2&~X3&X4&~CIN)|(X1&X2&X3&~X4&~CIN)|(X1&X2&X3&X4&CIN);
+    assign CARRY = (~X1&~X2&X3&CIN)|(~X1&~X2&X3&X4)|(~X1&X2&~X3&CIN)|(~X1&X2&~X3&X4)|(X1&~X2&~X3&CIN)|(X1&~X2&~X3&X4)|(X1&X2&X3&CIN)|(X1&X2&X3&X4)|(X4&CIN);
+    assign COUT = (X1&X2)|(X1&X3)|(X2&X3);
+`ifndef FUNCTIONAL
+    specify
+        (X1 => SUM) = (1000, 977);  // non_unate
+        (X1 => CARRY) = (829, 838);  // non_unate
+        (X1 => COUT) = (267, 373);  // positive_unate
+        (X2 => SUM) = (981, 966);  // non_unate
+        (X2 => CARRY) = (818, 818);  // non_unate
+        (X2 => COUT) = (265, 370);  // positive_unate
+        (X3 => SUM) = (1015, 925);  // non_unate
+        (X3 => CARRY) = (778, 852);  // non_unate
+        (X3 => COUT) = (257, 341);  // positive_unate
+        (X4 => SUM) = (549, 425);  // non_unate
+        (X4 => CARRY) = (274, 393);  // positive_unate
+        (CIN => SUM) = (495, 459);  // non_unate
+        (CIN => CARRY) = (265, 353);  // positive_unate
     endspecify
 `endif
 endmodule
@@ -228,10 +272,10 @@ module pv_eta_xor (
 `ifndef FUNCTIONAL
     specify
         if (B == 1'b0 && CTL == 1'b0) (A => Y) = (359, 256);  // positive_unate
-        if (B == 1'b1 && CTL == 1'b0) (A => Y) = (412, 158);  // negative_unate
+        if (B == 1'b1 && CTL == 1'b0) (A => Y) = (411, 158);  // negative_unate
         if (A == 1'b0 && CTL == 1'b0) (B => Y) = (355, 238);  // positive_unate
         if (A == 1'b1 && CTL == 1'b0) (B => Y) = (392, 158);  // negative_unate
-        (CTL => Y) = (141, 204);  // positive_unate
+        (CTL => Y) = (141, 203);  // positive_unate
     endspecify
 `endif
 endmodule
@@ -284,11 +328,11 @@ module pv_fa_ama1 (
     specify
         if (B == 1'b0 && CI == 1'b1) (A => S) = (465, 319);  // negative_unate
         if (B == 1'b1 && CI == 1'b1) (A => S) = (264, 294);  // positive_unate
-        (A => CO) = (243, 352);  // positive_unate
-        if (A == 1'b0 && CI == 1'b1) (B => S) = (490, 328);  // negative_unate
+        (A => CO) = (244, 352);  // positive_unate
+        if (A == 1'b0 && CI == 1'b1) (B => S) = (491, 328);  // negative_unate
         if (A == 1'b1 && CI == 1'b1) (B => S) = (256, 261);  // positive_unate
         (B => CO) = (220, 377);  // positive_unate
-        (CI => S) = (277, 217);  // positive_unate
+        (CI => S) = (278, 217);  // positive_unate
         (CI => CO) = (238, 302);  // positive_unate
     endspecify
 `endif
@@ -318,7 +362,7 @@ module pv_fa_ama2 (
 `ifndef FUNCTIONAL
     specify
         (A => S) = (467, 364);  // negative_unate
-        (A => CO) = (254, 313);  // positive_unate
+        (A => CO) = (255, 313);  // positive_unate
         (B => S) = (453, 364);  // negative_unate
         (B => CO) = (254, 300);  // positive_unate
         (CI => S) = (436, 356);  // negative_unate
@@ -355,7 +399,7 @@ module pv_fa_ama3 (
         (B => S) = (448, 327);  // negative_unate
         (B => CO) = (217, 296);  // positive_unate
         (CI => S) = (387, 334);  // negative_unate
-        (CI => CO) = (224, 236);  // positive_unate
+        (CI => CO) = (224, 235);  // positive_unate
     endspecify
 `endif
 endmodule
@@ -383,7 +427,7 @@ module pv_fa_ama4 (
     assign CO = (A);
 `ifndef FUNCTIONAL
     specify
-        (A => S) = (310, 266);  // negative_unate
+        (A => S) = (311, 266);  // negative_unate
         (A => CO) = (191, 198);  // positive_unate
         (B => S) = (247, 249);  // positive_unate
         (CI => S) = (264, 211);  // positive_unate
@@ -445,16 +489,16 @@ module pv_fa_mirror (
     specify
         if (B == 1'b0 && CI == 1'b0) (A => S) = (245, 431);  // positive_unate
         if (B == 1'b0 && CI == 1'b1) (A => S) = (521, 363);  // negative_unate
-        if (B == 1'b1 && CI == 1'b0) (A => S) = (498, 400);  // negative_unate
+        if (B == 1'b1 && CI == 1'b0) (A => S) = (499, 400);  // negative_unate
         if (B == 1'b1 && CI == 1'b1) (A => S) = (282, 321);  // positive_unate
-        (A => CO) = (264, 365);  // positive_unate
+        (A => CO) = (265, 365);  // positive_unate
         if (A == 1'b0 && CI == 1'b0) (B => S) = (238, 412);  // positive_unate
         if (A == 1'b0 && CI == 1'b1) (B => S) = (508, 376);  // negative_unate
-        if (A == 1'b1 && CI == 1'b0) (B => S) = (479, 406);  // negative_unate
+        if (A == 1'b1 && CI == 1'b0) (B => S) = (479, 407);  // negative_unate
         if (A == 1'b1 && CI == 1'b1) (B => S) = (283, 285);  // positive_unate
         (B => CO) = (262, 360);  // positive_unate
         if (A == 1'b0 && B == 1'b0) (CI => S) = (265, 444);  // positive_unate
-        if (A == 1'b0 && B == 1'b1) (CI => S) = (470, 373);  // negative_unate
+        if (A == 1'b0 && B == 1'b1) (CI => S) = (470, 374);  // negative_unate
         if (A == 1'b1 && B == 1'b0) (CI => S) = (466, 355);  // negative_unate
         if (A == 1'b1 && B == 1'b1) (CI => S) = (282, 348);  // positive_unate
         (CI => CO) = (255, 335);  // positive_unate
@@ -531,7 +575,7 @@ module pv_ha (
     specify
         if (B == 1'b0) (A => S) = (256, 251);  // positive_unate
         if (B == 1'b1) (A => S) = (415, 332);  // negative_unate
-        (A => CO) = (224, 195);  // positive_unate
+        (A => CO) = (224, 196);  // positive_unate
         if (A == 1'b0) (B => S) = (248, 236);  // positive_unate
         if (A == 1'b1) (B => S) = (402, 332);  // negative_unate
         (B => CO) = (224, 183);  // positive_unate
@@ -633,7 +677,7 @@ module pv_maj3_1 (
 `ifndef FUNCTIONAL
     specify
         (A => X) = (232, 300);  // positive_unate
-        (B => X) = (234, 296);  // positive_unate
+        (B => X) = (234, 295);  // positive_unate
         (C => X) = (227, 271);  // positive_unate
     endspecify
 `endif
@@ -690,7 +734,7 @@ module pv_mux2i_1 (
 `ifndef FUNCTIONAL
     specify
         (A0 => Y) = (261, 112);  // negative_unate
-        (A1 => Y) = (299, 135);  // negative_unate
+        (A1 => Y) = (299, 134);  // negative_unate
         if (A0 == 1'b0 && A1 == 1'b1) (S => Y) = (295, 126);  // negative_unate
         if (A0 == 1'b1 && A1 == 1'b0) (S => Y) = (275, 186);  // positive_unate
     endspecify
@@ -718,7 +762,7 @@ module pv_nand2_1 (
 `ifndef FUNCTIONAL
     specify
         (A => Y) = (175, 121);  // negative_unate
-        (B => Y) = (165, 122);  // negative_unate
+        (B => Y) = (164, 122);  // negative_unate
     endspecify
 `endif
 endmodule
@@ -771,8 +815,8 @@ module pv_nand3_1 (
 `ifndef FUNCTIONAL
     specify
         (A => Y) = (193, 166);  // negative_unate
-        (B => Y) = (185, 167);  // negative_unate
-        (C => Y) = (175, 160);  // negative_unate
+        (B => Y) = (184, 167);  // negative_unate
+        (C => Y) = (174, 160);  // negative_unate
     endspecify
 `endif
 endmodule
@@ -878,7 +922,7 @@ module pv_oai21_1 (
     assign Y = (~A1&~A2)|(~B1);
 `ifndef FUNCTIONAL
     specify
-        (A1 => Y) = (270, 124);  // negative_unate
+        (A1 => Y) = (269, 124);  // negative_unate
         (A2 => Y) = (256, 113);  // negative_unate
         (B1 => Y) = (144, 119);  // negative_unate
     endspecify
@@ -908,7 +952,7 @@ module pv_oai22_1 (
 `ifndef FUNCTIONAL
     specify
         (A1 => Y) = (301, 142);  // negative_unate
-        (A2 => Y) = (287, 134);  // negative_unate
+        (A2 => Y) = (286, 134);  // negative_unate
         (B1 => Y) = (244, 132);  // negative_unate
         (B2 => Y) = (225, 121);  // negative_unate
     endspecify
@@ -964,7 +1008,7 @@ module pv_or3_1 (
     specify
         (A => X) = (186, 294);  // positive_unate
         (B => X) = (194, 329);  // positive_unate
-        (C => X) = (198, 341);  // positive_unate
+        (C => X) = (198, 340);  // positive_unate
     endspecify
 `endif
 endmodule
@@ -1041,7 +1085,7 @@ module pv_xnor2 (
 `ifndef FUNCTIONAL
     specify
         if (B == 1'b0) (A => Y) = (280, 131);  // negative_unate
-        if (B == 1'b1) (A => Y) = (193, 210);  // positive_unate
+        if (B == 1'b1) (A => Y) = (193, 211);  // positive_unate
         if (A == 1'b0) (B => Y) = (266, 121);  // negative_unate
         if (A == 1'b1) (B => Y) = (193, 201);  // positive_unate
     endspecify

@@ -1,7 +1,8 @@
 """NLDM characterisation of a group of cells at one corner in one ngspice session.
 
-A deck (built here, loaded once per process, models included once) holds the
-extracted R+C subckts of its cells and
+A deck (built here, loaded once per process) is a set of ngspice circuits, each
+with the kit's models cut to the devices in use (pavelint.char.models) and the
+extracted R+C subckt of one cell; together they hold
 
 * one *testbench instance* per (cell, input pin, sensitising side-input
   state): its own input PULSE source (rise, then fall), side inputs on their
@@ -10,12 +11,12 @@ extracted R+C subckts of its cells and
 * one static *leakage instance* for a cell without arcs (tap, fill, tie,
   decap); cells with arcs use their first testbench for leakage, its input
   sources set to each input vector in turn by ``alter`` (one ``op`` per
-  vector index covers every cell of the deck).
+  circuit and vector index).
 
-All instances of a deck are simulated together: one ``tran`` per (slew, load)
-table point measures every arc of every cell in the deck (loads are per cell
-and output, slews are common), retargeted with ``alter`` between runs.
-pavelint.char.run decides which cells share a deck (a few per deck).
+A circuit holds one cell's testbenches (up to CIRCUIT_DEVICES transistors, at
+least one bench); per (slew, load) table point each circuit gets one ``tran``
+with its own cell's window and step limit, retargeted with ``alter`` between
+runs.  pavelint.char.run decides which cells share a process (a few per deck).
 
 Conventions (copied from the kit's hd Liberty, read at run time):
 * delays 50 % -> 50 %, transitions 20 % -> 80 % (slew_derate 1), input ramps
@@ -27,7 +28,10 @@ Conventions (copied from the kit's hd Liberty, read at run time):
   and corner by two probe simulations and linear extrapolation;
 * energies in pJ, leakage in nW, capacitance in pF, time in ns.
 
-Internal energy per output transition = VDD * integral of the VPWR + VPB
+Threshold crossings are interpolated by a monotone cubic (PCHIP) between
+the simulator's time points, and charges are integrated with the simulator's
+own variable-step BDF2 formula, so a coarser step limit (STEP_DIV) keeps its
+accuracy.  Internal energy per output transition = VDD * integral of the VPWR + VPB
 supply current over the edge window, minus the energy delivered into the
 load capacitor (C * VDD^2 for a rising output, 0 for a falling one); the
 STA tool adds the switching energy 0.5 C VDD^2 per transition itself.
@@ -59,7 +63,8 @@ from pathlib import Path
 import numpy as np
 
 from .functions import Arc, CellFunction
-from .session import CORNERS, Corner, CornerSession, SimError, model_lib
+from .models import devices_of, write as device_models
+from .session import CORNERS, Corner, CornerSession, SimError
 
 N_INDEX = 5
 SLEW_MIN, SLEW_MAX = 0.01, 1.5          # ns, hd index_1 range
@@ -72,6 +77,13 @@ MID = (2, 2)                             # the "mid point" of the 5x5 tables
 REP_BENCHES = 32                         # more sensitising states than this: sense classes
 T0 = 0.05                                # ns, first edge starts here
 SETTLE = 0.01                            # outputs within 1 % of the rail at a window end
+# Time step limit = fastest output edge / STEP_DIV.  Measured against /100 on
+# xor2, nor3 and fa_mirror (tt, all 5x5 points): at /10 with the monotone-cubic
+# crossings and BDF2 charge below, delays and transitions within 1.1 %, energies
+# within 4.4 % of the table's largest entry; /25 with linear crossings and a
+# trapezoid charge (used before) cost 2-2.5x the CPU for 0.5 % and 7 %.
+STEP_DIV = 10
+CIRCUIT_DEVICES = 20                     # testbench transistors per ngspice circuit (build_deck)
 
 
 def sig(x: float, n: int = 5) -> float:
@@ -131,10 +143,24 @@ class Leak:
 
 
 @dataclass
-class Deck:
+class Circuit:
+    """One ngspice circuit: a testbench instance (or the static leakage instances)."""
     text: str
     benches: list[Bench] = field(default_factory=list)
     leaks: list[Leak] = field(default_factory=list)
+
+
+@dataclass
+class Deck:
+    circuits: list[Circuit] = field(default_factory=list)
+
+    @property
+    def benches(self) -> list[Bench]:
+        return [b for c in self.circuits for b in c.benches]
+
+    @property
+    def leaks(self) -> list[Leak]:
+        return [lk for c in self.circuits for lk in c.leaks]
 
 
 def _n(s: str) -> str:
@@ -150,16 +176,23 @@ def benches_of(spec: CellSpec) -> list[tuple[str, tuple, list]]:
     return [(a, side, outs) for (a, side), outs in sorted(groups.items())]
 
 
-def build_deck(corner: Corner, specs: list[CellSpec], leak: bool = True) -> Deck:
+def build_deck(corner: Corner, specs: list[CellSpec], models_dir: Path, leak: bool = True) -> Deck:
+    """Circuits of one cell's testbenches, up to CIRCUIT_DEVICES transistors each (at
+    least one bench), all loaded into the same session: a circuit steps only at its
+    own edges, over its own cell's window and step limit.  (Simulated together, every
+    bench steps at the union of all edges: a 28-bench deck of pv_cmp42 took 2.4x the
+    CPU of its benches run one by one; with the models cut to the devices in use, a
+    circuit loads in ~0.3 s.  Small benches share a circuit: every tran starts with
+    an operating point, which costs more than a few small benches' steps.)"""
     vdd = corner.vdd
-    lines = [f"* pavelint characterisation deck, corner {corner.name}",
-             f'.lib "{model_lib()}" {corner.models}',
-             f".temp {corner.temp:g}",
-             ".option method=gear klu"]   # KLU: 2.2x faster on the R+C netlists, same devices and parasitics
-    for s in specs:
-        lines.append(f".include {s.netlist}")
-    deck = Deck("")
-    k = 0
+    # the kit's models of just the devices these cells use (pavelint.char.models)
+    mfile = device_models(corner.models, devices_of([s.netlist for s in specs]), models_dir)
+    deck = Deck()
+
+    def header(title: str, spec_list) -> list[str]:
+        return ([title, f'.include "{mfile}"', f".temp {corner.temp:g}",
+                 ".option method=gear klu"]   # KLU: 2.2x faster on the R+C netlists
+                + [f".include {x.netlist}" for x in spec_list])
 
     def inst(k, spec, conn: dict[str, str]):
         nodes = []
@@ -177,37 +210,50 @@ def build_deck(corner: Corner, specs: list[CellSpec], leak: bool = True) -> Deck
         return [f"Vp{k} p{k} 0 {vdd:g}", f"Vb{k} b{k} 0 {vdd:g}",
                 f"X{k} {' '.join(nodes)} {spec.name}"]
 
+    k = 0
+    static: list[str] = []
+    static_leaks: list[Leak] = []
+    static_specs: list[CellSpec] = []
     for s in specs:
         missing = (set(s.func.inputs) | set(s.func.outputs)) - set(s.ports)
         if missing:
             raise SimError(f"{s.netlist}: extracted .subckt {s.name} lacks pins {sorted(missing)}")
         benches = benches_of(s)
-        for a, side, outs in benches:
-            conn = {p: f"s{k}_{_n(p)}" for p in s.func.inputs}
-            conn[a] = f"i{k}"
-            conn.update({o: f"o{k}_{_n(o)}" for o in s.func.outputs})
-            lines.append(f"* bench {k}: {s.name} {a} side {dict(side)}")
-            lines += inst(k, s, conn)
-            lines.append(f"Vi{k} i{k} 0 PULSE(0 {vdd:g} 0.05n 16.7p 16.7p 1n 10n)")
-            for p, v in side:
-                lines.append(f"Vs{k}_{_n(p)} s{k}_{_n(p)} 0 {vdd * v:g}")
-            for o in s.func.outputs:
-                lines.append(f"Cl{k}_{_n(o)} o{k}_{_n(o)} 0 1f")
-            deck.benches.append(Bench(k, s.name, a, side, outs))
-            k += 1
+        per_circuit = max(1, CIRCUIT_DEVICES // max(1, s.n_devices))
+        for first in range(0, len(benches), per_circuit):
+            group = benches[first:first + per_circuit]
+            lines = header(f"* pavelint benches {k}..{k + len(group) - 1}: {s.name}, corner {corner.name}", [s])
+            circ = Circuit("")
+            for a, side, outs in group:
+                conn = {p: f"s{k}_{_n(p)}" for p in s.func.inputs}
+                conn[a] = f"i{k}"
+                conn.update({o: f"o{k}_{_n(o)}" for o in s.func.outputs})
+                lines.append(f"* bench {k}: {s.name} {a} side {dict(side)}")
+                lines += inst(k, s, conn)
+                lines.append(f"Vi{k} i{k} 0 PULSE(0 {vdd:g} 0.05n 16.7p 16.7p 1n 10n)")
+                for p, v in side:
+                    lines.append(f"Vs{k}_{_n(p)} s{k}_{_n(p)} 0 {vdd * v:g}")
+                for o in s.func.outputs:
+                    lines.append(f"Cl{k}_{_n(o)} o{k}_{_n(o)} 0 1f")
+                circ.benches.append(Bench(k, s.name, a, side, outs))
+                k += 1
+            circ.text = "\n".join(lines + [".end"]) + "\n"
+            deck.circuits.append(circ)
         if benches or not leak:
             continue
-        # a cell without arcs gets one static instance for its leakage
+        # a cell without arcs gets one static instance for its leakage (all in one circuit)
         conn = {p: f"s{k}_{_n(p)}" for p in s.func.inputs}
         conn.update({o: f"o{k}_{_n(o)}" for o in s.func.outputs})
-        lines.append(f"* leak {k}: {s.name}")
-        lines += inst(k, s, conn)
+        static.append(f"* leak {k}: {s.name}")
+        static += inst(k, s, conn)
         for p in s.func.inputs:
-            lines.append(f"Vs{k}_{_n(p)} s{k}_{_n(p)} 0 0")
-        deck.leaks.append(Leak(k, s.name, ()))
+            static.append(f"Vs{k}_{_n(p)} s{k}_{_n(p)} 0 0")
+        static_leaks.append(Leak(k, s.name, ()))
+        static_specs.append(s)
         k += 1
-    lines.append(".end")
-    deck.text = "\n".join(lines) + "\n"
+    if static_leaks:
+        lines = header(f"* pavelint leakage instances, corner {corner.name}", static_specs) + static + [".end"]
+        deck.circuits.append(Circuit("\n".join(lines) + "\n", leaks=static_leaks))
     return deck
 
 
@@ -226,15 +272,64 @@ def crossing(t: np.ndarray, v: np.ndarray, th: float, rising: bool, t_lo: float,
     if not len(hits):
         return math.nan
     j = hits[-1]
-    return float(tt[j] + (th - vv[j]) * (tt[j + 1] - tt[j]) / (vv[j + 1] - vv[j]))
+    return _pchip_crossing(tt, vv, j, th)
 
 
-def integral(t: np.ndarray, y: np.ndarray, t_lo: float, t_hi: float) -> float:
-    """Trapezoid integral of y over [t_lo, t_hi] (interpolated ends)."""
-    m = (t > t_lo) & (t < t_hi)
-    tt = np.concatenate(([t_lo], t[m], [t_hi]))
-    yy = np.concatenate(([np.interp(t_lo, t, y)], y[m], [np.interp(t_hi, t, y)]))
-    return float(np.sum((yy[1:] + yy[:-1]) * np.diff(tt)) / 2)
+def _pchip_slope(t, v, i) -> float:
+    """Fritsch-Carlson slope at sample i (monotone where the data are)."""
+    n = len(t)
+    if i == 0 or i == n - 1:
+        k = 0 if i == 0 else n - 2
+        return (v[k + 1] - v[k]) / (t[k + 1] - t[k])
+    h0, h1 = t[i] - t[i - 1], t[i + 1] - t[i]
+    d0, d1 = (v[i] - v[i - 1]) / h0, (v[i + 1] - v[i]) / h1
+    if d0 * d1 <= 0:
+        return 0.0
+    w0, w1 = 2 * h1 + h0, h1 + 2 * h0
+    return (w0 + w1) / (w0 / d0 + w1 / d1)
+
+
+def _pchip_crossing(t, v, j, th) -> float:
+    """Crossing of th between samples j and j+1 on the monotone cubic through them."""
+    h = t[j + 1] - t[j]
+    m0, m1 = _pchip_slope(t, v, j) * h, _pchip_slope(t, v, j + 1) * h
+    y0, y1 = v[j], v[j + 1]
+    lo, hi = 0.0, 1.0
+    f = lambda s: ((2*s**3 - 3*s**2 + 1) * y0 + (s**3 - 2*s**2 + s) * m0   # noqa: E731
+                   + (-2*s**3 + 3*s**2) * y1 + (s**3 - s**2) * m1) - th
+    flo = f(lo)
+    for _ in range(50):
+        mid = (lo + hi) / 2
+        fm = f(mid)
+        if (fm < 0) == (flo < 0):
+            lo, flo = mid, fm
+        else:
+            hi = mid
+    return float(t[j] + (lo + hi) / 2 * h)
+
+
+def bdf2_charge(t: np.ndarray, y: np.ndarray) -> np.ndarray:
+    """Running integral of y (q[0] = 0) with the variable-step BDF2 (gear 2) formula,
+    the one the simulator (.option method=gear) used to turn device charges into
+    these currents: the charge comes back as the simulator stepped it, where a
+    trapezoid over the sampled currents misses part of each spike at a coarse step.
+    First step (and any zero-length one) by backward Euler, as the simulator starts."""
+    q = np.zeros(len(t))
+    if len(t) > 1:
+        q[1] = (t[1] - t[0]) * y[1]
+    for n in range(2, len(t)):
+        h, hp = t[n] - t[n - 1], t[n - 1] - t[n - 2]
+        if hp <= 0:
+            q[n] = q[n - 1] + h * y[n]
+            continue
+        w = h / hp
+        q[n] = ((1 + w) * q[n - 1] - w * w / (1 + w) * q[n - 2] + h * y[n]) * (1 + w) / (1 + 2 * w)
+    return q
+
+
+def between(t: np.ndarray, q: np.ndarray, t_lo: float, t_hi: float) -> float:
+    """Increase of a running integral q over [t_lo, t_hi] (q is smooth: linear interpolation)."""
+    return float(np.interp(t_hi, t, q) - np.interp(t_lo, t, q))
 
 
 class CornerChar:
@@ -246,20 +341,26 @@ class CornerChar:
         self.vdd = corner.vdd
         self.workdir = Path(workdir)
         self.workdir.mkdir(parents=True, exist_ok=True)
-        self.deck = build_deck(corner, specs, leak)
-        self.deck_path = self.workdir / f"deck_{corner.name}.spice"
-        self.deck_path.write_text(self.deck.text)
+        self.deck = build_deck(corner, specs, self.workdir, leak)
+        for old in self.workdir.glob(f"deck_{corner.name}_*.spice"):
+            old.unlink()
+        self.paths = []
+        for n, circ in enumerate(self.deck.circuits):
+            self.paths.append(self.workdir / f"deck_{corner.name}_{n}.spice")
+            self.paths[-1].write_text(circ.text)
         self.t_start = time.perf_counter()
-        self.sess = CornerSession(corner, self.deck_path)
-        names = ["time"]
-        for b in self.deck.benches:
-            names += [f"i{b.k}", f"vp{b.k}#branch", f"vb{b.k}#branch", f"vi{b.k}#branch"]
-            names += [f"o{b.k}_{_n(o)}" for o in self.specs[b.cell].func.outputs]
-        for lk in self.deck.leaks:
-            names += [f"vp{lk.k}#branch", f"vb{lk.k}#branch"]
-            names += [f"s{lk.k}_{_n(p)}" for p in self.specs[lk.cell].func.inputs]
-            names += [f"o{lk.k}_{_n(o)}" for o in self.specs[lk.cell].func.outputs]
-        self.sess.save(names)
+        self.sess = CornerSession(corner, self.paths)
+        for path, circ in zip(self.paths, self.deck.circuits):
+            names = ["time"]
+            for b in circ.benches:
+                names += [f"i{b.k}", f"vp{b.k}#branch", f"vb{b.k}#branch", f"vi{b.k}#branch"]
+                names += [f"o{b.k}_{_n(o)}" for o in self.specs[b.cell].func.outputs]
+            for lk in circ.leaks:
+                names += [f"vp{lk.k}#branch", f"vb{lk.k}#branch"]
+                names += [f"s{lk.k}_{_n(p)}" for p in self.specs[lk.cell].func.inputs]
+                names += [f"o{lk.k}_{_n(o)}" for o in self.specs[lk.cell].func.outputs]
+            self.sess.use(path)
+            self.sess.save(names)
         self.points = 0   # arc-edge measurements made
         self.failed: dict[str, str] = {}   # cell -> why it could not be characterised
         self.tr_model: dict[tuple[str, str], tuple[float, float]] = {}
@@ -269,74 +370,99 @@ class CornerChar:
 
     # -- analyses -------------------------------------------------------------
     def leakage(self) -> dict:
-        """Leakage per cell and input vector: one op per vector index, every cell at once.
+        """Leakage per cell and input vector: one op per circuit and vector index.
 
         Each cell's first bench (or its static instance) is set to the vector by
         altering its DC / PULSE sources; the static output levels are checked
         against the CDL function.  The bench side inputs are restored after."""
-        inst: dict[str, tuple[int, str | None]] = {}
-        for b in self.deck.benches:
-            inst.setdefault(b.cell, (b.k, b.input))
-        for lk in self.deck.leaks:
-            inst.setdefault(lk.cell, (lk.k, None))
+        inst: dict[str, tuple[int, int, str | None]] = {}     # cell -> (circuit, k, pulsed input)
+        for ci, circ in enumerate(self.deck.circuits):
+            for b in circ.benches:
+                inst.setdefault(b.cell, (ci, b.k, b.input))
+            for lk in circ.leaks:
+                inst.setdefault(lk.cell, (ci, lk.k, None))
         vecs = {c: (sorted(self.specs[c].func.table) if self.specs[c].func.inputs else [()]) for c in inst}
         out: dict[str, list] = {c: [] for c in inst}
-        for n in range(max(len(v) for v in vecs.values())):
-            todo = [c for c in sorted(inst) if n < len(vecs[c])]
-            for c in todo:
-                k, pulsed = inst[c]
-                for p, v in zip(self.specs[c].func.inputs, vecs[c][n]):
-                    lvl = f"{self.vdd * v:g}"
-                    if p == pulsed:
-                        self.sess.alter(f"@vi{k}[pulse]", f"= [ {lvl} {lvl} 0 1e-11 1e-11 1e-9 1e-8 ]")
-                    else:
-                        self.sess.alter(f"vs{k}_{_n(p)}", f"= {lvl}")
-            self.sess.op()
-            for c in todo:
-                k, _ = inst[c]
-                spec = self.specs[c]
-                vec = dict(zip(spec.func.inputs, vecs[c][n]))
-                i = -(self.sess.vec(f"vp{k}#branch")[0] + self.sess.vec(f"vb{k}#branch")[0])
-                for o in spec.func.outputs:
-                    v = self.sess.vec(f"o{k}_{_n(o)}")[0]
-                    want = spec.func.value(o, vec) * self.vdd
-                    if abs(v - want) > 0.1 * self.vdd and c not in self.failed:
-                        why = spec.func.degraded.get(o, {}).get(tuple(vecs[c][n]))
-                        self.failed[c] = (
-                            f"static output {o} = {v:.3f} V for inputs {vec}, the CDL function says "
-                            f"{want:g} V" + (f" reached through a degraded ('{why}') path: not a full-swing "
-                                            f"output, its edges cannot be measured with the 20-80 % "
-                                            f"thresholds" if why else ""))
-                when = "&".join(p if v else f"!{p}" for p, v in vec.items())
-                # resolution 1e-7 nW: what is below is solver noise (e.g. -4e-8 nW)
-                out[c].append({"when": when, "value": sig(round(i * self.vdd * 1e9, 7))})
-        for b in self.deck.benches:
-            for p, v in b.side:
-                self.sess.alter(f"vs{b.k}_{_n(p)}", f"= {self.vdd * v:g}")
+        for n in range(max((len(v) for v in vecs.values()), default=0)):
+            for ci in sorted({inst[c][0] for c in inst}):
+                todo = [c for c in sorted(inst) if inst[c][0] == ci and n < len(vecs[c])]
+                if not todo:
+                    continue
+                self.sess.use(self.paths[ci])
+                for c in todo:
+                    _, k, pulsed = inst[c]
+                    for p, v in zip(self.specs[c].func.inputs, vecs[c][n]):
+                        lvl = f"{self.vdd * v:g}"
+                        if p == pulsed:
+                            self.sess.alter(f"@vi{k}[pulse]", f"= [ {lvl} {lvl} 0 1e-11 1e-11 1e-9 1e-8 ]")
+                        else:
+                            self.sess.alter(f"vs{k}_{_n(p)}", f"= {lvl}")
+                self.sess.op()
+                for c in todo:
+                    _, k, _ = inst[c]
+                    out[c].append(self._static(c, k, vecs[c][n]))
+        for ci, circ in enumerate(self.deck.circuits):
+            if circ.benches:
+                self.sess.use(self.paths[ci])
+            for b in circ.benches:
+                for p, v in b.side:
+                    self.sess.alter(f"vs{b.k}_{_n(p)}", f"= {self.vdd * v:g}")
         return out
 
-    def _set_inputs(self, slew: float, window: float) -> None:
+    def _static(self, c: str, k: int, vector: tuple) -> dict:
+        """Leakage entry of cell c (instance k) after an op at this input vector; a static
+        output away from its CDL value marks the cell failed."""
+        spec = self.specs[c]
+        vec = dict(zip(spec.func.inputs, vector))
+        i = -(self.sess.vec(f"vp{k}#branch")[0] + self.sess.vec(f"vb{k}#branch")[0])
+        for o in spec.func.outputs:
+            v = self.sess.vec(f"o{k}_{_n(o)}")[0]
+            want = spec.func.value(o, vec) * self.vdd
+            if abs(v - want) > 0.1 * self.vdd and c not in self.failed:
+                why = spec.func.degraded.get(o, {}).get(tuple(vector))
+                self.failed[c] = (
+                    f"static output {o} = {v:.3f} V for inputs {vec}, the CDL function says "
+                    f"{want:g} V" + (f" reached through a degraded ('{why}') path: not a full-swing "
+                                    f"output, its edges cannot be measured with the 20-80 % "
+                                    f"thresholds" if why else ""))
+        when = "&".join(p if v else f"!{p}" for p, v in vec.items())
+        # resolution 1e-7 nW: what is below is solver noise (e.g. -4e-8 nW)
+        return {"when": when, "value": sig(round(i * self.vdd * 1e9, 7))}
+
+    def _set_inputs(self, benches: list[Bench], slew: float, window: float) -> None:
         ramp = slew / (SLEW_HI - SLEW_LO)
-        for b in self.deck.benches:
+        for b in benches:
             self.sess.alter(f"@vi{b.k}[pulse]",
                             f"= [ 0 {self.vdd:g} {T0 * 1e-9:.6g} {ramp * 1e-9:.6g} {ramp * 1e-9:.6g} "
                             f"{(window - ramp) * 1e-9:.6g} {4 * (T0 + 2 * window) * 1e-9:.6g} ]")
 
-    def _set_loads(self, loads: dict[tuple[str, str], float]) -> None:
-        for b in self.deck.benches:
+    def _set_loads(self, benches: list[Bench], loads: dict[tuple[str, str], float]) -> None:
+        for b in benches:
             for o in self.specs[b.cell].func.outputs:
                 # a failed cell (no load index) keeps being simulated with a nominal load
                 self.sess.alter(f"cl{b.k}_{_n(o)}", f"= {loads.get((b.cell, o), 0.01) * 1e-12:.6g}")
 
-    def _tran(self, slew: float, loads, window: float, tmax: float) -> dict:
-        """One tran over the two edge windows; retried with a longer window while some
-        output is unsettled.  A cell still unsettled after the retries is marked failed."""
+    def _tran(self, slew: float, loads, timing) -> dict:
+        """One tran per circuit over its two edge windows; ``timing(circuit)`` gives its
+        (window, tmax) in ns.  Results per bench k."""
+        res = {}
+        for ci, circ in enumerate(self.deck.circuits):
+            benches = [b for b in circ.benches if b.cell not in self.failed]
+            if benches:
+                res.update(self._tran_circuit(ci, benches, slew, loads, *timing(circ)))
+        return res
+
+    def _tran_circuit(self, ci: int, benches: list[Bench], slew: float, loads, window: float,
+                      tmax: float) -> dict:
+        """One tran of circuit ci; retried with a longer window while some output is
+        unsettled.  A cell still unsettled after the retries is marked failed."""
+        self.sess.use(self.paths[ci])
         for attempt in range(4):
-            self._set_inputs(slew, window)
-            self._set_loads(loads)
+            self._set_inputs(benches, slew, window)
+            self._set_loads(benches, loads)
             tstop = T0 + 2 * window
             self.sess.tran(tmax * 1e-9, tstop * 1e-9, tmax * 1e-9)
-            res, bad = self._measure(slew, loads, window)
+            res, bad = self._measure(benches, loads, window)
             if not bad:
                 return res
             self.log.append(f"slew {slew} window {window:.3g} ns: {'; '.join(bad.values())}; "
@@ -346,24 +472,25 @@ class CornerChar:
         for c, why in bad.items():
             self.failed.setdefault(c, f"outputs never settled or crossed the thresholds "
                                       f"(slew {slew} ns, window {window:.3g} ns): {why}")
-        return self._measure(slew, loads, window)[0]
+        return self._measure(benches, loads, window)[0]
 
-    def _measure(self, slew: float, loads, window: float) -> dict:
+    def _measure(self, benches: list[Bench], loads, window: float) -> tuple[dict, dict]:
         t = self.sess.vec("time") * 1e9
         vdd = self.vdd
         res, bad = {}, {}
-        for b in self.deck.benches:
+        for b in benches:
             if b.cell in self.failed or b.cell in bad:
                 continue
             vin = self.sess.vec(f"i{b.k}")
             isup = -(self.sess.vec(f"vp{b.k}#branch") + self.sess.vec(f"vb{b.k}#branch"))
             iin = self.sess.vec(f"vi{b.k}#branch")
+            qsup, qin = bdf2_charge(t, isup), bdf2_charge(t, iin)     # ns * A
             r = {}
             for edge, (lo, hi) in (("rise", (T0, T0 + window)), ("fall", (T0 + window, T0 + 2 * window))):
                 in_rising = edge == "rise"
                 t_in = crossing(t, vin, DELAY_TH * vdd, in_rising, lo, hi)
-                e_sup = vdd * integral(t, isup, lo, hi) * 1e-9 * 1e12      # pJ
-                q_in = integral(t, iin, lo, hi) * 1e-9                      # C (into the source)
+                e_sup = vdd * between(t, qsup, lo, hi) * 1e-9 * 1e12      # pJ
+                q_in = between(t, qin, lo, hi) * 1e-9                      # C (into the source)
                 cin = (-q_in if in_rising else q_in) / vdd * 1e12           # pF
                 toggles = []
                 if b.cell in bad:
@@ -399,14 +526,19 @@ class CornerChar:
     def max_capacitance(self) -> dict[tuple[str, str], float]:
         """Load where the slower output transition reaches MAX_TRANSITION at the smallest slew."""
         meas = []
-        window, tmax = 2.0, 0.004
+        timing: dict[str, tuple[float, float]] = {}      # cell -> (window, tmax) of the next probe
         for c in PROBE_LOADS:
             loads = {(b.cell, o): c for b in self.deck.benches for o in self.specs[b.cell].func.outputs}
-            meas.append(self._tran(SLEW_INDEX[0], loads, window=window, tmax=tmax))
-            trs = [v["transition"] for r in meas[-1].values() for k, v in r.items() if k[0] != "cin"]
-            if trs:   # transitions grow ~linearly with the load: size the next probe's window
-                window = 0.2 + 6 * max(trs) * PROBE_LOADS[-1] / c
-                tmax = max(tmax, min(trs) * PROBE_LOADS[-1] / c / 25)
+            meas.append(self._tran(SLEW_INDEX[0], loads,
+                                   lambda circ: timing.get(circ.benches[0].cell, (2.0, 0.004))))
+            trs: dict[str, list[float]] = {}
+            for b in self.deck.benches:
+                trs.setdefault(b.cell, []).extend(
+                    v["transition"] for k, v in meas[-1].get(b.k, {}).items() if k[0] != "cin")
+            for cell, tr in trs.items():
+                if tr:   # transitions grow ~linearly with the load: size the next probe's window
+                    timing[cell] = (0.2 + 6 * max(tr) * PROBE_LOADS[-1] / c,
+                                    max(0.004, min(tr) * PROBE_LOADS[-1] / c / 25))
         worst: dict[tuple[str, str], list[float]] = {}
         best: dict[tuple[str, str], list[float]] = {}
         late: dict[tuple[str, str], list[float]] = {}
@@ -455,21 +587,29 @@ class CornerChar:
         for i, j in points:
             slew = slews[i]
             loads = {key: idx[j] for key, idx in load_index.items()}
-            trs = [a + b * loads[key] for key, (a, b) in self.tr_model.items()] or [0.05]
-            ramp = slew / (SLEW_HI - SLEW_LO)
-            # long enough for the slowest output to settle: 5 transitions, or its delay
-            # plus 3 (a window too short is retried at twice the length: a wasted run)
-            late = [a + b * loads[key] + 3 * (ta + tb * loads[key])
-                    for key, (a, b) in self.delay_model.items()
-                    for ta, tb in [self.tr_model[key]]] or [0.0]
-            window = 1.2 * ramp + 0.1 + max(5 * max(trs), max(late))
-            # input ramps are exact (PULSE breakpoints); the step limit resolves the
-            # fastest output edge at this point: <= 1/25 of its estimated 20-80 time
-            # (a slow input stretches the edges; a buffer regenerates them: >= ~0.03 x slew).
-            fast = [max(a + b * loads[key], 0.002) for key, (a, b) in self.tr_fast.items()] or [0.05]
-            tmax = max(0.001, max(min(fast), 0.04 * slew) / 25)
-            raw[(i, j)] = self._tran(slew, loads, window, tmax)
+            raw[(i, j)] = self._tran(slew, loads, lambda circ: self._timing(circ, slew, loads))
         return raw
+
+    def _timing(self, circ: Circuit, slew: float, loads) -> tuple[float, float]:
+        """(window, tmax) in ns of one circuit at one table point, from its cell's
+        transition and delay models (max_capacitance)."""
+        cell = circ.benches[0].cell
+        mine = lambda model: {key: ab for key, ab in model.items() if key[0] == cell}  # noqa: E731
+        tr_model, tr_fast, delay_model = mine(self.tr_model), mine(self.tr_fast), mine(self.delay_model)
+        trs = [a + b * loads[key] for key, (a, b) in tr_model.items()] or [0.05]
+        ramp = slew / (SLEW_HI - SLEW_LO)
+        # long enough for the slowest output to settle: 5 transitions, or its delay
+        # plus 3 (a window too short is retried at twice the length: a wasted run)
+        late = [a + b * loads[key] + 3 * (ta + tb * loads[key])
+                for key, (a, b) in delay_model.items()
+                for ta, tb in [tr_model[key]]] or [0.0]
+        window = 1.2 * ramp + 0.1 + max(5 * max(trs), max(late))
+        # input ramps are exact (PULSE breakpoints); the step limit resolves the
+        # fastest output edge at this point: <= 1/STEP_DIV of its estimated 20-80 time
+        # (a slow input stretches the edges; a buffer regenerates them: >= ~0.03 x slew).
+        fast = [max(a + b * loads[key], 0.002) for key, (a, b) in tr_fast.items()] or [0.05]
+        tmax = max(0.001, max(min(fast), 0.04 * slew) / STEP_DIV)
+        return window, tmax
 
 
 def _table(raw, points, pick) -> list[list[float]]:
@@ -536,7 +676,7 @@ def select_representatives(corner_key: str, spec: CellSpec, workdir: str) -> dic
     corner = CORNERS[corner_key]
     cc = CornerChar(corner, [spec], Path(workdir), leak=False)
     loads = {(spec.name, o): PROBE_LOADS[0] for o in spec.func.outputs}
-    res = cc._tran(SLEW_INDEX[MID[0]], loads, window=2.0, tmax=0.01)   # ranking only
+    res = cc._tran(SLEW_INDEX[MID[0]], loads, lambda circ: (2.0, 0.01))   # ranking only
     stats = {"sims": cc.sess.n_sims, "load_s": cc.sess.load_seconds, "sim_s": cc.sess.sim_seconds}
     if spec.name in cc.failed:
         return {"reps": {}, "failed": cc.failed[spec.name], **stats}

@@ -3,8 +3,10 @@
 1. build every cell's GDS into build/gds (pavelint.build);
 2. extract R+C per cell into build/char/ext (Magic, in parallel threads);
 3. truth tables and arcs from the CDL (pavelint.char.functions);
-4. both corners in parallel: one spawned process (one libngspice, models
-   loaded once) per (corner, deck of a few cells), see CHUNK_DEVICES;
+4. both corners in parallel: one spawned process (one libngspice) per (corner,
+   chunk of a few cells), see CHUNK_DEVICES; in it, each cell's testbench circuits
+   are loaded once, with the kit's models cut to the devices in use
+   (pavelint.char.models, ~0.3 s instead of ~6 s), and then re-targeted by alter;
 5. write lib/pv_<corner>.lib, lib/pv_cells.v, reports/char.md and
    build/char/<corner>.json (raw tables and run statistics).
 """
@@ -135,12 +137,11 @@ def build_specs(celldir: Path, build: Path, jobs: int = 0) -> tuple[list[CellSpe
     return specs, errors, warnings
 
 
-# Cells are simulated in small decks ("chunks"): every instance of a deck shares
-# one time grid, so a deck steps at the finest edge and the longest window of
-# all its cells, and one deck with the whole library cost ~4x the sum of
-# per-cell decks (measured with 16 cells).  A chunk holds cells in name order
-# up to CHUNK_DEVICES transistors over all their testbenches; the split does
-# not depend on the machine, so results (and the Liberty) do not either.
+# Cells are simulated in small groups ("chunks"), one process each: the unit of
+# parallelism.  Inside a process every cell has its own ngspice circuits
+# (measure.build_deck), so cells no longer share a time grid; a chunk holds cells
+# in name order up to CHUNK_DEVICES transistors over all their testbenches.  The
+# split does not depend on the machine, so results (and the Liberty) do not either.
 CHUNK_DEVICES = 60
 
 

@@ -168,23 +168,34 @@ class NgSpice:
 
 
 class CornerSession:
-    """One corner: a libngspice instance with one deck (models) loaded once."""
+    """One corner: a libngspice instance with its circuits (one deck file each,
+    models included by every deck) loaded once; ``use`` makes one of them current."""
 
-    def __init__(self, corner: Corner, deck: Path):
+    def __init__(self, corner: Corner, decks: list[Path] | Path):
         self.corner = corner
-        self.deck = Path(deck)
+        self.decks = [Path(d) for d in (decks if isinstance(decks, list) else [decks])]
         t0 = time.perf_counter()
         self.ng = NgSpice()
         # what combined/spinit sets (toolchain notes section 6), and one thread:
         # the two corners already run in parallel processes.
         for c in ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"):
             self.ng.cmd(c, check=False)
-        self.ng.cmd(f"source {self.deck}")
+        for d in self.decks:
+            self.ng.cmd(f"source {d}")
+        # ngspice numbers circuits newest first: the deck loaded last is circuit 1
+        self.circuit = {d: len(self.decks) - n for n, d in enumerate(self.decks)}
+        self.current = self.decks[-1]
         self.load_seconds = time.perf_counter() - t0
-        self._saved = False
+
+    def use(self, deck: Path) -> None:
+        """Make the circuit of this deck file the one that alter/tran/op/save act on."""
+        deck = Path(deck)
+        if deck != self.current:
+            self.ng.cmd(f"setcirc {self.circuit[deck]}")
+            self.current = deck
 
     def save(self, names: list[str]) -> None:
-        """Restrict stored vectors (memory, speed); call before the first analysis."""
+        """Restrict stored vectors of the current circuit (memory, speed); call before its first analysis."""
         for k in range(0, len(names), 16):   # 'save' accumulates; keep command lines short
             self.ng.cmd("save " + " ".join(names[k:k + 16]))
 

@@ -10,6 +10,7 @@ Cells: `cells`. Each entry is PASS or the number of violations.
 | pv_aoi22_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_buf_2 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_buf_4 | PASS | PASS | PASS | PASS | PASS | PASS |
+| pv_cmp42 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_decap_4 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_eta_csgc | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_eta_xor | PASS | PASS | PASS | PASS | PASS | PASS |
@@ -46,5 +47,5 @@ Cells: `cells`. Each entry is PASS or the number of violations.
 | pv_xnor2 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_xor2 | PASS | PASS | PASS | PASS | PASS | PASS |
 
-41 cells, 41 clean, 0 failing.
-Wall time: 6.92 s.
+42 cells, 42 clean, 0 failing.
+Wall time: 5.11 s.

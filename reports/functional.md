@@ -14,6 +14,7 @@ Ties: output level with 5 uA load within 10% of the rail. Decap, tap, fill: leak
 | pv_aoi22_1 | PASS: 16 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 16 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_buf_2 | PASS: 2 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 2 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_buf_4 | PASS: 2 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 2 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
+| pv_cmp42 | PASS: 32 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 32 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_decap_4 | PASS: VPWR->VGND leakage 2.112e-16 A, capacitance 6.90 fF | PASS: VPWR->VGND leakage 2.309e-16 A, capacitance 6.80 fF |
 | pv_eta_csgc | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_eta_xor | PASS: 8 vectors, worst level 0.1 % of VDD off the rail (limit 10 %) | PASS: 8 vectors, worst level 0.2 % of VDD off the rail (limit 10 %) |
@@ -44,13 +45,10 @@ Ties: output level with 5 uA load within 10% of the rail. Decap, tap, fill: leak
 | pv_oai22_1 | PASS: 16 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 16 vectors, worst level 0.1 % of VDD off the rail (limit 10 %) |
 | pv_or2_1 | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_or3_1 | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
-| pv_tap_1 | PASS: VPWR->VGND leakage 0.000e+00 A, capacitance 0.00 fF | PASS: VPWR->VGND leakage 0.000e+00 A, capacitance 0.00 fF |
+| pv_tap_1 | PASS: VPWR->VGND leakage 0.000e+00 A, capacitance 0.34 fF | PASS: VPWR->VGND leakage 0.000e+00 A, capacitance 0.34 fF |
 | pv_tiehi_1 | PASS: output 1.760 V at 5 uA load | PASS: output 1.546 V at 5 uA load |
 | pv_tielo_1 | PASS: output 0.014 V at 5 uA load | PASS: output 0.022 V at 5 uA load |
 | pv_xnor2 | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_xor2 | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 
-Notes:
-- pv_tap_1: R+C extraction failed (magic did not finish script /work/main/build/functional/ext/pv_tap_1/pv_tap_1.magic_ext_pex.tcl (rc -11), log /work/main/build/functional/ext/pv_tap_1/pv_tap_1.magic_ext_pex.log); checked on the C-less netlist
-
-Wall time 76.5 s.
+Wall time 103.3 s.

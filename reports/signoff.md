@@ -12,6 +12,7 @@ Magic-extracted cell against its hand-written CDL (kit setup; property errors fa
 | pv_aoi22_1 | 0 | 0 | match |
 | pv_buf_2 | 0 | 0 | match |
 | pv_buf_4 | 0 | 0 | match |
+| pv_cmp42 | 0 | 0 | match |
 | pv_decap_4 | 0 | 0 | match |
 | pv_eta_csgc | 0 | 0 | match |
 | pv_eta_xor | 0 | 0 | match |
@@ -48,12 +49,14 @@ Magic-extracted cell against its hand-written CDL (kit setup; property errors fa
 | pv_xnor2 | 0 | 0 | match |
 | pv_xor2 | 0 | 0 | match |
 
-Abutment array (11452 placements, every ordered pair in N/N, N/FN, FN/N, rows alternating N/FS, a tap wherever the logic since the last tap would exceed the template's tap pitch of 28.98 um; 0 ordered pairs too wide to fit together between two taps at that pitch, which no legal placement can abut, are placed A | tap | B: not a waiver, every other meeting and orientation is still placed): Magic 0 errors, KLayout 0 errors.
-Sign-off wall time 97.7 s.
+Abutment array (12328 placements, every ordered pair in N/N, N/FN, FN/N, rows alternating N/FS, a tap wherever the logic since the last tap would exceed the template's tap pitch of 28.98 um; 1 ordered pairs too wide to fit together between two taps at that pitch, which no legal placement can abut, are placed A | tap | B: not a waiver, every other meeting and orientation is still placed): Magic 0 errors, KLayout 0 errors.
+Sign-off wall time 88.5 s.
+
+Pairs placed A | tap | B (widths together exceed the room between two taps): pv_cmp42/pv_cmp42.
 
 ## Originality: our cells XOR the kit's cells
 
-41 pv_ cells against 771 kit cells (sky130_fd_sc_hd, sky130_fd_sc_hdll) in the kit cell's 8 orientations, on diff, tap, poly, li1 and met1.
-- (ours, kit, orientation) triples compared by device-layer box: 252888
+42 pv_ cells against 771 kit cells (sky130_fd_sc_hd, sky130_fd_sc_hdll) in the kit cell's 8 orientations, on diff, tap, poly, li1 and met1.
+- (ours, kit, orientation) triples compared by device-layer box: 259056
 - of those with equal box size, XORed layer by layer: 0
 - equal (empty XOR on all five layers): 0
