@@ -82,12 +82,22 @@ Results: `reports/signoff.md`.
   times in `reports/char.md`. OpenSTA reads both files without warnings.
   Resistors below 20 Ω of the extracted network are shorted before simulation
   (`pavelint/char/reduce.py`; under 0.3 % on any table entry, measured against the full
-  network, 10 % less CPU). A cell with more than 32 sensitising states (pv_cmp42: 80) is
-  characterised by sense classes, as the kit does for its xor3: every state is simulated once
-  at the mid slew, and the slowest states of each (input, output, sense) class (one for a
-  rising, one for a falling output) are swept over the full 5×5 tables; such an arc appears as
-  one positive_unate and one negative_unate group without `when`. No library cell needs it yet
-  (pv_cmp42 would; see below). `tests/test_regen.py` compares the committed files with regenerated ones with
+  network, 10 % less CPU). What makes it fast (`reports/char.md`): each deck includes the
+  kit's models cut to the two devices in use (`pavelint/char/models.py`, written into
+  `build/` from `$PDK_ROOT` at run time: 0.1 s to load instead of 6 s, identical results,
+  `tests/test_models.py`); each cell's testbenches are their own ngspice circuits in the
+  process, so a cell steps only at its own edges and over its own window; the step limit is
+  1/10 of the fastest edge, with threshold crossings by monotone-cubic interpolation and
+  charges integrated with the simulator's own BDF2 formula (against a 1/100 reference:
+  delays and transitions within 1.5 %, energies within 0.26 fJ; the former 1/25 with linear
+  crossings and trapezoid charge was 0.5 % and 0.94 fJ for 2.5× the CPU). All 42 cells take
+  1 480 CPU-s for both corners (was 4 440 s for 41 cells). A cell with more than 32
+  sensitising states (pv_cmp42: 80, its SUM is the XOR of five inputs) is characterised by
+  sense classes, as the kit does for its xor3: every state is simulated once at the mid
+  slew, and the slowest states of each (input, output, sense) class (one for a rising, one
+  for a falling output; 28 states for pv_cmp42's 42 classes) are swept over the full 5×5
+  tables; such an arc appears as one positive_unate and one negative_unate group without
+  `when`. `tests/test_regen.py` compares the committed files with regenerated ones with
   numbers masked, then every number within 2 % (`pavelint/char/libdiff.py`).
 - `make functional`: every input vector on the extracted netlist at tt and ss against the
   Verilog model (Icarus); tie, decap, tap and fill DC tests → `reports/functional.md`.
@@ -107,11 +117,13 @@ Results: `reports/signoff.md`.
 
 ## State of the library (this release)
 
-41 cells signed off (Magic DRC 0, KLayout 0, LVS match, pavelint clean, abutment array with
+42 cells signed off (Magic DRC 0, KLayout 0, LVS match, pavelint clean, abutment array with
 taps at the template pitch clean): inv 1/2/4, buf 2/4, tiehi, tielo, tap, fill 1/2/4, decap 4,
 nand2 1/2, nor2 1/2, nand3, nor3, aoi21, oai21, aoi22, oai22, and2, or2, and3, or3, maj3, mux2,
 mux2i, xor2, xnor2, ha,
-eta_xor, eta_csgc, fa_mirror, fa_ama1..5, fa_9t.
+eta_xor, eta_csgc, fa_mirror, fa_ama1..5, fa_9t, cmp42 (exact 4:2 compressor, 38 sites,
+56 transistors: two mirror adders in one row; 2 × hd fa_1 would be 32 hd sites = 40.0 µm²,
+ours is 41.6 µm²).
 Areas in sites: `reports/datasheets/README.md`.
 
 Dense cells come from a column list (`pavelint/lanecell.py`, `cells/DRAWING.md`): an Euler path
@@ -121,10 +133,6 @@ compactor. **pv_fa_mirror**, the exact 28T mirror adder, is 18 sites = 19.7 µm�
 and route were chosen by `tools/fa_mirror_search.py` over 228 096 Euler orders.
 
 Known failures, reported rather than hidden:
-- **pv_cmp42** is drawn (38 sites, clean in every layout gate) but stays in `cells/pending/`:
-  even with sense classes its characterisation costs about as much CPU as the rest of the
-  library and does not fit the 60-minute two-core CI (`cells/pending/README.md`, with the
-  measurements and the spot-check error that sense classes of one representative showed).
 - **pv_fa_9t** is DRC/LVS clean but fails the extracted functional check at tt and ss (a 0
   passed through an hvt pfet or a 1 through an nfet is still creeping after the 2 ns hold; the
   bare CDL fails too, so it is the topology, not the layout). A search of 9–11T topologies found
@@ -132,8 +140,8 @@ Known failures, reported rather than hidden:
   its test is an `xfail(strict=True)`.
 - The kit comparison shows our xor2, ha and inv_1 slower than hd's (1.3–2.1×) while smaller
   and lower in energy and leakage (`reports/compare_kit.md`).
-- Characterisation of pv_fa_mirror dominates `make char` (R+C netlist of 28 devices, 12
-  sensitising benches); ngspice's KLU solver halves it.
+- Characterisation of pv_cmp42 dominates `make char` (28 representative benches of 56
+  devices each, after a selection run over all 80 states).
 
 Packages: everything named in the issues is served by PyPI here (gdstk, klayout, numpy,
 matplotlib, pytest); no substitute was needed.

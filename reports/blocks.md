@@ -8,11 +8,11 @@ Flow: OpenROAD (flow/pnr.tcl: kit tech LEF + lib/pv.lef, floorplan on pavel_site
 
 | block | status | instances | die / core µm² | cell µm² | util | wire µm | router DRVs | Magic DRC | KLayout DRC | LVS | WNS tt / ss ns |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| support_chain | clean | 13 | 275.9 / 131.4 | 59.1 | 45% | 79.3 | 0 | 0 | 0 | match | 4.399 / 4.096 |
-| rca8_approx | clean | 9 | 453.2 / 260.6 | 117.1 | 45% | 462.7 | 0 | 0 | 0 | match | 3.273 / 2.289 |
+| support_chain | clean | 13 | 275.9 / 131.4 | 59.1 | 45% | 79.3 | 0 | 0 | 0 | match | 4.400 / 4.099 |
+| rca8_approx | clean | 9 | 453.2 / 260.6 | 117.1 | 45% | 462.7 | 0 | 0 | 0 | match | 3.273 / 2.292 |
 | rca8_approx_ha | clean | 17 | 547.4 / 332.8 | 147.8 | 44% | 449.0 | 0 | 0 | 0 | match | 2.873 / 1.604 |
-| all_cells | clean | 36 | 1231.7 / 896.6 | 268.2 | 30% | 2278.3 | 0 | 0 | 0 | match | 3.496 / 2.662 |
-| add16 | clean | 16 | 982.0 / 686.4 | 306.5 | 45% | 1268.0 | 0 | 0 | 0 | match | -0.722 / -4.030 |
+| all_cells | clean | 37 | 1401.3 / 1042.2 | 309.8 | 30% | 2433.4 | 0 | 0 | 0 | match | 3.638 / 2.880 |
+| add16 | clean | 16 | 982.0 / 686.4 | 306.5 | 45% | 1268.0 | 0 | 0 | 0 | match | -0.721 / -4.022 |
 
 Utilisation = row-cell area / core area (taps and fillers not counted). WNS: all inputs and outputs constrained to a virtual clock of the block's period (input slew 50 ps, 10 fF output load), so WNS = period − worst in→out delay.
 
@@ -27,7 +27,7 @@ Floorplan: die `0 0 16.560 16.660`, core `2.760 2.380 13.800 14.280` (5 rows × 
 Taps + fillers: 30 instances, 72.3 µm².
 Taps: 10 pv_tap_1 in 5 rows; widest run without a tap 10.12 µm (room between taps at the 28.98 µm pitch: 28.52 µm).
 LVS report: `build/blocks/support_chain/signoff/support_chain.lvs.out`.
-Timing (period 5.0 ns): worst arrival tt 0.6015 ns at y, ss 0.9043 ns at y; WNS tt 4.3985, ss 4.0957 ns.
+Timing (period 5.0 ns): worst arrival tt 0.6002 ns at y, ss 0.9012 ns at y; WNS tt 4.3998, ss 4.0988 ns.
 
 ![support_chain](block_support_chain.png)
 
@@ -40,7 +40,7 @@ Floorplan: die `0 0 21.160 21.420`, core `2.760 2.380 18.400 19.040` (7 rows × 
 Taps + fillers: 57 instances, 143.4 µm².
 Taps: 18 pv_tap_1 in 7 rows; widest run without a tap 14.72 µm (room between taps at the 28.98 µm pitch: 28.52 µm).
 LVS report: `build/blocks/rca8_approx/signoff/rca8_approx.lvs.out`.
-Timing (period 5.0 ns): worst arrival tt 1.7274 ns at s[7], ss 2.7110 ns at s[7]; WNS tt 3.2726, ss 2.2890 ns.
+Timing (period 5.0 ns): worst arrival tt 1.7267 ns at s[7], ss 2.7081 ns at s[7]; WNS tt 3.2733, ss 2.2919 ns.
 
 ![rca8_approx](block_rca8_approx.png)
 
@@ -53,7 +53,7 @@ Floorplan: die `0 0 23.000 23.800`, core `2.760 2.380 20.240 21.420` (8 rows × 
 Taps + fillers: 71 instances, 185.0 µm².
 Taps: 21 pv_tap_1 in 8 rows; widest run without a tap 16.56 µm (room between taps at the 28.98 µm pitch: 28.52 µm).
 LVS report: `build/blocks/rca8_approx_ha/signoff/rca8_approx_ha.lvs.out`.
-Timing (period 5.0 ns): worst arrival tt 2.1270 ns at s[7], ss 3.3964 ns at s[7]; WNS tt 2.8730, ss 1.6036 ns.
+Timing (period 5.0 ns): worst arrival tt 2.1269 ns at s[7], ss 3.3956 ns at s[7]; WNS tt 2.8731, ss 1.6044 ns.
 
 ![rca8_approx_ha](block_rca8_approx_ha.png)
 
@@ -61,12 +61,12 @@ Timing (period 5.0 ns): worst arrival tt 2.1270 ns at s[7], ss 3.3964 ns at s[7]
 
 every row cell of lib/pv.lef at least once, generated from the LEF + CDLs
 
-Cells: pv_and2_1 ×1, pv_and3_1 ×1, pv_aoi21_1 ×1, pv_aoi22_1 ×1, pv_buf_2 ×1, pv_buf_4 ×1, pv_eta_csgc ×1, pv_eta_xor ×1, pv_fa_9t ×1, pv_fa_ama1 ×1, pv_fa_ama2 ×1, pv_fa_ama3 ×1, pv_fa_ama4 ×1, pv_fa_ama5 ×1, pv_fa_mirror ×1, pv_ha ×1, pv_inv_1 ×1, pv_inv_2 ×1, pv_inv_4 ×1, pv_maj3_1 ×1, pv_mux2_1 ×1, pv_mux2i_1 ×1, pv_nand2_1 ×1, pv_nand2_2 ×1, pv_nand3_1 ×1, pv_nor2_1 ×1, pv_nor2_2 ×1, pv_nor3_1 ×1, pv_oai21_1 ×1, pv_oai22_1 ×1, pv_or2_1 ×1, pv_or3_1 ×1, pv_tiehi_1 ×1, pv_tielo_1 ×1, pv_xnor2 ×1, pv_xor2 ×1.
-Floorplan: die `0 0 34.500 35.700`, core `2.760 2.380 31.740 33.320` (13 rows × 63 sites).
-Taps + fillers: 193 instances, 628.4 µm².
-Taps: 33 pv_tap_1 in 13 rows; widest run without a tap 28.06 µm (room between taps at the 28.98 µm pitch: 28.52 µm).
+Cells: pv_and2_1 ×1, pv_and3_1 ×1, pv_aoi21_1 ×1, pv_aoi22_1 ×1, pv_buf_2 ×1, pv_buf_4 ×1, pv_cmp42 ×1, pv_eta_csgc ×1, pv_eta_xor ×1, pv_fa_9t ×1, pv_fa_ama1 ×1, pv_fa_ama2 ×1, pv_fa_ama3 ×1, pv_fa_ama4 ×1, pv_fa_ama5 ×1, pv_fa_mirror ×1, pv_ha ×1, pv_inv_1 ×1, pv_inv_2 ×1, pv_inv_4 ×1, pv_maj3_1 ×1, pv_mux2_1 ×1, pv_mux2i_1 ×1, pv_nand2_1 ×1, pv_nand2_2 ×1, pv_nand3_1 ×1, pv_nor2_1 ×1, pv_nor2_2 ×1, pv_nor3_1 ×1, pv_oai21_1 ×1, pv_oai22_1 ×1, pv_or2_1 ×1, pv_or3_1 ×1, pv_tiehi_1 ×1, pv_tielo_1 ×1, pv_xnor2 ×1, pv_xor2 ×1.
+Floorplan: die `0 0 36.800 38.080`, core `2.760 2.380 34.040 35.700` (14 rows × 68 sites).
+Taps + fillers: 239 instances, 732.4 µm².
+Taps: 44 pv_tap_1 in 14 rows; widest run without a tap 28.52 µm (room between taps at the 28.98 µm pitch: 28.52 µm).
 LVS report: `build/blocks/all_cells/signoff/all_cells.lvs.out`.
-Timing (period 5.0 ns): worst arrival tt 1.5039 ns at o_fa_ama3_s, ss 2.3382 ns at o_fa_ama3_s; WNS tt 3.4961, ss 2.6618 ns.
+Timing (period 5.0 ns): worst arrival tt 1.3621 ns at o_fa_ama3_s, ss 2.1196 ns at o_fa_ama3_s; WNS tt 3.6379, ss 2.8804 ns.
 
 ![all_cells](block_all_cells.png)
 
@@ -81,7 +81,7 @@ Floorplan: die `0 0 31.740 30.940`, core `2.760 2.380 28.980 28.560` (11 rows ×
 Taps + fillers: 123 instances, 379.9 µm².
 Taps: 28 pv_tap_1 in 11 rows; widest run without a tap 25.30 µm (room between taps at the 28.98 µm pitch: 28.52 µm).
 LVS report: `build/blocks/add16/signoff/add16.lvs.out`.
-Timing (period 5.0 ns): worst arrival tt 5.7223 ns at s[15], ss 9.0304 ns at s[15]; WNS tt -0.7223, ss -4.0304 ns.
+Timing (period 5.0 ns): worst arrival tt 5.7212 ns at s[15], ss 9.0225 ns at s[15]; WNS tt -0.7212, ss -4.0225 ns.
 
 ![add16](block_add16.png)
 
@@ -99,20 +99,20 @@ Probe in the last run (flow/synth.py `abc_probe`): Yosys `abc -liberty lib/pv_tt
 
 | block | generate | synth | openroad | def2gds | magic_drc | klayout_drc | magic_extract | netgen_lvs | sta | png | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| support_chain | – | – | 1.02 | 0.18 | 1.42 | 4.68 | 1.02 | 0.06 | 0.17 | 0.31 | 8.89 |
-| rca8_approx | – | – | 5.78 | 0.01 | 1.52 | 4.03 | 3.27 | 0.07 | 0.17 | 0.29 | 15.16 |
-| rca8_approx_ha | – | – | 5.13 | 0.01 | 1.37 | 4.73 | 4.33 | 0.06 | 0.11 | 0.21 | 15.98 |
-| all_cells | 0.03 | – | 14.10 | 0.03 | 2.12 | 5.13 | 15.46 | 0.17 | 0.16 | 0.39 | 37.62 |
-| add16 | – | 0.24 | 9.34 | 0.02 | 1.52 | 4.13 | 9.74 | 0.03 | 0.12 | 0.26 | 25.63 |
+| support_chain | – | – | 1.52 | 0.19 | 1.87 | 6.54 | 1.42 | 0.06 | 0.12 | 0.26 | 12.03 |
+| rca8_approx | – | – | 7.14 | 0.01 | 1.37 | 3.98 | 3.18 | 0.06 | 0.17 | 0.22 | 16.15 |
+| rca8_approx_ha | – | – | 5.08 | 0.01 | 1.37 | 4.93 | 4.43 | 0.07 | 0.17 | 0.34 | 16.44 |
+| all_cells | 0.07 | – | 27.71 | 0.03 | 2.17 | 5.48 | 20.89 | 0.16 | 0.11 | 0.49 | 57.17 |
+| add16 | – | 0.24 | 10.10 | 0.02 | 2.52 | 4.78 | 10.30 | 0.06 | 0.22 | 0.39 | 28.89 |
 
 Inside OpenROAD:
 
 | block | read | floorplan | tapcell | pdn | place | global_route | detailed_route | write | reports | rcx |
 |---|---|---|---|---|---|---|---|---|---|---|
-| support_chain | 0.025 | 0.002 | 0.001 | 0.004 | 0.011 | 0.060 | 0.657 | 0.005 | 0.002 | 0.006 |
-| rca8_approx | 0.042 | 0.002 | 0.000 | 0.005 | 0.007 | 0.075 | 5.420 | 0.005 | 0.003 | 0.014 |
-| rca8_approx_ha | 0.026 | 0.001 | 0.001 | 0.004 | 0.009 | 0.078 | 4.768 | 0.006 | 0.002 | 0.010 |
-| all_cells | 0.025 | 0.002 | 0.000 | 0.006 | 0.011 | 0.074 | 13.752 | 0.009 | 0.004 | 0.021 |
-| add16 | 0.025 | 0.001 | 0.001 | 0.005 | 0.009 | 0.073 | 9.034 | 0.007 | 0.002 | 0.014 |
+| support_chain | 0.049 | 0.002 | 0.001 | 0.005 | 0.019 | 0.073 | 0.814 | 0.008 | 0.003 | 0.009 |
+| rca8_approx | 0.029 | 0.001 | 0.001 | 0.004 | 0.007 | 0.059 | 6.778 | 0.006 | 0.003 | 0.012 |
+| rca8_approx_ha | 0.056 | 0.002 | 0.001 | 0.008 | 0.015 | 0.084 | 4.634 | 0.006 | 0.002 | 0.010 |
+| all_cells | 0.058 | 0.002 | 0.001 | 0.013 | 0.023 | 0.113 | 27.182 | 0.011 | 0.005 | 0.023 |
+| add16 | 0.050 | 0.003 | 0.001 | 0.009 | 0.017 | 0.093 | 9.597 | 0.011 | 0.005 | 0.027 |
 
-Whole run: 103.3 s wall (8 CPUs visible; detailed_route and the KLayout deck use 2 threads).
+Whole run: 130.7 s wall (8 CPUs visible; detailed_route and the KLayout deck use 2 threads).

@@ -40,8 +40,8 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A | input | signal | li1 | 1.795 | 1.751 |
-| B | input | signal | li1 | 1.800 | 1.754 |
+| A | input | signal | li1 | 1.794 | 1.748 |
+| B | input | signal | li1 | 1.799 | 1.751 |
 | X | output | signal | li1 | - | - |
 
 ## Timing and power
@@ -50,37 +50,37 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 
 Leakage (cell_leakage_power): 0.0118 nW.
 
-Worst delay at the mid table point: 0.1977 ns (B -> X).
+Worst delay at the mid table point: 0.1978 ns (B -> X).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> X | - | 0.1225 | 0.00638 | 0.1974 | 0.1685 |
-| B -> X | - | 0.1225 | 0.00638 | 0.1977 | 0.1795 |
+| A -> X | - | 0.1225 | 0.00638 | 0.1974 | 0.1686 |
+| B -> X | - | 0.1225 | 0.00638 | 0.1978 | 0.1796 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> X | - | 0.004444 | 0.01056 |
-| B -> X | - | 0.004535 | 0.01209 |
+| A -> X | - | 0.004448 | 0.01056 |
+| B -> X | - | 0.004538 | 0.01209 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
 Leakage (cell_leakage_power): 0.01303 nW.
 
-Worst delay at the mid table point: 0.2827 ns (B -> X).
+Worst delay at the mid table point: 0.2829 ns (B -> X).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> X | - | 0.1225 | 0.005367 | 0.2759 | 0.2271 |
-| B -> X | - | 0.1225 | 0.005367 | 0.2827 | 0.2422 |
+| A -> X | - | 0.1225 | 0.005367 | 0.276 | 0.2271 |
+| B -> X | - | 0.1225 | 0.005367 | 0.2829 | 0.2422 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> X | - | 0.003859 | 0.008507 |
-| B -> X | - | 0.003943 | 0.009708 |
+| A -> X | - | 0.003867 | 0.008507 |
+| B -> X | - | 0.003946 | 0.009708 |
 
 ## Verification
 

@@ -44,9 +44,9 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A | input | signal | li1 | 1.808 | 1.765 |
-| B | input | signal | li1 | 1.879 | 1.834 |
-| C | input | signal | li1 | 1.785 | 1.739 |
+| A | input | signal | li1 | 1.807 | 1.763 |
+| B | input | signal | li1 | 1.878 | 1.832 |
+| C | input | signal | li1 | 1.784 | 1.738 |
 | X | output | signal | li1 | - | - |
 
 ## Timing and power
@@ -55,41 +55,41 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 
 Leakage (cell_leakage_power): 0.013 nW.
 
-Worst delay at the mid table point: 0.2395 ns (B -> X).
+Worst delay at the mid table point: 0.2396 ns (B -> X).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> X | - | 0.1225 | 0.006395 | 0.2323 | 0.1804 |
-| B -> X | - | 0.1225 | 0.006395 | 0.2395 | 0.1933 |
-| C -> X | - | 0.1225 | 0.006395 | 0.2393 | 0.2024 |
+| A -> X | - | 0.1225 | 0.006395 | 0.2324 | 0.1805 |
+| B -> X | - | 0.1225 | 0.006395 | 0.2396 | 0.1934 |
+| C -> X | - | 0.1225 | 0.006395 | 0.2395 | 0.2024 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> X | - | 0.005401 | 0.01141 |
-| B -> X | - | 0.005461 | 0.01335 |
-| C -> X | - | 0.005436 | 0.01472 |
+| A -> X | - | 0.005408 | 0.01141 |
+| B -> X | - | 0.005467 | 0.01335 |
+| C -> X | - | 0.005442 | 0.01472 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
 Leakage (cell_leakage_power): 0.0144 nW.
 
-Worst delay at the mid table point: 0.3686 ns (C -> X).
+Worst delay at the mid table point: 0.3687 ns (C -> X).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> X | - | 0.1225 | 0.005376 | 0.3414 | 0.246 |
-| B -> X | - | 0.1225 | 0.005376 | 0.3616 | 0.264 |
-| C -> X | - | 0.1225 | 0.005376 | 0.3686 | 0.2763 |
+| A -> X | - | 0.1225 | 0.005376 | 0.3413 | 0.2459 |
+| B -> X | - | 0.1225 | 0.005376 | 0.3617 | 0.2639 |
+| C -> X | - | 0.1225 | 0.005376 | 0.3687 | 0.2762 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> X | - | 0.004666 | 0.009169 |
-| B -> X | - | 0.004719 | 0.01066 |
-| C -> X | - | 0.004712 | 0.01172 |
+| A -> X | - | 0.004672 | 0.009173 |
+| B -> X | - | 0.004724 | 0.01066 |
+| C -> X | - | 0.004718 | 0.01172 |
 
 ## Verification
 

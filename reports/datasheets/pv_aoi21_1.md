@@ -44,8 +44,8 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A1 | input | signal | li1 | 1.817 | 1.772 |
-| A2 | input | signal | li1 | 1.985 | 1.941 |
+| A1 | input | signal | li1 | 1.818 | 1.772 |
+| A2 | input | signal | li1 | 1.985 | 1.942 |
 | B1 | input | signal | li1 | 1.952 | 1.908 |
 | Y | output | signal | li1 | - | - |
 
@@ -61,35 +61,35 @@ Worst delay at the mid table point: 0.264 ns (A1 -> Y).
 |---|---|---|---|---|---|
 | A1 -> Y | - | 0.1225 | 0.004455 | 0.264 | 0.117 |
 | A2 -> Y | - | 0.1225 | 0.004455 | 0.2363 | 0.1179 |
-| B1 -> Y | - | 0.1225 | 0.004455 | 0.2405 | 0.08309 |
+| B1 -> Y | - | 0.1225 | 0.004455 | 0.2404 | 0.08308 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A1 -> Y | - | 0.01018 | 0.001225 |
-| A2 -> Y | - | 0.008413 | 0.001224 |
-| B1 -> Y | - | 0.007045 | -0.0002901 |
+| A1 -> Y | - | 0.01018 | 0.001226 |
+| A2 -> Y | - | 0.008415 | 0.001226 |
+| B1 -> Y | - | 0.007046 | -0.0002887 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
 Leakage (cell_leakage_power): 0.007767 nW.
 
-Worst delay at the mid table point: 0.3406 ns (A1 -> Y).
+Worst delay at the mid table point: 0.3405 ns (A1 -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A1 -> Y | - | 0.1225 | 0.003667 | 0.3406 | 0.176 |
-| A2 -> Y | - | 0.1225 | 0.003667 | 0.304 | 0.1699 |
-| B1 -> Y | - | 0.1225 | 0.003667 | 0.3044 | 0.1095 |
+| A1 -> Y | - | 0.1225 | 0.003667 | 0.3405 | 0.176 |
+| A2 -> Y | - | 0.1225 | 0.003667 | 0.3039 | 0.1698 |
+| B1 -> Y | - | 0.1225 | 0.003667 | 0.3043 | 0.1094 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A1 -> Y | - | 0.008038 | 0.001185 |
-| A2 -> Y | - | 0.006712 | 0.001187 |
-| B1 -> Y | - | 0.00569 | -0.0001197 |
+| A1 -> Y | - | 0.00804 | 0.001186 |
+| A2 -> Y | - | 0.006714 | 0.001189 |
+| B1 -> Y | - | 0.005691 | -0.0001188 |
 
 ## Verification
 

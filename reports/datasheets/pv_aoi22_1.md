@@ -52,10 +52,10 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A1 | input | signal | li1 | 1.821 | 1.776 |
-| A2 | input | signal | li1 | 2.049 | 2.005 |
-| B2 | input | signal | li1 | 2.059 | 2.015 |
-| B1 | input | signal | li1 | 1.869 | 1.824 |
+| A1 | input | signal | li1 | 1.825 | 1.774 |
+| A2 | input | signal | li1 | 2.052 | 2.002 |
+| B2 | input | signal | li1 | 2.062 | 2.013 |
+| B1 | input | signal | li1 | 1.872 | 1.821 |
 | Y | output | signal | li1 | - | - |
 
 ## Timing and power
@@ -64,45 +64,45 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 
 Leakage (cell_leakage_power): 0.0118 nW.
 
-Worst delay at the mid table point: 0.3052 ns (A1 -> Y).
+Worst delay at the mid table point: 0.3051 ns (A1 -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A1 -> Y | - | 0.1225 | 0.004376 | 0.3052 | 0.1313 |
-| A2 -> Y | - | 0.1225 | 0.004376 | 0.2835 | 0.1326 |
-| B1 -> Y | - | 0.1225 | 0.004376 | 0.2711 | 0.1089 |
-| B2 -> Y | - | 0.1225 | 0.004376 | 0.2485 | 0.1095 |
+| A1 -> Y | - | 0.1225 | 0.004376 | 0.3051 | 0.1313 |
+| A2 -> Y | - | 0.1225 | 0.004376 | 0.2835 | 0.1325 |
+| B1 -> Y | - | 0.1225 | 0.004376 | 0.271 | 0.1089 |
+| B2 -> Y | - | 0.1225 | 0.004376 | 0.2484 | 0.1094 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A1 -> Y | - | 0.01251 | 0.002378 |
-| A2 -> Y | - | 0.01083 | 0.00237 |
-| B1 -> Y | - | 0.009836 | 0.0001218 |
-| B2 -> Y | - | 0.008084 | 0.000113 |
+| A1 -> Y | - | 0.01252 | 0.002378 |
+| A2 -> Y | - | 0.01084 | 0.002372 |
+| B1 -> Y | - | 0.00984 | 0.0001215 |
+| B2 -> Y | - | 0.008088 | 0.0001144 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
 Leakage (cell_leakage_power): 0.01161 nW.
 
-Worst delay at the mid table point: 0.3996 ns (A1 -> Y).
+Worst delay at the mid table point: 0.3992 ns (A1 -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A1 -> Y | - | 0.1225 | 0.003592 | 0.3996 | 0.2018 |
-| A2 -> Y | - | 0.1225 | 0.003592 | 0.37 | 0.1966 |
-| B1 -> Y | - | 0.1225 | 0.003592 | 0.3479 | 0.1611 |
-| B2 -> Y | - | 0.1225 | 0.003592 | 0.3167 | 0.1544 |
+| A1 -> Y | - | 0.1225 | 0.003592 | 0.3992 | 0.2017 |
+| A2 -> Y | - | 0.1225 | 0.003592 | 0.3696 | 0.1962 |
+| B1 -> Y | - | 0.1225 | 0.003592 | 0.3474 | 0.161 |
+| B2 -> Y | - | 0.1225 | 0.003592 | 0.3163 | 0.154 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A1 -> Y | - | 0.009858 | 0.002158 |
-| A2 -> Y | - | 0.008609 | 0.002157 |
-| B1 -> Y | - | 0.007851 | 0.0002306 |
-| B2 -> Y | - | 0.006532 | 0.0002212 |
+| A1 -> Y | - | 0.00986 | 0.002161 |
+| A2 -> Y | - | 0.008612 | 0.002162 |
+| B1 -> Y | - | 0.007852 | 0.0002319 |
+| B2 -> Y | - | 0.006534 | 0.0002242 |
 
 ## Verification
 

@@ -38,7 +38,7 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A | input | signal | li1 | 3.331 | 3.243 |
+| A | input | signal | li1 | 3.330 | 3.243 |
 | Y | output | signal | li1 | - | - |
 
 ## Timing and power
@@ -51,13 +51,13 @@ Worst delay at the mid table point: 0.1403 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.008972 | 0.1354 | 0.1403 |
+| A -> Y | - | 0.1225 | 0.008972 | 0.1355 | 0.1403 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.005505 | 0.0162 |
+| A -> Y | - | 0.005512 | 0.01621 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
@@ -67,13 +67,13 @@ Worst delay at the mid table point: 0.1853 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.007583 | 0.1853 | 0.1842 |
+| A -> Y | - | 0.1225 | 0.007583 | 0.1853 | 0.1843 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.004636 | 0.01286 |
+| A -> Y | - | 0.00464 | 0.01286 |
 
 ## Verification
 

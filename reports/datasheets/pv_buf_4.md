@@ -38,7 +38,7 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A | input | signal | li1 | 1.759 | 1.715 |
+| A | input | signal | li1 | 1.758 | 1.715 |
 | Y | output | signal | li1 | - | - |
 
 ## Timing and power
@@ -57,23 +57,23 @@ Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.01505 | 0.02037 |
+| A -> Y | - | 0.01505 | 0.02038 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
 Leakage (cell_leakage_power): 0.02 nW.
 
-Worst delay at the mid table point: 0.2929 ns (A -> Y).
+Worst delay at the mid table point: 0.2928 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.01068 | 0.2331 | 0.2929 |
+| A -> Y | - | 0.1225 | 0.01068 | 0.2331 | 0.2928 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.01223 | 0.01599 |
+| A -> Y | - | 0.01222 | 0.016 |
 
 ## Verification
 

@@ -44,9 +44,9 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A | input | signal | li1 | 1.799 | 1.754 |
-| B | input | signal | li1 | 1.861 | 1.818 |
-| CTLI | input | signal | li1 | 1.731 | 1.687 |
+| A | input | signal | li1 | 1.799 | 1.758 |
+| B | input | signal | li1 | 1.861 | 1.822 |
+| CTLI | input | signal | li1 | 1.731 | 1.692 |
 | CTLO | output | signal | li1 | - | - |
 
 ## Timing and power
@@ -59,37 +59,37 @@ Worst delay at the mid table point: 0.2836 ns (CTLI -> CTLO).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> CTLO | - | 0.1225 | 0.006348 | 0.2022 | 0.2587 |
-| B -> CTLO | - | 0.1225 | 0.006348 | 0.202 | 0.2242 |
+| A -> CTLO | - | 0.1225 | 0.006348 | 0.2023 | 0.2586 |
+| B -> CTLO | - | 0.1225 | 0.006348 | 0.2021 | 0.2241 |
 | CTLI -> CTLO | - | 0.1225 | 0.006348 | 0.1954 | 0.2836 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> CTLO | - | 0.00465 | 0.01258 |
-| B -> CTLO | - | 0.004576 | 0.0108 |
-| CTLI -> CTLO | - | 0.006328 | 0.01344 |
+| A -> CTLO | - | 0.004653 | 0.01258 |
+| B -> CTLO | - | 0.004582 | 0.0108 |
+| CTLI -> CTLO | - | 0.006336 | 0.01345 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
 Leakage (cell_leakage_power): 0.01673 nW.
 
-Worst delay at the mid table point: 0.4107 ns (CTLI -> CTLO).
+Worst delay at the mid table point: 0.4105 ns (CTLI -> CTLO).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> CTLO | - | 0.1225 | 0.005357 | 0.2905 | 0.371 |
-| B -> CTLO | - | 0.1225 | 0.005357 | 0.2834 | 0.3243 |
-| CTLI -> CTLO | - | 0.1225 | 0.005357 | 0.2649 | 0.4107 |
+| A -> CTLO | - | 0.1225 | 0.005357 | 0.2908 | 0.3707 |
+| B -> CTLO | - | 0.1225 | 0.005357 | 0.2834 | 0.324 |
+| CTLI -> CTLO | - | 0.1225 | 0.005357 | 0.265 | 0.4105 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> CTLO | - | 0.003907 | 0.0101 |
-| B -> CTLO | - | 0.003852 | 0.00876 |
-| CTLI -> CTLO | - | 0.005399 | 0.01075 |
+| A -> CTLO | - | 0.003903 | 0.01011 |
+| B -> CTLO | - | 0.003854 | 0.008766 |
+| CTLI -> CTLO | - | 0.005408 | 0.01075 |
 
 ## Verification
 

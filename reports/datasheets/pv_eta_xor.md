@@ -44,9 +44,9 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A | input | signal | li1 | 4.051 | 3.968 |
-| B | input | signal | li1 | 3.416 | 3.367 |
-| CTL | input | signal | li1 | 2.714 | 2.653 |
+| A | input | signal | li1 | 4.054 | 3.968 |
+| B | input | signal | li1 | 3.417 | 3.367 |
+| CTL | input | signal | li1 | 2.715 | 2.653 |
 | Y | output | signal | li1 | - | - |
 
 ## Timing and power
@@ -55,49 +55,49 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 
 Leakage (cell_leakage_power): 0.01953 nW.
 
-Worst delay at the mid table point: 0.4116 ns (A -> Y, when B&!CTL).
+Worst delay at the mid table point: 0.4115 ns (A -> Y, when B&!CTL).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | !B&!CTL | 0.1225 | 0.003413 | 0.3586 | 0.256 |
-| A -> Y | B&!CTL | 0.1225 | 0.003413 | 0.4116 | 0.1579 |
+| A -> Y | !B&!CTL | 0.1225 | 0.003413 | 0.3585 | 0.256 |
+| A -> Y | B&!CTL | 0.1225 | 0.003413 | 0.4115 | 0.158 |
 | B -> Y | !A&!CTL | 0.1225 | 0.003413 | 0.355 | 0.2382 |
-| B -> Y | A&!CTL | 0.1225 | 0.003413 | 0.392 | 0.1576 |
-| CTL -> Y | - | 0.1225 | 0.003413 | 0.1407 | 0.2035 |
+| B -> Y | A&!CTL | 0.1225 | 0.003413 | 0.3919 | 0.1576 |
+| CTL -> Y | - | 0.1225 | 0.003413 | 0.1408 | 0.2035 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | !B&!CTL | 0.006153 | 0.01724 |
-| A -> Y | B&!CTL | 0.01421 | 0.001797 |
-| B -> Y | !A&!CTL | 0.006039 | 0.01599 |
+| A -> Y | !B&!CTL | 0.006161 | 0.01724 |
+| A -> Y | B&!CTL | 0.01422 | 0.001801 |
+| B -> Y | !A&!CTL | 0.006045 | 0.01599 |
 | B -> Y | A&!CTL | 0.01147 | 0.002869 |
-| CTL -> Y | - | 0.003401 | 0.01398 |
+| CTL -> Y | - | 0.003409 | 0.014 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
 Leakage (cell_leakage_power): 0.02214 nW.
 
-Worst delay at the mid table point: 0.5519 ns (A -> Y, when B&!CTL).
+Worst delay at the mid table point: 0.5516 ns (A -> Y, when B&!CTL).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | !B&!CTL | 0.1225 | 0.002766 | 0.4894 | 0.3828 |
-| A -> Y | B&!CTL | 0.1225 | 0.002766 | 0.5519 | 0.2599 |
-| B -> Y | !A&!CTL | 0.1225 | 0.002766 | 0.492 | 0.3525 |
-| B -> Y | A&!CTL | 0.1225 | 0.002766 | 0.522 | 0.2534 |
-| CTL -> Y | - | 0.1225 | 0.002766 | 0.1939 | 0.296 |
+| A -> Y | !B&!CTL | 0.1225 | 0.002766 | 0.4895 | 0.3827 |
+| A -> Y | B&!CTL | 0.1225 | 0.002766 | 0.5516 | 0.2599 |
+| B -> Y | !A&!CTL | 0.1225 | 0.002766 | 0.4915 | 0.3523 |
+| B -> Y | A&!CTL | 0.1225 | 0.002766 | 0.5217 | 0.2532 |
+| CTL -> Y | - | 0.1225 | 0.002766 | 0.1936 | 0.2959 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | !B&!CTL | 0.005193 | 0.01367 |
-| A -> Y | B&!CTL | 0.01114 | 0.001715 |
-| B -> Y | !A&!CTL | 0.005057 | 0.01273 |
-| B -> Y | A&!CTL | 0.009112 | 0.002513 |
-| CTL -> Y | - | 0.002915 | 0.01126 |
+| A -> Y | !B&!CTL | 0.005207 | 0.01367 |
+| A -> Y | B&!CTL | 0.01114 | 0.001721 |
+| B -> Y | !A&!CTL | 0.005063 | 0.01273 |
+| B -> Y | A&!CTL | 0.009113 | 0.002514 |
+| CTL -> Y | - | 0.002925 | 0.01126 |
 
 ## Verification
 

@@ -45,9 +45,9 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A | input | signal | li1 | 2.658 | 2.591 |
-| B | input | signal | li1 | 1.858 | 1.815 |
-| CI | input | signal | li1 | 1.683 | 1.637 |
+| A | input | signal | li1 | 2.658 | 2.588 |
+| B | input | signal | li1 | 1.858 | 1.812 |
+| CI | input | signal | li1 | 1.683 | 1.635 |
 | CO | output | signal | li1 | - | - |
 | S | output | signal | li1 | - | - |
 
@@ -57,23 +57,23 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 
 Leakage (cell_leakage_power): 0.02668 nW.
 
-Worst delay at the mid table point: 0.3105 ns (A -> S).
+Worst delay at the mid table point: 0.3106 ns (A -> S).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> S | - | 0.1225 | 0.006352 | 0.3105 | 0.2657 |
+| A -> S | - | 0.1225 | 0.006352 | 0.3106 | 0.2657 |
 | B -> S | - | 0.1225 | 0.006352 | 0.247 | 0.2486 |
-| CI -> S | - | 0.1225 | 0.006352 | 0.2641 | 0.2114 |
-| A -> CO | - | 0.1225 | 0.006364 | 0.1907 | 0.1977 |
+| CI -> S | - | 0.1225 | 0.006352 | 0.2643 | 0.2113 |
+| A -> CO | - | 0.1225 | 0.006364 | 0.1908 | 0.1977 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> S | - | 0.01036 | 0.007333 |
-| B -> S | - | 0.005619 | 0.01263 |
-| CI -> S | - | 0.005722 | 0.015 |
-| A -> CO | - | 0.00623 | 0.01216 |
+| A -> S | - | 0.01036 | 0.007338 |
+| B -> S | - | 0.005624 | 0.01263 |
+| CI -> S | - | 0.005725 | 0.015 |
+| A -> CO | - | 0.006236 | 0.01216 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
@@ -83,19 +83,19 @@ Worst delay at the mid table point: 0.437 ns (A -> S).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> S | - | 0.1225 | 0.005353 | 0.437 | 0.4029 |
-| B -> S | - | 0.1225 | 0.005353 | 0.3663 | 0.3638 |
-| CI -> S | - | 0.1225 | 0.005353 | 0.4099 | 0.2906 |
-| A -> CO | - | 0.1225 | 0.005367 | 0.2568 | 0.2694 |
+| A -> S | - | 0.1225 | 0.005353 | 0.437 | 0.4032 |
+| B -> S | - | 0.1225 | 0.005353 | 0.3662 | 0.3637 |
+| CI -> S | - | 0.1225 | 0.005353 | 0.4101 | 0.2903 |
+| A -> CO | - | 0.1225 | 0.005367 | 0.2569 | 0.2692 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> S | - | 0.008329 | 0.005993 |
-| B -> S | - | 0.004781 | 0.0101 |
-| CI -> S | - | 0.004791 | 0.012 |
-| A -> CO | - | 0.00517 | 0.009752 |
+| A -> S | - | 0.008331 | 0.006 |
+| B -> S | - | 0.004788 | 0.01011 |
+| CI -> S | - | 0.004795 | 0.01201 |
+| A -> CO | - | 0.00518 | 0.009754 |
 
 ## Verification
 

@@ -45,8 +45,8 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A | input | signal | li1 | 1.763 | 1.719 |
-| B | input | signal | li1 | 1.785 | 1.741 |
+| A | input | signal | li1 | 1.762 | 1.718 |
+| B | input | signal | li1 | 1.785 | 1.740 |
 | CI | input | signal | li1 | - | - |
 | S | output | signal | li1 | - | - |
 | CO | output | signal | li1 | - | - |
@@ -57,37 +57,37 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 
 Leakage (cell_leakage_power): 0.01824 nW.
 
-Worst delay at the mid table point: 0.1694 ns (B -> S).
+Worst delay at the mid table point: 0.1695 ns (B -> S).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| B -> S | - | 0.1225 | 0.006399 | 0.1694 | 0.1615 |
-| A -> CO | - | 0.1225 | 0.006407 | 0.169 | 0.1617 |
+| B -> S | - | 0.1225 | 0.006399 | 0.1695 | 0.1615 |
+| A -> CO | - | 0.1225 | 0.006407 | 0.1691 | 0.1617 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| B -> S | - | 0.003952 | 0.009584 |
-| A -> CO | - | 0.004006 | 0.009561 |
+| B -> S | - | 0.003958 | 0.009591 |
+| A -> CO | - | 0.004012 | 0.009567 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
 Leakage (cell_leakage_power): 0.02005 nW.
 
-Worst delay at the mid table point: 0.2285 ns (B -> S).
+Worst delay at the mid table point: 0.2283 ns (B -> S).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| B -> S | - | 0.1225 | 0.005385 | 0.2285 | 0.2157 |
-| A -> CO | - | 0.1225 | 0.00539 | 0.2281 | 0.2159 |
+| B -> S | - | 0.1225 | 0.005385 | 0.2283 | 0.2157 |
+| A -> CO | - | 0.1225 | 0.005394 | 0.228 | 0.216 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| B -> S | - | 0.003329 | 0.007668 |
-| A -> CO | - | 0.003373 | 0.007649 |
+| B -> S | - | 0.003335 | 0.007668 |
+| A -> CO | - | 0.003378 | 0.007649 |
 
 ## Verification
 

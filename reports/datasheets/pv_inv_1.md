@@ -38,7 +38,7 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A | input | signal | li1 | 1.834 | 1.790 |
+| A | input | signal | li1 | 1.834 | 1.789 |
 | Y | output | signal | li1 | - | - |
 
 ## Timing and power
@@ -47,33 +47,33 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 
 Leakage (cell_leakage_power): 0.004559 nW.
 
-Worst delay at the mid table point: 0.1591 ns (A -> Y).
+Worst delay at the mid table point: 0.159 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.006364 | 0.1591 | 0.09143 |
+| A -> Y | - | 0.1225 | 0.006364 | 0.159 | 0.09138 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.005039 | -0.0005539 |
+| A -> Y | - | 0.00504 | -0.0005514 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
 Leakage (cell_leakage_power): 0.005013 nW.
 
-Worst delay at the mid table point: 0.189 ns (A -> Y).
+Worst delay at the mid table point: 0.1888 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.005367 | 0.189 | 0.1193 |
+| A -> Y | - | 0.1225 | 0.005367 | 0.1888 | 0.1192 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.004097 | -0.0003131 |
+| A -> Y | - | 0.004099 | -0.0003084 |
 
 ## Verification
 

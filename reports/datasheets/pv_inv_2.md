@@ -38,7 +38,7 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A | input | signal | li1 | 3.452 | 3.365 |
+| A | input | signal | li1 | 3.452 | 3.366 |
 | Y | output | signal | li1 | - | - |
 
 ## Timing and power
@@ -51,29 +51,29 @@ Worst delay at the mid table point: 0.1311 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.008972 | 0.1311 | 0.07666 |
+| A -> Y | - | 0.1225 | 0.008972 | 0.1311 | 0.07664 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.008582 | -0.002055 |
+| A -> Y | - | 0.008585 | -0.002051 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
 Leakage (cell_leakage_power): 0.007492 nW.
 
-Worst delay at the mid table point: 0.1539 ns (A -> Y).
+Worst delay at the mid table point: 0.1538 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.007583 | 0.1539 | 0.1021 |
+| A -> Y | - | 0.1225 | 0.007583 | 0.1538 | 0.102 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.006924 | -0.001429 |
+| A -> Y | - | 0.006927 | -0.001427 |
 
 ## Verification
 

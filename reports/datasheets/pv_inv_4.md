@@ -38,7 +38,7 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A | input | signal | li1 | 6.823 | 6.648 |
+| A | input | signal | li1 | 6.823 | 6.646 |
 | Y | output | signal | li1 | - | - |
 
 ## Timing and power
@@ -51,29 +51,29 @@ Worst delay at the mid table point: 0.1161 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.01251 | 0.1161 | 0.06755 |
+| A -> Y | - | 0.1225 | 0.01251 | 0.1161 | 0.06753 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.01719 | -0.004193 |
+| A -> Y | - | 0.01719 | -0.004188 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
 Leakage (cell_leakage_power): 0.01499 nW.
 
-Worst delay at the mid table point: 0.1356 ns (A -> Y).
+Worst delay at the mid table point: 0.1355 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.01061 | 0.1356 | 0.09226 |
+| A -> Y | - | 0.1225 | 0.01061 | 0.1355 | 0.09223 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.01384 | -0.002927 |
+| A -> Y | - | 0.01385 | -0.002922 |
 
 ## Verification
 

@@ -44,9 +44,9 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A | input | signal | li1 | 4.021 | 3.935 |
-| B | input | signal | li1 | 4.101 | 4.012 |
-| C | input | signal | li1 | 2.001 | 1.958 |
+| A | input | signal | li1 | 4.019 | 3.936 |
+| B | input | signal | li1 | 4.099 | 4.012 |
+| C | input | signal | li1 | 2.000 | 1.957 |
 | X | output | signal | li1 | - | - |
 
 ## Timing and power
@@ -59,37 +59,37 @@ Worst delay at the mid table point: 0.3001 ns (A -> X).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> X | - | 0.1225 | 0.00634 | 0.232 | 0.3001 |
-| B -> X | - | 0.1225 | 0.00634 | 0.2342 | 0.2955 |
-| C -> X | - | 0.1225 | 0.00634 | 0.227 | 0.2708 |
+| A -> X | - | 0.1225 | 0.00634 | 0.2322 | 0.3001 |
+| B -> X | - | 0.1225 | 0.00634 | 0.2344 | 0.2954 |
+| C -> X | - | 0.1225 | 0.00634 | 0.227 | 0.2707 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> X | - | 0.003788 | 0.01878 |
-| B -> X | - | 0.003645 | 0.01777 |
-| C -> X | - | 0.005551 | 0.01406 |
+| A -> X | - | 0.003798 | 0.01879 |
+| B -> X | - | 0.003654 | 0.01778 |
+| C -> X | - | 0.005557 | 0.01406 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
 Leakage (cell_leakage_power): 0.01696 nW.
 
-Worst delay at the mid table point: 0.4395 ns (A -> X).
+Worst delay at the mid table point: 0.4393 ns (A -> X).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> X | - | 0.1225 | 0.005343 | 0.3413 | 0.4395 |
-| B -> X | - | 0.1225 | 0.005343 | 0.3393 | 0.4323 |
-| C -> X | - | 0.1225 | 0.005343 | 0.3231 | 0.3943 |
+| A -> X | - | 0.1225 | 0.005343 | 0.3414 | 0.4393 |
+| B -> X | - | 0.1225 | 0.005343 | 0.3392 | 0.4321 |
+| C -> X | - | 0.1225 | 0.005343 | 0.323 | 0.394 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> X | - | 0.003408 | 0.01485 |
-| B -> X | - | 0.003286 | 0.01414 |
-| C -> X | - | 0.004694 | 0.01124 |
+| A -> X | - | 0.003414 | 0.01486 |
+| B -> X | - | 0.003291 | 0.01415 |
+| C -> X | - | 0.004695 | 0.01124 |
 
 ## Verification
 

@@ -44,9 +44,9 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A0 | input | signal | li1 | 1.776 | 1.733 |
-| A1 | input | signal | li1 | 1.848 | 1.804 |
-| S | input | signal | li1 | 3.514 | 3.425 |
+| A0 | input | signal | li1 | 1.777 | 1.732 |
+| A1 | input | signal | li1 | 1.848 | 1.803 |
+| S | input | signal | li1 | 3.515 | 3.423 |
 | X | output | signal | li1 | - | - |
 
 ## Timing and power
@@ -55,45 +55,45 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 
 Leakage (cell_leakage_power): 0.02091 nW.
 
-Worst delay at the mid table point: 0.3172 ns (A1 -> X).
+Worst delay at the mid table point: 0.3171 ns (A1 -> X).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A0 -> X | - | 0.1225 | 0.006403 | 0.2231 | 0.2743 |
-| A1 -> X | - | 0.1225 | 0.006403 | 0.2474 | 0.3172 |
-| S -> X | !A0&A1 | 0.1225 | 0.006403 | 0.2353 | 0.3102 |
-| S -> X | A0&!A1 | 0.1225 | 0.006403 | 0.298 | 0.2952 |
+| A0 -> X | - | 0.1225 | 0.006403 | 0.2231 | 0.2742 |
+| A1 -> X | - | 0.1225 | 0.006403 | 0.2474 | 0.3171 |
+| S -> X | !A0&A1 | 0.1225 | 0.006403 | 0.2354 | 0.3102 |
+| S -> X | A0&!A1 | 0.1225 | 0.006403 | 0.2983 | 0.2953 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A0 -> X | - | 0.004599 | 0.01378 |
-| A1 -> X | - | 0.007251 | 0.01717 |
-| S -> X | !A0&A1 | 0.006667 | 0.02597 |
-| S -> X | A0&!A1 | 0.01848 | 0.01145 |
+| A0 -> X | - | 0.004603 | 0.01378 |
+| A1 -> X | - | 0.007255 | 0.01718 |
+| S -> X | !A0&A1 | 0.006675 | 0.02599 |
+| S -> X | A0&!A1 | 0.01849 | 0.01146 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
 Leakage (cell_leakage_power): 0.02314 nW.
 
-Worst delay at the mid table point: 0.4637 ns (A1 -> X).
+Worst delay at the mid table point: 0.4634 ns (A1 -> X).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A0 -> X | - | 0.1225 | 0.00538 | 0.32 | 0.4 |
-| A1 -> X | - | 0.1225 | 0.00538 | 0.362 | 0.4637 |
-| S -> X | !A0&A1 | 0.1225 | 0.00538 | 0.35 | 0.4534 |
-| S -> X | A0&!A1 | 0.1225 | 0.00538 | 0.4216 | 0.4508 |
+| A0 -> X | - | 0.1225 | 0.00538 | 0.3199 | 0.3997 |
+| A1 -> X | - | 0.1225 | 0.00538 | 0.3619 | 0.4634 |
+| S -> X | !A0&A1 | 0.1225 | 0.00538 | 0.3502 | 0.4531 |
+| S -> X | A0&!A1 | 0.1225 | 0.00538 | 0.4217 | 0.4507 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A0 -> X | - | 0.003861 | 0.01111 |
-| A1 -> X | - | 0.006075 | 0.01365 |
-| S -> X | !A0&A1 | 0.005816 | 0.02069 |
-| S -> X | A0&!A1 | 0.0147 | 0.009363 |
+| A0 -> X | - | 0.003862 | 0.01111 |
+| A1 -> X | - | 0.006081 | 0.01366 |
+| S -> X | !A0&A1 | 0.005828 | 0.0207 |
+| S -> X | A0&!A1 | 0.01471 | 0.009378 |
 
 ## Verification
 

@@ -44,9 +44,9 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A0 | input | signal | li1 | 1.850 | 1.806 |
-| A1 | input | signal | li1 | 1.949 | 1.906 |
-| S | input | signal | li1 | 3.305 | 3.216 |
+| A0 | input | signal | li1 | 1.849 | 1.805 |
+| A1 | input | signal | li1 | 1.948 | 1.904 |
+| S | input | signal | li1 | 3.304 | 3.215 |
 | Y | output | signal | li1 | - | - |
 
 ## Timing and power
@@ -59,41 +59,41 @@ Worst delay at the mid table point: 0.299 ns (A1 -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A0 -> Y | - | 0.1225 | 0.004324 | 0.2613 | 0.112 |
-| A1 -> Y | - | 0.1225 | 0.004324 | 0.299 | 0.1346 |
-| S -> Y | !A0&A1 | 0.1225 | 0.004324 | 0.2949 | 0.1263 |
-| S -> Y | A0&!A1 | 0.1225 | 0.004324 | 0.2746 | 0.1857 |
+| A0 -> Y | - | 0.1225 | 0.004324 | 0.2611 | 0.1119 |
+| A1 -> Y | - | 0.1225 | 0.004324 | 0.299 | 0.1345 |
+| S -> Y | !A0&A1 | 0.1225 | 0.004324 | 0.2948 | 0.1263 |
+| S -> Y | A0&!A1 | 0.1225 | 0.004324 | 0.2746 | 0.1859 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A0 -> Y | - | 0.009477 | 7.261e-05 |
-| A1 -> Y | - | 0.01269 | 0.002199 |
-| S -> Y | !A0&A1 | 0.0201 | 0.001925 |
-| S -> Y | A0&!A1 | 0.007148 | 0.01233 |
+| A0 -> Y | - | 0.009479 | 7.581e-05 |
+| A1 -> Y | - | 0.0127 | 0.002204 |
+| S -> Y | !A0&A1 | 0.02011 | 0.001936 |
+| S -> Y | A0&!A1 | 0.007159 | 0.01234 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
 Leakage (cell_leakage_power): 0.01779 nW.
 
-Worst delay at the mid table point: 0.3915 ns (A1 -> Y).
+Worst delay at the mid table point: 0.3911 ns (A1 -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A0 -> Y | - | 0.1225 | 0.003557 | 0.3348 | 0.1595 |
-| A1 -> Y | - | 0.1225 | 0.003557 | 0.3915 | 0.2011 |
-| S -> Y | !A0&A1 | 0.1225 | 0.003557 | 0.3833 | 0.1928 |
-| S -> Y | A0&!A1 | 0.1225 | 0.003557 | 0.375 | 0.2631 |
+| A0 -> Y | - | 0.1225 | 0.003557 | 0.3343 | 0.1591 |
+| A1 -> Y | - | 0.1225 | 0.003557 | 0.3911 | 0.2007 |
+| S -> Y | !A0&A1 | 0.1225 | 0.003557 | 0.3829 | 0.1927 |
+| S -> Y | A0&!A1 | 0.1225 | 0.003557 | 0.3745 | 0.2634 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A0 -> Y | - | 0.007695 | 0.0001937 |
-| A1 -> Y | - | 0.01012 | 0.002027 |
-| S -> Y | !A0&A1 | 0.01597 | 0.001948 |
-| S -> Y | A0&!A1 | 0.005947 | 0.009796 |
+| A0 -> Y | - | 0.007699 | 0.000197 |
+| A1 -> Y | - | 0.01012 | 0.002033 |
+| S -> Y | !A0&A1 | 0.01598 | 0.001963 |
+| S -> Y | A0&!A1 | 0.005964 | 0.009802 |
 
 ## Verification
 

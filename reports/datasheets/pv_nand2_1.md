@@ -40,8 +40,8 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A | input | signal | li1 | 1.871 | 1.825 |
-| B | input | signal | li1 | 1.946 | 1.902 |
+| A | input | signal | li1 | 1.871 | 1.823 |
+| B | input | signal | li1 | 1.947 | 1.899 |
 | Y | output | signal | li1 | - | - |
 
 ## Timing and power
@@ -50,37 +50,37 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 
 Leakage (cell_leakage_power): 0.006606 nW.
 
-Worst delay at the mid table point: 0.1751 ns (A -> Y).
+Worst delay at the mid table point: 0.1748 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.006332 | 0.1751 | 0.1211 |
-| B -> Y | - | 0.1225 | 0.006332 | 0.1647 | 0.1221 |
+| A -> Y | - | 0.1225 | 0.006332 | 0.1748 | 0.1211 |
+| B -> Y | - | 0.1225 | 0.006332 | 0.1644 | 0.1219 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.007803 | -0.0001764 |
-| B -> Y | - | 0.006148 | -0.0002486 |
+| A -> Y | - | 0.007793 | -0.0001744 |
+| B -> Y | - | 0.006153 | -0.0002438 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
 Leakage (cell_leakage_power): 0.006507 nW.
 
-Worst delay at the mid table point: 0.2112 ns (A -> Y).
+Worst delay at the mid table point: 0.2102 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.005329 | 0.2112 | 0.1798 |
-| B -> Y | - | 0.1225 | 0.005329 | 0.1973 | 0.1738 |
+| A -> Y | - | 0.1225 | 0.005325 | 0.2102 | 0.1795 |
+| B -> Y | - | 0.1225 | 0.005325 | 0.1964 | 0.1731 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.006227 | 9.137e-06 |
-| B -> Y | - | 0.004982 | -4.795e-05 |
+| A -> Y | - | 0.006214 | 1.591e-05 |
+| B -> Y | - | 0.004988 | -3.908e-05 |
 
 ## Verification
 

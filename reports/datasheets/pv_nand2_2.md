@@ -40,8 +40,8 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A | input | signal | li1 | 4.700 | 4.610 |
-| B | input | signal | li1 | 3.650 | 3.563 |
+| A | input | signal | li1 | 4.700 | 4.607 |
+| B | input | signal | li1 | 3.650 | 3.561 |
 | Y | output | signal | li1 | - | - |
 
 ## Timing and power
@@ -50,37 +50,37 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 
 Leakage (cell_leakage_power): 0.01321 nW.
 
-Worst delay at the mid table point: 0.1498 ns (A -> Y).
+Worst delay at the mid table point: 0.1497 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.008746 | 0.1498 | 0.1037 |
-| B -> Y | - | 0.1225 | 0.008746 | 0.1434 | 0.1037 |
+| A -> Y | - | 0.1225 | 0.008746 | 0.1497 | 0.1037 |
+| B -> Y | - | 0.1225 | 0.008746 | 0.1433 | 0.1036 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.01604 | -0.001207 |
-| B -> Y | - | 0.01158 | -0.000473 |
+| A -> Y | - | 0.016 | -0.001204 |
+| B -> Y | - | 0.01158 | -0.0004657 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
 Leakage (cell_leakage_power): 0.0117 nW.
 
-Worst delay at the mid table point: 0.1813 ns (A -> Y).
+Worst delay at the mid table point: 0.1809 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.007416 | 0.1813 | 0.1542 |
-| B -> Y | - | 0.1225 | 0.007416 | 0.1709 | 0.1458 |
+| A -> Y | - | 0.1225 | 0.007416 | 0.1809 | 0.1542 |
+| B -> Y | - | 0.1225 | 0.007416 | 0.1705 | 0.1455 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.01278 | -0.00063 |
-| B -> Y | - | 0.009338 | -7.625e-05 |
+| A -> Y | - | 0.01274 | -0.0006162 |
+| B -> Y | - | 0.009348 | -6.244e-05 |
 
 ## Verification
 

@@ -44,9 +44,9 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A | input | signal | li1 | 1.905 | 1.859 |
-| B | input | signal | li1 | 2.055 | 2.010 |
-| C | input | signal | li1 | 1.949 | 1.905 |
+| A | input | signal | li1 | 1.904 | 1.853 |
+| B | input | signal | li1 | 2.055 | 2.003 |
+| C | input | signal | li1 | 1.949 | 1.899 |
 | Y | output | signal | li1 | - | - |
 
 ## Timing and power
@@ -55,21 +55,21 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 
 Leakage (cell_leakage_power): 0.007489 nW.
 
-Worst delay at the mid table point: 0.1935 ns (A -> Y).
+Worst delay at the mid table point: 0.1926 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.006325 | 0.1935 | 0.1661 |
-| B -> Y | - | 0.1225 | 0.006325 | 0.1846 | 0.1671 |
-| C -> Y | - | 0.1225 | 0.006325 | 0.1748 | 0.1602 |
+| A -> Y | - | 0.1225 | 0.006321 | 0.1926 | 0.1662 |
+| B -> Y | - | 0.1225 | 0.006321 | 0.1838 | 0.1669 |
+| C -> Y | - | 0.1225 | 0.006321 | 0.1741 | 0.1597 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.01077 | 0.001209 |
-| B -> Y | - | 0.009151 | 0.001225 |
-| C -> Y | - | 0.007467 | 0.001093 |
+| A -> Y | - | 0.01074 | 0.001213 |
+| B -> Y | - | 0.009147 | 0.00123 |
+| C -> Y | - | 0.007474 | 0.001103 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
@@ -79,17 +79,17 @@ Worst delay at the mid table point: 0.2548 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.004728 | 0.2262 | 0.2548 |
-| B -> Y | - | 0.1225 | 0.004728 | 0.215 | 0.2488 |
-| C -> Y | - | 0.1225 | 0.004728 | 0.2009 | 0.2304 |
+| A -> Y | - | 0.1225 | 0.004728 | 0.2249 | 0.2548 |
+| B -> Y | - | 0.1225 | 0.004728 | 0.2138 | 0.2485 |
+| C -> Y | - | 0.1225 | 0.004728 | 0.1998 | 0.2295 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.008487 | 0.001173 |
-| B -> Y | - | 0.007283 | 0.001187 |
-| C -> Y | - | 0.005987 | 0.001079 |
+| A -> Y | - | 0.008463 | 0.001179 |
+| B -> Y | - | 0.007273 | 0.001194 |
+| C -> Y | - | 0.005985 | 0.001088 |
 
 ## Verification
 

@@ -40,8 +40,8 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A | input | signal | li1 | 1.883 | 1.839 |
-| B | input | signal | li1 | 1.945 | 1.901 |
+| A | input | signal | li1 | 1.883 | 1.840 |
+| B | input | signal | li1 | 1.945 | 1.902 |
 | Y | output | signal | li1 | - | - |
 
 ## Timing and power
@@ -54,15 +54,15 @@ Worst delay at the mid table point: 0.2289 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.004561 | 0.2289 | 0.08887 |
-| B -> Y | - | 0.1225 | 0.004561 | 0.2152 | 0.08317 |
+| A -> Y | - | 0.1225 | 0.004561 | 0.2289 | 0.08883 |
+| B -> Y | - | 0.1225 | 0.004561 | 0.2152 | 0.08314 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.007538 | 0.00063 |
-| B -> Y | - | 0.006162 | -0.000196 |
+| A -> Y | - | 0.007539 | 0.0006317 |
+| B -> Y | - | 0.006163 | -0.0001949 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
@@ -72,15 +72,15 @@ Worst delay at the mid table point: 0.2924 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.003755 | 0.2924 | 0.117 |
-| B -> Y | - | 0.1225 | 0.003755 | 0.2697 | 0.1097 |
+| A -> Y | - | 0.1225 | 0.003755 | 0.2924 | 0.1169 |
+| B -> Y | - | 0.1225 | 0.003755 | 0.2695 | 0.1096 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.006026 | 0.0006813 |
-| B -> Y | - | 0.00501 | -4.436e-05 |
+| A -> Y | - | 0.006028 | 0.0006833 |
+| B -> Y | - | 0.005011 | -4.359e-05 |
 
 ## Verification
 

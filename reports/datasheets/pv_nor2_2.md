@@ -40,8 +40,8 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A | input | signal | li1 | 4.732 | 4.646 |
-| B | input | signal | li1 | 3.638 | 3.550 |
+| A | input | signal | li1 | 4.732 | 4.641 |
+| B | input | signal | li1 | 3.638 | 3.549 |
 | Y | output | signal | li1 | - | - |
 
 ## Timing and power
@@ -50,37 +50,37 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 
 Leakage (cell_leakage_power): 0.01317 nW.
 
-Worst delay at the mid table point: 0.1941 ns (A -> Y).
+Worst delay at the mid table point: 0.1937 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.006407 | 0.1941 | 0.07926 |
-| B -> Y | - | 0.1225 | 0.006407 | 0.1779 | 0.07404 |
+| A -> Y | - | 0.1225 | 0.006407 | 0.1937 | 0.07924 |
+| B -> Y | - | 0.1225 | 0.006407 | 0.1779 | 0.07402 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.01591 | -0.0003054 |
-| B -> Y | - | 0.0122 | -0.001378 |
+| A -> Y | - | 0.01589 | -0.0003464 |
+| B -> Y | - | 0.0122 | -0.001377 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
 Leakage (cell_leakage_power): 0.01173 nW.
 
-Worst delay at the mid table point: 0.2501 ns (A -> Y).
+Worst delay at the mid table point: 0.2493 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.005292 | 0.2501 | 0.1064 |
-| B -> Y | - | 0.1225 | 0.005292 | 0.2229 | 0.09956 |
+| A -> Y | - | 0.1225 | 0.005292 | 0.2493 | 0.1064 |
+| B -> Y | - | 0.1225 | 0.005292 | 0.2228 | 0.09951 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.01275 | 0.000105 |
-| B -> Y | - | 0.009911 | -0.0009075 |
+| A -> Y | - | 0.01272 | 5.824e-05 |
+| B -> Y | - | 0.009909 | -0.0009059 |
 
 ## Verification
 

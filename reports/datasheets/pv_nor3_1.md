@@ -45,8 +45,8 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
 | A | input | signal | li1 | 1.935 | 1.891 |
-| B | input | signal | li1 | 2.044 | 2.000 |
-| C | input | signal | li1 | 1.919 | 1.875 |
+| B | input | signal | li1 | 2.043 | 2.000 |
+| C | input | signal | li1 | 1.918 | 1.875 |
 | Y | output | signal | li1 | - | - |
 
 ## Timing and power
@@ -59,17 +59,17 @@ Worst delay at the mid table point: 0.3277 ns (C -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.003647 | 0.2815 | 0.08256 |
-| B -> Y | - | 0.1225 | 0.003647 | 0.3155 | 0.08897 |
-| C -> Y | - | 0.1225 | 0.003647 | 0.3277 | 0.09144 |
+| A -> Y | - | 0.1225 | 0.003647 | 0.2814 | 0.08253 |
+| B -> Y | - | 0.1225 | 0.003647 | 0.3154 | 0.08894 |
+| C -> Y | - | 0.1225 | 0.003647 | 0.3277 | 0.09139 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.008731 | -5.817e-05 |
-| B -> Y | - | 0.01012 | 0.0009218 |
-| C -> Y | - | 0.01139 | 0.001681 |
+| A -> Y | - | 0.00873 | -5.698e-05 |
+| B -> Y | - | 0.01012 | 0.0009233 |
+| C -> Y | - | 0.01139 | 0.001683 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
@@ -79,17 +79,17 @@ Worst delay at the mid table point: 0.4388 ns (C -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.002933 | 0.3679 | 0.1098 |
-| B -> Y | - | 0.1225 | 0.002933 | 0.4199 | 0.1182 |
-| C -> Y | - | 0.1225 | 0.002933 | 0.4388 | 0.121 |
+| A -> Y | - | 0.1225 | 0.002933 | 0.3678 | 0.1097 |
+| B -> Y | - | 0.1225 | 0.002933 | 0.4199 | 0.1181 |
+| C -> Y | - | 0.1225 | 0.002933 | 0.4388 | 0.1209 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.007133 | 4.849e-05 |
-| B -> Y | - | 0.008167 | 0.0009061 |
-| C -> Y | - | 0.009104 | 0.001558 |
+| A -> Y | - | 0.007132 | 4.863e-05 |
+| B -> Y | - | 0.008167 | 0.0009067 |
+| C -> Y | - | 0.009104 | 0.001559 |
 
 ## Verification
 

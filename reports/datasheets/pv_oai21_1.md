@@ -44,9 +44,9 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A1 | input | signal | li1 | 1.823 | 1.778 |
-| A2 | input | signal | li1 | 2.011 | 1.966 |
-| B1 | input | signal | li1 | 1.961 | 1.917 |
+| A1 | input | signal | li1 | 1.823 | 1.777 |
+| A2 | input | signal | li1 | 2.011 | 1.964 |
+| B1 | input | signal | li1 | 1.960 | 1.915 |
 | Y | output | signal | li1 | - | - |
 
 ## Timing and power
@@ -59,37 +59,37 @@ Worst delay at the mid table point: 0.2695 ns (A1 -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A1 -> Y | - | 0.1225 | 0.004489 | 0.2695 | 0.1235 |
-| A2 -> Y | - | 0.1225 | 0.004489 | 0.2564 | 0.1131 |
-| B1 -> Y | - | 0.1225 | 0.004489 | 0.1439 | 0.1194 |
+| A1 -> Y | - | 0.1225 | 0.004489 | 0.2695 | 0.1236 |
+| A2 -> Y | - | 0.1225 | 0.004489 | 0.2564 | 0.1132 |
+| B1 -> Y | - | 0.1225 | 0.004489 | 0.1439 | 0.1193 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A1 -> Y | - | 0.01084 | 0.00108 |
-| A2 -> Y | - | 0.009458 | 0.0002998 |
-| B1 -> Y | - | 0.006889 | 0.0003182 |
+| A1 -> Y | - | 0.01084 | 0.001081 |
+| A2 -> Y | - | 0.009458 | 0.0003003 |
+| B1 -> Y | - | 0.006892 | 0.0003215 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
 Leakage (cell_leakage_power): 0.007362 nW.
 
-Worst delay at the mid table point: 0.3496 ns (A1 -> Y).
+Worst delay at the mid table point: 0.3495 ns (A1 -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A1 -> Y | - | 0.1225 | 0.003681 | 0.3496 | 0.186 |
-| A2 -> Y | - | 0.1225 | 0.003681 | 0.3281 | 0.1684 |
-| B1 -> Y | - | 0.1225 | 0.003681 | 0.1709 | 0.1695 |
+| A1 -> Y | - | 0.1225 | 0.003681 | 0.3495 | 0.186 |
+| A2 -> Y | - | 0.1225 | 0.003681 | 0.3278 | 0.1684 |
+| B1 -> Y | - | 0.1225 | 0.003681 | 0.1706 | 0.1693 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A1 -> Y | - | 0.008528 | 0.001056 |
-| A2 -> Y | - | 0.007517 | 0.0003789 |
-| B1 -> Y | - | 0.005543 | 0.0004193 |
+| A1 -> Y | - | 0.008531 | 0.001061 |
+| A2 -> Y | - | 0.007518 | 0.000381 |
+| B1 -> Y | - | 0.005548 | 0.000425 |
 
 ## Verification
 

@@ -52,10 +52,10 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A1 | input | signal | li1 | 1.801 | 1.756 |
-| A2 | input | signal | li1 | 1.913 | 1.867 |
-| B2 | input | signal | li1 | 1.944 | 1.901 |
-| B1 | input | signal | li1 | 1.835 | 1.791 |
+| A1 | input | signal | li1 | 1.800 | 1.756 |
+| A2 | input | signal | li1 | 1.912 | 1.867 |
+| B2 | input | signal | li1 | 1.943 | 1.900 |
+| B1 | input | signal | li1 | 1.834 | 1.791 |
 | Y | output | signal | li1 | - | - |
 
 ## Timing and power
@@ -64,45 +64,45 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 
 Leakage (cell_leakage_power): 0.01211 nW.
 
-Worst delay at the mid table point: 0.301 ns (A1 -> Y).
+Worst delay at the mid table point: 0.3009 ns (A1 -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A1 -> Y | - | 0.1225 | 0.004393 | 0.301 | 0.1424 |
-| A2 -> Y | - | 0.1225 | 0.004393 | 0.2866 | 0.1336 |
-| B1 -> Y | - | 0.1225 | 0.004393 | 0.244 | 0.1317 |
-| B2 -> Y | - | 0.1225 | 0.004393 | 0.2247 | 0.1211 |
+| A1 -> Y | - | 0.1225 | 0.004393 | 0.3009 | 0.1424 |
+| A2 -> Y | - | 0.1225 | 0.004393 | 0.2864 | 0.1336 |
+| B1 -> Y | - | 0.1225 | 0.004393 | 0.244 | 0.1316 |
+| B2 -> Y | - | 0.1225 | 0.004393 | 0.2246 | 0.1211 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A1 -> Y | - | 0.01361 | 0.001626 |
-| A2 -> Y | - | 0.0122 | 0.0008192 |
-| B1 -> Y | - | 0.009137 | 0.001885 |
-| B2 -> Y | - | 0.007644 | 0.0006207 |
+| A1 -> Y | - | 0.01361 | 0.001628 |
+| A2 -> Y | - | 0.0122 | 0.0008197 |
+| B1 -> Y | - | 0.009139 | 0.001889 |
+| B2 -> Y | - | 0.007645 | 0.0006229 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
 Leakage (cell_leakage_power): 0.01267 nW.
 
-Worst delay at the mid table point: 0.3968 ns (A1 -> Y).
+Worst delay at the mid table point: 0.3967 ns (A1 -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A1 -> Y | - | 0.1225 | 0.003564 | 0.3968 | 0.2194 |
-| A2 -> Y | - | 0.1225 | 0.003564 | 0.3729 | 0.2035 |
-| B1 -> Y | - | 0.1225 | 0.003564 | 0.3155 | 0.1921 |
-| B2 -> Y | - | 0.1225 | 0.003564 | 0.2841 | 0.1727 |
+| A1 -> Y | - | 0.1225 | 0.003564 | 0.3967 | 0.2193 |
+| A2 -> Y | - | 0.1225 | 0.003564 | 0.3727 | 0.2035 |
+| B1 -> Y | - | 0.1225 | 0.003564 | 0.3154 | 0.1918 |
+| B2 -> Y | - | 0.1225 | 0.003564 | 0.2839 | 0.1724 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A1 -> Y | - | 0.01082 | 0.00153 |
-| A2 -> Y | - | 0.009773 | 0.0008263 |
-| B1 -> Y | - | 0.007395 | 0.001769 |
-| B2 -> Y | - | 0.006285 | 0.0006496 |
+| A1 -> Y | - | 0.01082 | 0.001532 |
+| A2 -> Y | - | 0.009774 | 0.0008268 |
+| B1 -> Y | - | 0.007398 | 0.001772 |
+| B2 -> Y | - | 0.006287 | 0.0006515 |
 
 ## Verification
 

@@ -40,8 +40,8 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A | input | signal | li1 | 1.810 | 1.766 |
-| B | input | signal | li1 | 1.816 | 1.772 |
+| A | input | signal | li1 | 1.810 | 1.769 |
+| B | input | signal | li1 | 1.816 | 1.775 |
 | X | output | signal | li1 | - | - |
 
 ## Timing and power
@@ -54,33 +54,33 @@ Worst delay at the mid table point: 0.2319 ns (B -> X).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> X | - | 0.1225 | 0.00638 | 0.1767 | 0.2178 |
-| B -> X | - | 0.1225 | 0.00638 | 0.1848 | 0.2319 |
+| A -> X | - | 0.1225 | 0.00638 | 0.1768 | 0.2178 |
+| B -> X | - | 0.1225 | 0.00638 | 0.1849 | 0.2319 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> X | - | 0.004602 | 0.01058 |
-| B -> X | - | 0.00537 | 0.01191 |
+| A -> X | - | 0.004609 | 0.01058 |
+| B -> X | - | 0.005378 | 0.01192 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
 Leakage (cell_leakage_power): 0.01281 nW.
 
-Worst delay at the mid table point: 0.3355 ns (B -> X).
+Worst delay at the mid table point: 0.3353 ns (B -> X).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> X | - | 0.1225 | 0.005367 | 0.2391 | 0.3115 |
-| B -> X | - | 0.1225 | 0.005367 | 0.2493 | 0.3355 |
+| A -> X | - | 0.1225 | 0.005367 | 0.2389 | 0.3113 |
+| B -> X | - | 0.1225 | 0.005367 | 0.2491 | 0.3353 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> X | - | 0.00392 | 0.008544 |
-| B -> X | - | 0.004638 | 0.009561 |
+| A -> X | - | 0.003925 | 0.008547 |
+| B -> X | - | 0.004641 | 0.009564 |
 
 ## Verification
 

@@ -44,9 +44,9 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A | input | signal | li1 | 1.840 | 1.796 |
-| B | input | signal | li1 | 1.950 | 1.906 |
-| C | input | signal | li1 | 1.798 | 1.754 |
+| A | input | signal | li1 | 1.843 | 1.799 |
+| B | input | signal | li1 | 1.952 | 1.909 |
+| C | input | signal | li1 | 1.800 | 1.757 |
 | X | output | signal | li1 | - | - |
 
 ## Timing and power
@@ -59,37 +59,37 @@ Worst delay at the mid table point: 0.3405 ns (C -> X).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> X | - | 0.1225 | 0.006387 | 0.1856 | 0.2938 |
-| B -> X | - | 0.1225 | 0.006387 | 0.1941 | 0.3293 |
-| C -> X | - | 0.1225 | 0.006387 | 0.1979 | 0.3405 |
+| A -> X | - | 0.1225 | 0.006387 | 0.1857 | 0.2936 |
+| B -> X | - | 0.1225 | 0.006387 | 0.1941 | 0.3292 |
+| C -> X | - | 0.1225 | 0.006387 | 0.1978 | 0.3405 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> X | - | 0.004679 | 0.01256 |
-| B -> X | - | 0.005856 | 0.01387 |
-| C -> X | - | 0.006441 | 0.01504 |
+| A -> X | - | 0.004687 | 0.01257 |
+| B -> X | - | 0.005864 | 0.01388 |
+| C -> X | - | 0.006449 | 0.01504 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
 Leakage (cell_leakage_power): 0.01389 nW.
 
-Worst delay at the mid table point: 0.5153 ns (C -> X).
+Worst delay at the mid table point: 0.515 ns (C -> X).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> X | - | 0.1225 | 0.005371 | 0.2507 | 0.4434 |
-| B -> X | - | 0.1225 | 0.005371 | 0.2621 | 0.498 |
-| C -> X | - | 0.1225 | 0.005371 | 0.268 | 0.5153 |
+| A -> X | - | 0.1225 | 0.005371 | 0.2504 | 0.4428 |
+| B -> X | - | 0.1225 | 0.005371 | 0.2624 | 0.4976 |
+| C -> X | - | 0.1225 | 0.005371 | 0.2683 | 0.515 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> X | - | 0.003941 | 0.01017 |
-| B -> X | - | 0.004953 | 0.01115 |
-| C -> X | - | 0.0055 | 0.01202 |
+| A -> X | - | 0.003948 | 0.01017 |
+| B -> X | - | 0.004962 | 0.01116 |
+| C -> X | - | 0.005513 | 0.01203 |
 
 ## Verification
 

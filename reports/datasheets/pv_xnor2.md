@@ -40,8 +40,8 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A | input | signal | li1 | 3.219 | 3.132 |
-| B | input | signal | li1 | 3.259 | 3.201 |
+| A | input | signal | li1 | 3.218 | 3.134 |
+| B | input | signal | li1 | 3.258 | 3.203 |
 | Y | output | signal | li1 | - | - |
 
 ## Timing and power
@@ -50,45 +50,45 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 
 Leakage (cell_leakage_power): 0.01648 nW.
 
-Worst delay at the mid table point: 0.2798 ns (A -> Y, when !B).
+Worst delay at the mid table point: 0.2797 ns (A -> Y, when !B).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | !B | 0.1225 | 0.004494 | 0.2798 | 0.1306 |
-| A -> Y | B | 0.1225 | 0.004494 | 0.1932 | 0.2105 |
-| B -> Y | !A | 0.1225 | 0.004494 | 0.2664 | 0.1205 |
-| B -> Y | A | 0.1225 | 0.004494 | 0.1927 | 0.2012 |
+| A -> Y | !B | 0.1225 | 0.004494 | 0.2797 | 0.1306 |
+| A -> Y | B | 0.1225 | 0.004494 | 0.1933 | 0.2106 |
+| B -> Y | !A | 0.1225 | 0.004494 | 0.2662 | 0.1206 |
+| B -> Y | A | 0.1225 | 0.004494 | 0.1927 | 0.2013 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | !B | 0.01224 | 0.001149 |
-| A -> Y | B | 0.004095 | 0.01697 |
-| B -> Y | !A | 0.01135 | 0.000489 |
-| B -> Y | A | 0.005069 | 0.01482 |
+| A -> Y | !B | 0.01225 | 0.001154 |
+| A -> Y | B | 0.004102 | 0.01698 |
+| B -> Y | !A | 0.01135 | 0.0004932 |
+| B -> Y | A | 0.005076 | 0.01482 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
 Leakage (cell_leakage_power): 0.01867 nW.
 
-Worst delay at the mid table point: 0.3653 ns (A -> Y, when !B).
+Worst delay at the mid table point: 0.365 ns (A -> Y, when !B).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | !B | 0.1225 | 0.003667 | 0.3653 | 0.1982 |
-| A -> Y | B | 0.1225 | 0.003667 | 0.2831 | 0.2956 |
-| B -> Y | !A | 0.1225 | 0.003667 | 0.3434 | 0.1821 |
-| B -> Y | A | 0.1225 | 0.003667 | 0.2756 | 0.2822 |
+| A -> Y | !B | 0.1225 | 0.003667 | 0.365 | 0.1981 |
+| A -> Y | B | 0.1225 | 0.003667 | 0.2833 | 0.2953 |
+| B -> Y | !A | 0.1225 | 0.003667 | 0.3429 | 0.182 |
+| B -> Y | A | 0.1225 | 0.003667 | 0.2756 | 0.2818 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | !B | 0.009667 | 0.001136 |
-| A -> Y | B | 0.003588 | 0.01351 |
-| B -> Y | !A | 0.009034 | 0.000597 |
-| B -> Y | A | 0.004336 | 0.01197 |
+| A -> Y | !B | 0.009674 | 0.001141 |
+| A -> Y | B | 0.003586 | 0.01352 |
+| B -> Y | !A | 0.00904 | 0.0006013 |
+| B -> Y | A | 0.004335 | 0.01198 |
 
 ## Verification
 

@@ -40,8 +40,8 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A | input | signal | li1 | 3.215 | 3.133 |
-| B | input | signal | li1 | 3.124 | 3.058 |
+| A | input | signal | li1 | 3.214 | 3.131 |
+| B | input | signal | li1 | 3.122 | 3.056 |
 | X | output | signal | li1 | - | - |
 
 ## Timing and power
@@ -50,45 +50,45 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 
 Leakage (cell_leakage_power): 0.01519 nW.
 
-Worst delay at the mid table point: 0.2866 ns (A -> X, when B).
+Worst delay at the mid table point: 0.2865 ns (A -> X, when B).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
 | A -> X | !B | 0.1225 | 0.004353 | 0.2526 | 0.2375 |
-| A -> X | B | 0.1225 | 0.004353 | 0.2866 | 0.1225 |
-| B -> X | !A | 0.1225 | 0.004353 | 0.2639 | 0.2221 |
-| B -> X | A | 0.1225 | 0.004353 | 0.2548 | 0.1235 |
+| A -> X | B | 0.1225 | 0.004353 | 0.2865 | 0.1225 |
+| B -> X | !A | 0.1225 | 0.004353 | 0.264 | 0.222 |
+| B -> X | A | 0.1225 | 0.004353 | 0.2547 | 0.1234 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> X | !B | 0.006108 | 0.01513 |
-| A -> X | B | 0.0146 | -0.000918 |
-| B -> X | !A | 0.00594 | 0.0141 |
-| B -> X | A | 0.01183 | 0.0001753 |
+| A -> X | !B | 0.006115 | 0.01513 |
+| A -> X | B | 0.0146 | -0.0009137 |
+| B -> X | !A | 0.005948 | 0.0141 |
+| B -> X | A | 0.01183 | 0.0001785 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
 Leakage (cell_leakage_power): 0.0179 nW.
 
-Worst delay at the mid table point: 0.3722 ns (A -> X, when B).
+Worst delay at the mid table point: 0.372 ns (A -> X, when B).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> X | !B | 0.1225 | 0.003585 | 0.3461 | 0.3481 |
-| A -> X | B | 0.1225 | 0.003585 | 0.3722 | 0.1864 |
-| B -> X | !A | 0.1225 | 0.003585 | 0.363 | 0.3226 |
-| B -> X | A | 0.1225 | 0.003585 | 0.3323 | 0.1809 |
+| A -> X | !B | 0.1225 | 0.003585 | 0.3463 | 0.348 |
+| A -> X | B | 0.1225 | 0.003585 | 0.372 | 0.1863 |
+| B -> X | !A | 0.1225 | 0.003585 | 0.3627 | 0.3224 |
+| B -> X | A | 0.1225 | 0.003585 | 0.3321 | 0.1806 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> X | !B | 0.00523 | 0.01205 |
-| A -> X | B | 0.01154 | -0.0004682 |
-| B -> X | !A | 0.005132 | 0.01131 |
-| B -> X | A | 0.009486 | 0.0003495 |
+| A -> X | !B | 0.005242 | 0.01205 |
+| A -> X | B | 0.01155 | -0.0004623 |
+| B -> X | !A | 0.005139 | 0.01131 |
+| B -> X | A | 0.009489 | 0.0003532 |
 
 ## Verification
 
