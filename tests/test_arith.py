@@ -9,12 +9,18 @@ from pathlib import Path
 
 import pytest
 
+from pavelint import template
 from pavelint.arith import error, report
 from pavelint.arith.cdl import CdlError, cdl_path, parse, read_cell
 from pavelint.arith.functions import APPROX_CELLS, CELLS, paper_row
 from pavelint.arith.switch import truth_table
 
 CELLS_DIR = Path(__file__).resolve().parents[1] / "cells"
+# pfet width per cell: 0.64 unless the cell's pfets fill the template's whole pdiff band
+# (pdiff_y_max: 1.355..2.145 = 0.79), which pv_ha does for its inverter-driven outputs
+_PD = template.load(CELLS_DIR / "template.toml").pdiff_y
+PDIFF_BAND = (_PD[1] - _PD[0]) / 1000
+PFET_W = {"pv_ha": PDIFF_BAND}
 
 
 def rows_of(name, text=None):
@@ -54,7 +60,8 @@ def test_cell_format(name):
         if t.kind == "nfet":
             assert (t.model, t.b, t.params["w"]) == ("sky130_fd_pr__nfet_01v8", "VNB", 0.42)
         else:
-            assert (t.model, t.b, t.params["w"]) == ("sky130_fd_pr__pfet_01v8_hvt", "VPB", 0.64)
+            assert (t.model, t.b, t.params["w"]) == ("sky130_fd_pr__pfet_01v8_hvt", "VPB",
+                                                     pytest.approx(PFET_W.get(name, 0.64)))
 
 
 def _fa(a, b, c):
