@@ -81,6 +81,7 @@ class Spec:
     occ: dict = field(default_factory=dict)   # (layer, lane, col) -> net
     vias: set = field(default_factory=set)    # (lane, col)
     pin_e: dict = field(default_factory=dict)  # pin column -> label x minus pad centre
+    tight_pins: bool = False                   # compact: try every track for a pin label
 
 
 def parse(name: str, text: str, pins: list[tuple[str, str]]) -> Spec:
@@ -398,7 +399,9 @@ def compact(spec: Spec, t) -> list[int]:
     xs: list[int] = []
     for j in range(len(cols)):
         x = _place(spec, t, sh, xs, j)
-        if j in pincols:
+        if j in pincols and spec.tight_pins:
+            x = _place_pin(spec, t, sh, xs, j)
+        elif j in pincols:
             dx = cols[j].pad_dx if cols[j].pad else 0
             while True:
                 tr = _track(t, x + dx)
@@ -412,6 +415,33 @@ def compact(spec: Spec, t) -> list[int]:
                 x = x2
         xs.append(x)
     return xs
+
+
+def _place_pin(spec: Spec, t, sh, xs, j) -> int:
+    """Pin column j at the smallest x for which some track lies within PIN_TOL of
+    its pad (or strip) centre: the shapes are drawn for that one label offset, not
+    for the whole tolerance window, so the column is not pushed by the window."""
+    cols = spec.cols
+    dx = cols[j].pad_dx if cols[j].pad else 0
+    spec.pin_e.pop(j, None)
+    sh[j] = [s for s in col_shapes(spec, j)
+             if s[0] != "keep" and not (s[0] == "li1" and s[5] == next(n for n, c, _ in spec.pins if c == j)
+                                        and s[3] == LIY["b"][0] and cols[j].kind == "c" and not cols[j].pad)]
+    x0 = _place(spec, t, sh, xs, j)          # without the label's own shapes
+    tr = _track(t, x0 + dx)
+    while True:
+        x = max(x0, tr - dx - PIN_TOL)
+        while True:
+            e = tr - (x + dx)
+            if e < -PIN_TOL:
+                break
+            spec.pin_e[j] = e
+            sh[j] = col_shapes(spec, j)
+            x2 = _place(spec, t, sh, xs, j)
+            if x2 <= x:
+                return x
+            x = x2
+        tr += t.track_dx
 
 
 def _place(spec: Spec, t, sh, xs, j) -> int:
@@ -586,8 +616,11 @@ def load_route(spec: Spec, table: dict[str, str]) -> None:
 
 
 def build(t, spec: Spec, pin_cols: dict[str, int], adj: float = 2.0, seed: int = 0,
-          pad_dx: dict[int, int] | None = None, table: dict[str, str] | None = None) -> Cell:
-    """Route (or take a stored route table), compact and draw the cell."""
+          pad_dx: dict[int, int] | None = None, table: dict[str, str] | None = None,
+          tight_pins: bool = False) -> Cell:
+    """Route (or take a stored route table), compact and draw the cell. tight_pins: place
+    pin columns with _place_pin (every track tried) instead of the tolerance window."""
+    spec.tight_pins = tight_pins
     choose_pads(spec)
     for i, dx in (pad_dx or {}).items():
         spec.cols[i].pad_dx = dx
