@@ -1,6 +1,6 @@
 """Rip-up-and-reroute improvement of a lanecell route against the real compacted width.
 
-usage: python3 tools/fa_mirror_anneal.py [ITERS] [SEED]   (works on cells/pv_fa_mirror.py's
+usage: python3 tools/fa_mirror_anneal.py [ITERS] [SEED] [HOT]   (works on cells/pv_fa_mirror.py's
 ORDER/PIN_COLUMNS/PAD_LEAN/ROUTE unless a search driver passes its own).
 
 The router in pavelint.lanecell minimises a width *estimate*; here a stored or routed table
@@ -8,9 +8,10 @@ is improved by local moves, each scored by lanecell.compact (the exact column pl
 the build uses):
   - rip up one or two nets and route them again (shortest paths on the column x lane
     grid, other nets' nodes forbidden, random node costs plus the router's width cost);
-  - move a free pad licon (-60/0/+60).
+  - move a pad licon (-60/0/+60).
 A move is kept if the width (then the sum of column positions) does not grow
-(simulated annealing with a small temperature on the sum). The result is printed as
+(simulated annealing with a small temperature on the sum), or with HOT > 0 by
+annealing on the width itself, cooling from HOT nm to 1 nm. The result is printed as
 the table for the cell file; no build depends on this script.
 """
 from __future__ import annotations
@@ -168,7 +169,7 @@ def reroute(spec, fixed, blocked, trees, net, rng, noise):
     return tree
 
 
-def improve(spec, iters=2000, seed=1, temp=30.0, log=False):
+def improve(spec, iters=2000, seed=1, temp=30.0, log=False, hot=0.0):
     rng = random.Random(seed)
     fixed, blocked = fixed_nodes(spec)
     trees = trees_from(spec, fixed)
@@ -176,9 +177,7 @@ def improve(spec, iters=2000, seed=1, temp=30.0, log=False):
     cur = score(spec)
     best = (cur, {n: set(t) for n, t in trees.items()}, {i: c.pad_dx for i, c in enumerate(spec.cols)})
     nets = [n for n in trees if len({nd for nd, m in fixed.items() if m == n}) > 1]
-    free = [i for i, c in enumerate(spec.cols) if c.kind == "g"
-            and not (i > 0 and spec.cols[i - 1].kind in "gh")
-            and not (i + 1 < len(spec.cols) and spec.cols[i + 1].kind in "gh")]
+    free = [i for i, c in enumerate(spec.cols) if c.kind == "g"]
     pincols = {c for _, c, _ in spec.pins}
     for it in range(iters):
         old_trees = {n: t for n, t in trees.items()}
@@ -207,8 +206,15 @@ def improve(spec, iters=2000, seed=1, temp=30.0, log=False):
             new = score(spec)
         except Exception:
             new = None
-        accept = new is not None and (new[0] < cur[0] or (new[0] == cur[0] and (
-            new[1] <= cur[1] or rng.random() < math.exp(-(new[1] - cur[1]) / temp))))
+        if new is None:
+            accept = False
+        elif hot:           # annealing on the width itself, cooling from hot to 1 nm
+            tt = hot * (1.0 / hot) ** (it / iters)
+            f_new, f_cur = new[0] + new[1] / 50, cur[0] + cur[1] / 50
+            accept = f_new <= f_cur or rng.random() < math.exp(-(f_new - f_cur) / tt)
+        else:
+            accept = new[0] < cur[0] or (new[0] == cur[0] and (
+                new[1] <= cur[1] or rng.random() < math.exp(-(new[1] - cur[1]) / temp)))
         if accept:
             cur = new
             if new < best[0]:
@@ -243,11 +249,11 @@ def report(spec):
     print("}")
 
 
-def main(iters=2000, seed=1):
+def main(iters=2000, seed=1, hot=0):
     m = cell_module()
     spec = setup(m.ORDER, m.PINS, m.PIN_COLUMNS, m.PAD_LEAN, m.ROUTE)
     print("start", score(spec))
-    res = improve(spec, iters, seed, log=True)
+    res = improve(spec, iters, seed, log=True, hot=float(hot))
     print("best", res, "sites", -(-res[0] // 460))
     report(spec)
 
@@ -320,4 +326,4 @@ if __name__ == "__main__":
     if sys.argv[1:2] == ["search"]:
         search(*(int(a) for a in sys.argv[2:5]))
     else:
-        main(*(int(a) for a in sys.argv[1:3]))
+        main(*(int(a) for a in sys.argv[1:4]))
