@@ -17,10 +17,10 @@ from pavelint.arith.switch import truth_table
 
 CELLS_DIR = Path(__file__).resolve().parents[1] / "cells"
 # pfet width per cell: 0.64 unless the cell's pfets fill the template's whole pdiff band
-# (pdiff_y_max: 1.355..2.145 = 0.79), which pv_ha does for its inverter-driven outputs
+# (pdiff_y_max: 1.355..2.145 = 0.79), which pv_ha (inverter-driven outputs) and pv_xor2 do
 _PD = template.load(CELLS_DIR / "template.toml").pdiff_y
 PDIFF_BAND = (_PD[1] - _PD[0]) / 1000
-PFET_W = {"pv_ha": PDIFF_BAND}
+PFET_W = {"pv_ha": PDIFF_BAND, "pv_xor2": PDIFF_BAND}
 
 
 def rows_of(name, text=None):
@@ -104,10 +104,18 @@ def test_cmp42_is_a_compressor():
 
 # ------------------------------------------------------------- defects
 def _without_line(text, idx):
+    """The netlist without device #idx and its parallel fingers (same model, gate,
+    bulk and drain/source pair): a finger whose twin remains is a drive-strength
+    change, not a logic defect, so the whole parallel group is the device."""
     lines = text.splitlines()
     dev = [k for k, l in enumerate(lines) if l.startswith("XM")]
-    del lines[dev[idx]]
-    return "\n".join(lines) + "\n"
+
+    def key(line):
+        _, d, g, s, b, model, *_ = line.split()
+        return model, g, b, frozenset((d, s))
+
+    group = key(lines[dev[idx]])
+    return "\n".join(l for k, l in enumerate(lines) if not (k in dev and key(l) == group)) + "\n"
 
 
 @pytest.mark.parametrize("name", ["pv_fa_mirror", "pv_fa_ama1", "pv_xor2", "pv_eta_xor"])
