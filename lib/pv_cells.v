@@ -487,21 +487,21 @@ module pv_fa_mirror (
     assign CO = (A&B)|(A&CI)|(B&CI);
 `ifndef FUNCTIONAL
     specify
-        if (B == 1'b0 && CI == 1'b0) (A => S) = (245, 431);  // positive_unate
-        if (B == 1'b0 && CI == 1'b1) (A => S) = (521, 363);  // negative_unate
-        if (B == 1'b1 && CI == 1'b0) (A => S) = (499, 400);  // negative_unate
-        if (B == 1'b1 && CI == 1'b1) (A => S) = (282, 321);  // positive_unate
-        (A => CO) = (265, 365);  // positive_unate
-        if (A == 1'b0 && CI == 1'b0) (B => S) = (238, 412);  // positive_unate
-        if (A == 1'b0 && CI == 1'b1) (B => S) = (508, 376);  // negative_unate
-        if (A == 1'b1 && CI == 1'b0) (B => S) = (479, 407);  // negative_unate
-        if (A == 1'b1 && CI == 1'b1) (B => S) = (283, 285);  // positive_unate
-        (B => CO) = (262, 360);  // positive_unate
-        if (A == 1'b0 && B == 1'b0) (CI => S) = (265, 444);  // positive_unate
-        if (A == 1'b0 && B == 1'b1) (CI => S) = (470, 374);  // negative_unate
-        if (A == 1'b1 && B == 1'b0) (CI => S) = (466, 355);  // negative_unate
-        if (A == 1'b1 && B == 1'b1) (CI => S) = (282, 348);  // positive_unate
-        (CI => CO) = (255, 335);  // positive_unate
+        if (B == 1'b0 && CI == 1'b0) (A => S) = (242, 425);  // positive_unate
+        if (B == 1'b0 && CI == 1'b1) (A => S) = (521, 362);  // negative_unate
+        if (B == 1'b1 && CI == 1'b0) (A => S) = (500, 398);  // negative_unate
+        if (B == 1'b1 && CI == 1'b1) (A => S) = (278, 317);  // positive_unate
+        (A => CO) = (264, 367);  // positive_unate
+        if (A == 1'b0 && CI == 1'b0) (B => S) = (235, 405);  // positive_unate
+        if (A == 1'b0 && CI == 1'b1) (B => S) = (507, 375);  // negative_unate
+        if (A == 1'b1 && CI == 1'b0) (B => S) = (480, 405);  // negative_unate
+        if (A == 1'b1 && CI == 1'b1) (B => S) = (279, 281);  // positive_unate
+        (B => CO) = (262, 361);  // positive_unate
+        if (A == 1'b0 && B == 1'b0) (CI => S) = (260, 437);  // positive_unate
+        if (A == 1'b0 && B == 1'b1) (CI => S) = (470, 372);  // negative_unate
+        if (A == 1'b1 && B == 1'b0) (CI => S) = (466, 353);  // negative_unate
+        if (A == 1'b1 && B == 1'b1) (CI => S) = (278, 342);  // positive_unate
+        (CI => CO) = (254, 336);  // positive_unate
     endspecify
 `endif
 endmodule
@@ -573,12 +573,12 @@ module pv_ha (
     assign CO = (A&B);
 `ifndef FUNCTIONAL
     specify
-        if (B == 1'b0) (A => S) = (256, 251);  // positive_unate
-        if (B == 1'b1) (A => S) = (415, 332);  // negative_unate
-        (A => CO) = (224, 196);  // positive_unate
-        if (A == 1'b0) (B => S) = (248, 236);  // positive_unate
-        if (A == 1'b1) (B => S) = (402, 332);  // negative_unate
-        (B => CO) = (224, 183);  // positive_unate
+        if (B == 1'b0) (A => S) = (226, 310);  // positive_unate
+        if (B == 1'b1) (A => S) = (328, 272);  // negative_unate
+        (A => CO) = (232, 216);  // positive_unate
+        if (A == 1'b0) (B => S) = (217, 295);  // positive_unate
+        if (A == 1'b1) (B => S) = (321, 270);  // negative_unate
+        (B => CO) = (231, 206);  // positive_unate
     endspecify
 `endif
 endmodule
@@ -1112,10 +1112,10 @@ module pv_xor2 (
     assign X = (~A&B)|(A&~B);
 `ifndef FUNCTIONAL
     specify
-        if (B == 1'b0) (A => X) = (253, 238);  // positive_unate
-        if (B == 1'b1) (A => X) = (287, 122);  // negative_unate
-        if (A == 1'b0) (B => X) = (264, 222);  // positive_unate
-        if (A == 1'b1) (B => X) = (255, 123);  // negative_unate
+        if (B == 1'b0) (A => X) = (237, 246);  // positive_unate
+        if (B == 1'b1) (A => X) = (247, 159);  // negative_unate
+        if (A == 1'b0) (B => X) = (243, 231);  // positive_unate
+        if (A == 1'b1) (B => X) = (229, 160);  // negative_unate
     endspecify
 `endif
 endmodule

@@ -26,7 +26,8 @@ from pavelint.char.measure import characterise
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
 LIB = ROOT / "lib"
-LIBS = {"tt": LIB / "pv_tt_025C_1v80.lib", "ss": LIB / "pv_ss_100C_1v60.lib"}
+LIBS = {"tt": LIB / "pv_tt_025C_1v80.lib", "ss": LIB / "pv_ss_100C_1v60.lib",
+        "ff": LIB / "pv_ff_n40C_1v95.lib"}
 VERILOG = LIB / "pv_cells.v"
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 
@@ -83,7 +84,7 @@ def lib_cells(lib: dict) -> dict[str, dict]:
 
 # --- coverage -----------------------------------------------------------------
 
-def test_every_cell_is_in_both_libraries_and_the_verilog(libs):
+def test_every_cell_is_in_every_library_and_the_verilog(libs):
     """A cell that could not be characterised (see reports/char.md) fails here."""
     want = {p.stem for p in cell_sources(CELLS)}
     vnames = set(re.findall(r"^module (\w+)", VERILOG.read_text(), re.M))
@@ -113,25 +114,25 @@ def test_liberty_reads_in_opensta_without_warnings(libs, corner, tmp_path):
 
 
 @needs("sta")
-def test_opensta_times_a_chain_in_both_corners(libs, tmp_path):
+def test_opensta_times_a_chain_in_every_corner(libs, tmp_path):
     net = tmp_path / "chain.v"
     net.write_text("module chain (in, out);\n input in; output out; wire a, b;\n"
                    " pv_inv_1 u1 (.A(in), .Y(a));\n pv_buf_2 u2 (.A(a), .Y(b));\n"
                    " pv_inv_4 u3 (.A(b), .Y(out));\nendmodule\n")
     tcl = tmp_path / "chain.tcl"
-    tcl.write_text("define_corners tt ss\n"
-                   f"read_liberty -corner tt {LIBS['tt']}\nread_liberty -corner ss {LIBS['ss']}\n"
-                   f"read_verilog {net}\nlink_design chain\n"
+    tcl.write_text("define_corners tt ss ff\n"
+                   + "".join(f"read_liberty -corner {c} {LIBS[c]}\n" for c in ("tt", "ss", "ff"))
+                   + f"read_verilog {net}\nlink_design chain\n"
                    "create_clock -name vclk -period 10\n"
                    "set_input_transition 0.05 [get_ports in]\nset_load 0.01 [get_ports out]\n"
                    "set_input_delay 0 -clock vclk [get_ports in]\n"
                    "set_output_delay 0 -clock vclk [get_ports out]\n"
-                   "foreach c {tt ss} {\n  puts \"CORNER $c\"\n  report_checks -corner $c -digits 4\n}\n")
+                   "foreach c {tt ss ff} {\n  puts \"CORNER $c\"\n  report_checks -corner $c -digits 4\n}\n")
     text = _sta(tcl)
     assert not [ln for ln in text.splitlines() if re.search(r"warning|error", ln, re.I)], text
     arr = {c: float(v) for c, v in
            re.findall(r"CORNER (\w+).*?\n\s+([-\d.]+)\s+data arrival time", text, re.S)}
-    assert 0 < arr["tt"] < arr["ss"] < 5, arr   # ns
+    assert 0 < arr["ff"] < arr["tt"] < arr["ss"] < 5, arr   # ns
 
 
 # --- functions ----------------------------------------------------------------

@@ -40,7 +40,7 @@ def _delays(tmp_path, name, model_line, vdd, temp):
     return {k: float(v) for k, v in got.items()}
 
 
-@pytest.mark.parametrize("corner,vdd,temp", [("tt", 1.8, 25), ("ss", 1.6, 100)])
+@pytest.mark.parametrize("corner,vdd,temp", [("tt", 1.8, 25), ("ss", 1.6, 100), ("ff", 1.95, -40)])
 def test_cut_models_simulate_like_the_full_library(tmp_path, corner, vdd, temp):
     cut = models.write(corner, {NFET, PFET}, tmp_path / "m")
     full = _delays(tmp_path, "full", f'.lib "{model_lib()}" {corner}', vdd, temp)

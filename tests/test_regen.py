@@ -10,7 +10,7 @@ from pathlib import Path
 from pavelint.char import libdiff
 
 ROOT = Path(__file__).resolve().parent.parent
-FILES = ["pv_tt_025C_1v80.lib", "pv_ss_100C_1v60.lib", "pv_cells.v"]
+FILES = ["pv_tt_025C_1v80.lib", "pv_ss_100C_1v60.lib", "pv_ff_n40C_1v95.lib", "pv_cells.v"]
 
 
 def _committed(rel):

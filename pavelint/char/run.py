@@ -213,7 +213,7 @@ def _select(args):
     return key, spec.name, select_representatives(key, spec, workdir)
 
 
-def run_corners(specs: list[CellSpec], workdir: Path, corners=("tt", "ss"), jobs: int = 0) -> dict[str, dict]:
+def run_corners(specs: list[CellSpec], workdir: Path, corners=("tt", "ss", "ff"), jobs: int = 0) -> dict[str, dict]:
     """Every (corner, chunk) in its own spawned process (libngspice is a per-process
     singleton, and a corner switch inside one session is slow); both corners run
     in parallel, the biggest chunks first.  A cell with more than REP_BENCHES

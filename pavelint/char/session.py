@@ -42,6 +42,8 @@ class Corner:
 CORNERS = {
     "tt": Corner("tt_025C_1v80", "tt", 25.0, 1.80),
     "ss": Corner("ss_100C_1v60", "ss", 100.0, 1.60),
+    # fast corner for hold checks, as the kit's hd ff_n40C_1v95 Liberty
+    "ff": Corner("ff_n40C_1v95", "ff", -40.0, 1.95),
 }
 
 MODEL_LIB = "libs.tech/combined/sky130.lib.spice"

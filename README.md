@@ -78,8 +78,9 @@ Results: `reports/signoff.md`.
   libngspice process per corner and deck with the models loaded once, both corners in
   parallel; NLDM 5×5 tables (slew × load, 20–80 % slews, 50 % delays, as the kit's hd
   Liberty), internal power, leakage per state, input capacitance → `lib/pv_tt_025C_1v80.lib`,
-  `lib/pv_ss_100C_1v60.lib`, `lib/pv_cells.v` (Verilog with specify blocks). Sims/s and wall
-  times in `reports/char.md`. OpenSTA reads both files without warnings.
+  `lib/pv_ss_100C_1v60.lib`, `lib/pv_ff_n40C_1v95.lib` (the fast corner, for hold analysis, as
+  the kit's hd), `lib/pv_cells.v` (Verilog with specify blocks). Sims/s and wall
+  times in `reports/char.md`. OpenSTA reads all three without warnings.
   Resistors below 20 Ω of the extracted network are shorted before simulation
   (`pavelint/char/reduce.py`; under 0.3 % on any table entry, measured against the full
   network, 10 % less CPU). What makes it fast (`reports/char.md`): each deck includes the
@@ -128,9 +129,13 @@ Areas in sites: `reports/datasheets/README.md`.
 
 Dense cells come from a column list (`pavelint/lanecell.py`, `cells/DRAWING.md`): an Euler path
 shared by the n and p networks, poly bridges between same-net gates, a lane router and a
-compactor. **pv_fa_mirror**, the exact 28T mirror adder, is 18 sites = 19.7 µm²
-(sky130_fd_sc_hd__fa_1: 20.0 µm², so 0.98×: under the kit, but not "well under"); the order
-and route were chosen by `tools/fa_mirror_search.py` over 228 096 Euler orders.
+compactor. **pv_fa_mirror**, the exact 28T mirror adder, is 17 sites = 18.6 µm²
+(sky130_fd_sc_hd__fa_1: 20.0 µm², so 0.93×); the order was chosen by
+`tools/fa_mirror_search.py` over 228 096 Euler orders, and the route by
+`tools/fa_mirror_anneal.py` (rip-up and re-route scored by the exact compaction). 16 sites
+was not reached: the remaining ~1 µm over the bare transistor pitch is in the lane model
+(two contact columns whose li1 crosses the pad row, three series gates whose pads share one
+height).
 
 Known failures, reported rather than hidden:
 - **pv_fa_9t** is DRC/LVS clean but fails the extracted functional check at tt and ss (a 0
@@ -138,8 +143,13 @@ Known failures, reported rather than hidden:
   bare CDL fails too, so it is the topology, not the layout). A search of 9–11T topologies found
   none that meets the 45 % swing limit; it is in the Liberty as `dont_use` without timing, and
   its test is an `xfail(strict=True)`.
-- The kit comparison shows our xor2, ha and inv_1 slower than hd's (1.3–2.1×) while smaller
-  and lower in energy and leakage (`reports/compare_kit.md`).
+- The kit comparison (`reports/compare_kit.md`, tt): pv_fa_mirror beats fa_1 in area (0.93×),
+  delay (0.81–0.93×), energy and leakage. pv_ha (redesigned: inverter-driven outputs, 0.79 µm
+  pfets) beats ha_1 in area (0.96×) and delay (0.84–0.85×) but uses 16 % more energy and 9 %
+  more leakage. pv_xor2 (redesigned, 8 sites) equals xor2_1 in area, is 5 % slower at 5 fF and
+  1 % faster at 20 fF, with 8 % more energy. pv_inv_1 is smaller (0.87×) but 1.3–1.5× slower:
+  a single finger's nfet is at most 0.42 µm in our 2.38 µm row (hd inv_1: 0.65); pv_inv_2 is
+  the stronger drive.
 - Characterisation of pv_cmp42 dominates `make char` (28 representative benches of 56
   devices each, after a selection run over all 80 states).
 

@@ -9,10 +9,10 @@ Flow: OpenROAD (flow/pnr.tcl: kit tech LEF + lib/pv.lef, floorplan on pavel_site
 | block | status | instances | die / core µm² | cell µm² | util | wire µm | router DRVs | Magic DRC | KLayout DRC | LVS | WNS tt / ss ns |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | support_chain | clean | 13 | 275.9 / 131.4 | 59.1 | 45% | 79.3 | 0 | 0 | 0 | match | 4.400 / 4.099 |
-| rca8_approx | clean | 9 | 453.2 / 260.6 | 117.1 | 45% | 462.7 | 0 | 0 | 0 | match | 3.273 / 2.292 |
-| rca8_approx_ha | clean | 17 | 547.4 / 332.8 | 147.8 | 44% | 449.0 | 0 | 0 | 0 | match | 2.873 / 1.604 |
-| all_cells | clean | 37 | 1401.3 / 1042.2 | 309.8 | 30% | 2433.4 | 0 | 0 | 0 | match | 3.638 / 2.880 |
-| add16 | clean | 16 | 982.0 / 686.4 | 306.5 | 45% | 1268.0 | 0 | 0 | 0 | match | -0.721 / -4.022 |
+| rca8_approx | clean | 9 | 443.4 / 252.9 | 112.8 | 45% | 416.4 | 0 | 0 | 0 | match | 3.225 / 2.215 |
+| rca8_approx_ha | clean | 17 | 569.3 / 350.3 | 156.6 | 45% | 516.4 | 0 | 0 | 0 | match | 3.215 / 2.189 |
+| all_cells | clean | 37 | 1401.3 / 1042.2 | 310.9 | 30% | 2394.2 | 0 | 0 | 0 | match | 3.448 / 2.587 |
+| add16 | clean | 16 | 939.3 / 650.3 | 291.2 | 45% | 1131.8 | 0 | 0 | 0 | match | -0.779 / -4.128 |
 
 Utilisation = row-cell area / core area (taps and fillers not counted). WNS: all inputs and outputs constrained to a virtual clock of the block's period (input slew 50 ps, 10 fF output load), so WNS = period − worst in→out delay.
 
@@ -36,11 +36,11 @@ Timing (period 5.0 ns): worst arrival tt 0.6002 ns at y, ss 0.9012 ns at y; WNS 
 8-bit ripple adder, bits 0-3 pv_fa_ama5 (S = B, CO = A), bits 4-7 pv_fa_mirror
 
 Cells: pv_fa_ama5 ×4, pv_fa_mirror ×4, pv_tielo_1 ×1.
-Floorplan: die `0 0 21.160 21.420`, core `2.760 2.380 18.400 19.040` (7 rows × 34 sites).
-Taps + fillers: 57 instances, 143.4 µm².
-Taps: 18 pv_tap_1 in 7 rows; widest run without a tap 14.72 µm (room between taps at the 28.98 µm pitch: 28.52 µm).
+Floorplan: die `0 0 20.700 21.420`, core `2.760 2.380 17.940 19.040` (7 rows × 33 sites).
+Taps + fillers: 52 instances, 140.1 µm².
+Taps: 18 pv_tap_1 in 7 rows; widest run without a tap 14.26 µm (room between taps at the 28.98 µm pitch: 28.52 µm).
 LVS report: `build/blocks/rca8_approx/signoff/rca8_approx.lvs.out`.
-Timing (period 5.0 ns): worst arrival tt 1.7267 ns at s[7], ss 2.7081 ns at s[7]; WNS tt 3.2733, ss 2.2919 ns.
+Timing (period 5.0 ns): worst arrival tt 1.7752 ns at s[7], ss 2.7854 ns at s[7]; WNS tt 3.2248, ss 2.2146 ns.
 
 ![rca8_approx](block_rca8_approx.png)
 
@@ -49,11 +49,11 @@ Timing (period 5.0 ns): worst arrival tt 1.7267 ns at s[7], ss 2.7081 ns at s[7]
 rca8_approx with each exact bit as 2 x pv_ha + pv_or2_1 while pv_fa_mirror has no layout
 
 Cells: pv_fa_ama5 ×4, pv_ha ×8, pv_or2_1 ×4, pv_tielo_1 ×1.
-Floorplan: die `0 0 23.000 23.800`, core `2.760 2.380 20.240 21.420` (8 rows × 38 sites).
-Taps + fillers: 71 instances, 185.0 µm².
-Taps: 21 pv_tap_1 in 8 rows; widest run without a tap 16.56 µm (room between taps at the 28.98 µm pitch: 28.52 µm).
+Floorplan: die `0 0 23.920 23.800`, core `2.760 2.380 21.160 21.420` (8 rows × 40 sites).
+Taps + fillers: 74 instances, 193.8 µm².
+Taps: 21 pv_tap_1 in 8 rows; widest run without a tap 17.48 µm (room between taps at the 28.98 µm pitch: 28.52 µm).
 LVS report: `build/blocks/rca8_approx_ha/signoff/rca8_approx_ha.lvs.out`.
-Timing (period 5.0 ns): worst arrival tt 2.1269 ns at s[7], ss 3.3956 ns at s[7]; WNS tt 2.8731, ss 1.6044 ns.
+Timing (period 5.0 ns): worst arrival tt 1.7852 ns at s[8], ss 2.8114 ns at s[8]; WNS tt 3.2148, ss 2.1886 ns.
 
 ![rca8_approx_ha](block_rca8_approx_ha.png)
 
@@ -63,10 +63,10 @@ every row cell of lib/pv.lef at least once, generated from the LEF + CDLs
 
 Cells: pv_and2_1 ×1, pv_and3_1 ×1, pv_aoi21_1 ×1, pv_aoi22_1 ×1, pv_buf_2 ×1, pv_buf_4 ×1, pv_cmp42 ×1, pv_eta_csgc ×1, pv_eta_xor ×1, pv_fa_9t ×1, pv_fa_ama1 ×1, pv_fa_ama2 ×1, pv_fa_ama3 ×1, pv_fa_ama4 ×1, pv_fa_ama5 ×1, pv_fa_mirror ×1, pv_ha ×1, pv_inv_1 ×1, pv_inv_2 ×1, pv_inv_4 ×1, pv_maj3_1 ×1, pv_mux2_1 ×1, pv_mux2i_1 ×1, pv_nand2_1 ×1, pv_nand2_2 ×1, pv_nand3_1 ×1, pv_nor2_1 ×1, pv_nor2_2 ×1, pv_nor3_1 ×1, pv_oai21_1 ×1, pv_oai22_1 ×1, pv_or2_1 ×1, pv_or3_1 ×1, pv_tiehi_1 ×1, pv_tielo_1 ×1, pv_xnor2 ×1, pv_xor2 ×1.
 Floorplan: die `0 0 36.800 38.080`, core `2.760 2.380 34.040 35.700` (14 rows × 68 sites).
-Taps + fillers: 239 instances, 732.4 µm².
+Taps + fillers: 234 instances, 731.3 µm².
 Taps: 44 pv_tap_1 in 14 rows; widest run without a tap 28.52 µm (room between taps at the 28.98 µm pitch: 28.52 µm).
 LVS report: `build/blocks/all_cells/signoff/all_cells.lvs.out`.
-Timing (period 5.0 ns): worst arrival tt 1.3621 ns at o_fa_ama3_s, ss 2.1196 ns at o_fa_ama3_s; WNS tt 3.6379, ss 2.8804 ns.
+Timing (period 5.0 ns): worst arrival tt 1.5522 ns at o_fa_ama3_s, ss 2.4133 ns at o_fa_ama3_s; WNS tt 3.4478, ss 2.5867 ns.
 
 ![all_cells](block_all_cells.png)
 
@@ -77,11 +77,11 @@ behavioural 16-bit adder: Yosys $alu -> ripple of $fa -> pv_fa_mirror / pv_ha, r
 Cells: pv_fa_mirror ×15, pv_ha ×1.
 Yosys result: pv_fa_mirror ×15, pv_ha ×1; ABC on our Liberty: run.
 Nothing left for ABC: every gate went onto a pv_ adder cell or a tie cell.
-Floorplan: die `0 0 31.740 30.940`, core `2.760 2.380 28.980 28.560` (11 rows × 57 sites).
-Taps + fillers: 123 instances, 379.9 µm².
-Taps: 28 pv_tap_1 in 11 rows; widest run without a tap 25.30 µm (room between taps at the 28.98 µm pitch: 28.52 µm).
+Floorplan: die `0 0 30.360 30.940`, core `2.760 2.380 27.600 28.560` (11 rows × 54 sites).
+Taps + fillers: 116 instances, 359.1 µm².
+Taps: 28 pv_tap_1 in 11 rows; widest run without a tap 23.92 µm (room between taps at the 28.98 µm pitch: 28.52 µm).
 LVS report: `build/blocks/add16/signoff/add16.lvs.out`.
-Timing (period 5.0 ns): worst arrival tt 5.7212 ns at s[15], ss 9.0225 ns at s[15]; WNS tt -0.7212, ss -4.0225 ns.
+Timing (period 5.0 ns): worst arrival tt 5.7788 ns at s[15], ss 9.1284 ns at s[15]; WNS tt -0.7788, ss -4.1284 ns.
 
 ![add16](block_add16.png)
 
@@ -99,20 +99,20 @@ Probe in the last run (flow/synth.py `abc_probe`): Yosys `abc -liberty lib/pv_tt
 
 | block | generate | synth | openroad | def2gds | magic_drc | klayout_drc | magic_extract | netgen_lvs | sta | png | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| support_chain | – | – | 1.52 | 0.19 | 1.87 | 6.54 | 1.42 | 0.06 | 0.12 | 0.26 | 12.03 |
-| rca8_approx | – | – | 7.14 | 0.01 | 1.37 | 3.98 | 3.18 | 0.06 | 0.17 | 0.22 | 16.15 |
-| rca8_approx_ha | – | – | 5.08 | 0.01 | 1.37 | 4.93 | 4.43 | 0.07 | 0.17 | 0.34 | 16.44 |
-| all_cells | 0.07 | – | 27.71 | 0.03 | 2.17 | 5.48 | 20.89 | 0.16 | 0.11 | 0.49 | 57.17 |
-| add16 | – | 0.24 | 10.10 | 0.02 | 2.52 | 4.78 | 10.30 | 0.06 | 0.22 | 0.39 | 28.89 |
+| support_chain | – | – | 1.42 | 0.20 | 1.32 | 4.73 | 1.22 | 0.06 | 0.12 | 0.24 | 9.36 |
+| rca8_approx | – | – | 9.30 | 0.01 | 1.42 | 4.78 | 4.33 | 0.06 | 0.17 | 0.33 | 20.42 |
+| rca8_approx_ha | – | – | 6.03 | 0.02 | 2.27 | 7.24 | 5.95 | 0.06 | 0.12 | 0.28 | 22.01 |
+| all_cells | 0.06 | – | 36.42 | 0.03 | 2.93 | 6.99 | 22.15 | 0.22 | 0.27 | 0.54 | 69.65 |
+| add16 | – | 0.31 | 8.69 | 0.02 | 1.87 | 5.38 | 9.80 | 0.07 | 0.17 | 0.35 | 26.99 |
 
 Inside OpenROAD:
 
 | block | read | floorplan | tapcell | pdn | place | global_route | detailed_route | write | reports | rcx |
 |---|---|---|---|---|---|---|---|---|---|---|
-| support_chain | 0.049 | 0.002 | 0.001 | 0.005 | 0.019 | 0.073 | 0.814 | 0.008 | 0.003 | 0.009 |
-| rca8_approx | 0.029 | 0.001 | 0.001 | 0.004 | 0.007 | 0.059 | 6.778 | 0.006 | 0.003 | 0.012 |
-| rca8_approx_ha | 0.056 | 0.002 | 0.001 | 0.008 | 0.015 | 0.084 | 4.634 | 0.006 | 0.002 | 0.010 |
-| all_cells | 0.058 | 0.002 | 0.001 | 0.013 | 0.023 | 0.113 | 27.182 | 0.011 | 0.005 | 0.023 |
-| add16 | 0.050 | 0.003 | 0.001 | 0.009 | 0.017 | 0.093 | 9.597 | 0.011 | 0.005 | 0.027 |
+| support_chain | 0.055 | 0.002 | 0.001 | 0.006 | 0.016 | 0.081 | 0.797 | 0.009 | 0.003 | 0.011 |
+| rca8_approx | 0.055 | 0.002 | 0.001 | 0.005 | 0.007 | 0.058 | 8.880 | 0.006 | 0.002 | 0.009 |
+| rca8_approx_ha | 0.049 | 0.003 | 0.000 | 0.008 | 0.015 | 0.079 | 5.608 | 0.009 | 0.004 | 0.016 |
+| all_cells | 0.049 | 0.002 | 0.001 | 0.011 | 0.021 | 0.078 | 35.973 | 0.014 | 0.007 | 0.038 |
+| add16 | 0.034 | 0.002 | 0.000 | 0.005 | 0.014 | 0.091 | 8.275 | 0.007 | 0.002 | 0.013 |
 
-Whole run: 130.7 s wall (8 CPUs visible; detailed_route and the KLayout deck use 2 threads).
+Whole run: 148.5 s wall (8 CPUs visible; detailed_route and the KLayout deck use 2 threads).

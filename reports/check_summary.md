@@ -48,4 +48,4 @@ Cells: `cells`. Each entry is PASS or the number of violations.
 | pv_xor2 | PASS | PASS | PASS | PASS | PASS | PASS |
 
 42 cells, 42 clean, 0 failing.
-Wall time: 5.11 s.
+Wall time: 7.44 s.

@@ -12,21 +12,21 @@ Point: input slew 0.034996 ns (20-80 %, index_1[1]), loads 5 fF and 20 fF on eve
 | sky130_fd_sc_hd__ha_1 | - | 12.512 | 303.1 | 411.3 | 18.90 | 0.02831 |
 | sky130_fd_sc_hd__xor2_1 | - | 8.758 | 199.9 | 455.5 | 19.20 | 0.01549 |
 | sky130_fd_sc_hd__inv_1 | - | 3.754 | 76.6 | 194.5 | 11.77 | 0.004696 |
-| pv_fa_mirror | fa_1 | 19.706 (0.98) | 470 (0.81) | 660 (0.93) | 20.7 (0.98) | 0.0348 (0.94) |
+| pv_fa_mirror | fa_1 | 18.612 (0.93) | 469 (0.81) | 659 (0.93) | 20.5 (0.97) | 0.0348 (0.94) |
 | pv_fa_ama2 | fa_1 | 14.232 (0.71) | 400 (0.69) | 756 (1.07) | 16.1 (0.76) | 0.0206 (0.56) |
 | pv_fa_ama3 | fa_1 | 8.758 (0.44) | 382 (0.66) | 732 (1.04) | 15.3 (0.73) | 0.0209 (0.57) |
 | pv_fa_ama4 | fa_1 | 10.948 (0.55) | 254 (0.44) | 443 (0.63) | 17.6 (0.84) | 0.0267 (0.72) |
 | pv_fa_ama5 | fa_1 | 8.758 (0.44) | 127 (0.22) | 316 (0.45) | 15.1 (0.72) | 0.0182 (0.49) |
-| pv_ha | ha_1 | 10.948 (0.87) | 375 (1.24) | 875 (2.13) | 17 (0.90) | 0.0252 (0.89) |
-| pv_xor2 | xor2_1 | 7.664 (0.87) | 269 (1.34) | 668 (1.47) | 16.7 (0.87) | 0.0152 (0.98) |
+| pv_ha | ha_1 | 12.043 (0.96) | 259 (0.85) | 345 (0.84) | 21.9 (1.16) | 0.0309 (1.09) |
+| pv_xor2 | xor2_1 | 8.758 (1.00) | 209 (1.05) | 449 (0.99) | 20.8 (1.08) | 0.0198 (1.27) |
 | pv_inv_1 | inv_1 | 3.284 (0.87) | 102 (1.34) | 293 (1.50) | 10.5 (0.89) | 0.00456 (0.97) |
 
 Where ours is worse at this corner:
 
 - pv_fa_ama2 vs fa_1: delay 20 fF x1.07
 - pv_fa_ama3 vs fa_1: delay 20 fF x1.04
-- pv_ha vs ha_1: delay 5 fF x1.24, delay 20 fF x2.13
-- pv_xor2 vs xor2_1: delay 5 fF x1.34, delay 20 fF x1.47
+- pv_ha vs ha_1: energy x1.16, leakage x1.09
+- pv_xor2 vs xor2_1: delay 5 fF x1.05, energy x1.08, leakage x1.27
 - pv_inv_1 vs inv_1: delay 5 fF x1.34, delay 20 fF x1.50
 
 ## ss_100C_1v60
@@ -37,20 +37,20 @@ Where ours is worse at this corner:
 | sky130_fd_sc_hd__ha_1 | - | 12.512 | 502.7 | 633.1 | 15.03 | 0.03053 |
 | sky130_fd_sc_hd__xor2_1 | - | 8.758 | 283.5 | 646.7 | 15.53 | 0.02547 |
 | sky130_fd_sc_hd__inv_1 | - | 3.754 | 101.7 | 262.1 | 9.50 | 0.00773 |
-| pv_fa_mirror | fa_1 | 19.706 (0.98) | 729 (0.74) | 1e+03 (0.87) | 16.5 (0.99) | 0.0368 (0.94) |
+| pv_fa_mirror | fa_1 | 18.612 (0.93) | 730 (0.75) | 1e+03 (0.87) | 16.3 (0.98) | 0.0366 (0.94) |
 | pv_fa_ama2 | fa_1 | 14.232 (0.71) | 612 (0.62) | 1.15e+03 (1.00) | 12.8 (0.77) | 0.0218 (0.56) |
 | pv_fa_ama3 | fa_1 | 8.758 (0.44) | 586 (0.60) | 1.12e+03 (0.97) | 12.2 (0.73) | 0.0219 (0.56) |
 | pv_fa_ama4 | fa_1 | 10.948 (0.55) | 389 (0.40) | 659 (0.57) | 14.1 (0.84) | 0.0283 (0.72) |
 | pv_fa_ama5 | fa_1 | 8.758 (0.44) | 185 (0.19) | 454 (0.39) | 12.1 (0.72) | 0.0201 (0.51) |
-| pv_ha | ha_1 | 10.948 (0.87) | 570 (1.13) | 1.34e+03 (2.12) | 13.6 (0.90) | 0.0264 (0.86) |
-| pv_xor2 | xor2_1 | 7.664 (0.87) | 387 (1.37) | 968 (1.50) | 13.4 (0.86) | 0.0179 (0.70) |
+| pv_ha | ha_1 | 12.043 (0.96) | 398 (0.79) | 520 (0.82) | 17.5 (1.16) | 0.0311 (1.02) |
+| pv_xor2 | xor2_1 | 8.758 (1.00) | 322 (1.14) | 652 (1.01) | 16.7 (1.07) | 0.022 (0.86) |
 | pv_inv_1 | inv_1 | 3.284 (0.87) | 141 (1.38) | 410 (1.56) | 8.43 (0.89) | 0.00501 (0.65) |
 
 Where ours is worse at this corner:
 
 - pv_fa_ama2 vs fa_1: delay 20 fF x1.00
-- pv_ha vs ha_1: delay 5 fF x1.13, delay 20 fF x2.12
-- pv_xor2 vs xor2_1: delay 5 fF x1.37, delay 20 fF x1.50
+- pv_ha vs ha_1: energy x1.16, leakage x1.02
+- pv_xor2 vs xor2_1: delay 5 fF x1.14, delay 20 fF x1.01, energy x1.07
 - pv_inv_1 vs inv_1: delay 5 fF x1.38, delay 20 fF x1.56
 
 ## Cross-check against the kit's own Liberty (tt)
@@ -75,4 +75,4 @@ Our bench on the magic R+C extraction vs the kit's published tables, interpolate
 
 ## Wall time
 
-build+extract 3.3 s, characterise (parallel) 17.5 s, total 20.8 s
+build+extract 3.3 s, characterise (parallel) 16.1 s, total 19.4 s

@@ -49,6 +49,6 @@ Ties: output level with 5 uA load within 10% of the rail. Decap, tap, fill: leak
 | pv_tiehi_1 | PASS: output 1.760 V at 5 uA load | PASS: output 1.546 V at 5 uA load |
 | pv_tielo_1 | PASS: output 0.014 V at 5 uA load | PASS: output 0.022 V at 5 uA load |
 | pv_xnor2 | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
-| pv_xor2 | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
+| pv_xor2 | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 4 vectors, worst level 0.1 % of VDD off the rail (limit 10 %) |
 
-Wall time 103.3 s.
+Wall time 94.7 s.

@@ -28,10 +28,10 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 
 | quantity | value |
 |---|---|
-| width | 4.600 um (10 sites of 0.46 um) |
+| width | 5.060 um (11 sites of 0.46 um) |
 | height | 2.38 um |
-| area | 10.9480 um2 |
-| transistors | 14 |
+| area | 12.0428 um2 |
+| transistors | 16 |
 
 ## Pins
 
@@ -41,8 +41,8 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A | input | signal | li1 | 3.276 | 3.193 |
-| B | input | signal | li1 | 4.137 | 4.080 |
+| A | input | signal | li1 | 4.527 | 4.447 |
+| B | input | signal | li1 | 3.639 | 3.587 |
 | CO | output | signal | li1 | - | - |
 | S | output | signal | li1 | - | - |
 
@@ -50,55 +50,55 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 
 ### tt, 25 C, 1.80 V (`lib/pv_tt_025C_1v80.lib`)
 
-Leakage (cell_leakage_power): 0.02516 nW.
+Leakage (cell_leakage_power): 0.03094 nW.
 
-Worst delay at the mid table point: 0.4148 ns (A -> S, when B).
+Worst delay at the mid table point: 0.3281 ns (A -> S, when B).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> S | !B | 0.1225 | 0.004539 | 0.2556 | 0.2511 |
-| A -> S | B | 0.1225 | 0.004539 | 0.4148 | 0.3324 |
-| B -> S | !A | 0.1225 | 0.004539 | 0.2477 | 0.2359 |
-| B -> S | A | 0.1225 | 0.004539 | 0.4019 | 0.3318 |
-| A -> CO | - | 0.1225 | 0.006277 | 0.2243 | 0.1955 |
-| B -> CO | - | 0.1225 | 0.006277 | 0.2237 | 0.1828 |
+| A -> S | !B | 0.1225 | 0.01002 | 0.2263 | 0.3102 |
+| A -> S | B | 0.1225 | 0.01002 | 0.3281 | 0.2716 |
+| B -> S | !A | 0.1225 | 0.01002 | 0.2171 | 0.2954 |
+| B -> S | A | 0.1225 | 0.01002 | 0.3211 | 0.2704 |
+| A -> CO | - | 0.1225 | 0.007071 | 0.2323 | 0.2156 |
+| B -> CO | - | 0.1225 | 0.007071 | 0.2313 | 0.2062 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> S | !B | 0.004885 | 0.01666 |
-| A -> S | B | 0.01149 | 0.004657 |
-| B -> S | !A | 0.003307 | 0.01654 |
-| B -> S | A | 0.01043 | 0.004754 |
-| A -> CO | - | 0.004657 | 0.01149 |
-| B -> CO | - | 0.004754 | 0.01043 |
+| A -> S | !B | 0.009155 | 0.02293 |
+| A -> S | B | 0.01663 | 0.009381 |
+| B -> S | !A | 0.008631 | 0.02143 |
+| B -> S | A | 0.01575 | 0.01017 |
+| A -> CO | - | 0.009381 | 0.01663 |
+| B -> CO | - | 0.01017 | 0.01575 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
-Leakage (cell_leakage_power): 0.02638 nW.
+Leakage (cell_leakage_power): 0.03105 nW.
 
-Worst delay at the mid table point: 0.5686 ns (A -> S, when B).
+Worst delay at the mid table point: 0.4714 ns (A -> S, when B).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> S | !B | 0.1225 | 0.003728 | 0.347 | 0.3665 |
-| A -> S | B | 0.1225 | 0.003728 | 0.5686 | 0.4884 |
-| B -> S | !A | 0.1225 | 0.003728 | 0.3367 | 0.3413 |
-| B -> S | A | 0.1225 | 0.003728 | 0.5513 | 0.4809 |
-| A -> CO | - | 0.1225 | 0.005273 | 0.3195 | 0.2656 |
-| B -> CO | - | 0.1225 | 0.005273 | 0.3119 | 0.2486 |
+| A -> S | !B | 0.1225 | 0.008602 | 0.3478 | 0.4475 |
+| A -> S | B | 0.1225 | 0.008602 | 0.4714 | 0.426 |
+| B -> S | !A | 0.1225 | 0.008602 | 0.3307 | 0.4246 |
+| B -> S | A | 0.1225 | 0.008602 | 0.4644 | 0.4158 |
+| A -> CO | - | 0.1225 | 0.006041 | 0.3446 | 0.2922 |
+| B -> CO | - | 0.1225 | 0.006041 | 0.3344 | 0.2796 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> S | !B | 0.004212 | 0.01314 |
-| A -> S | B | 0.009165 | 0.003898 |
-| B -> S | !A | 0.002949 | 0.01311 |
-| B -> S | A | 0.008379 | 0.003951 |
-| A -> CO | - | 0.003898 | 0.009165 |
-| B -> CO | - | 0.003951 | 0.008379 |
+| A -> S | !B | 0.007536 | 0.01797 |
+| A -> S | B | 0.01327 | 0.007587 |
+| B -> S | !A | 0.00713 | 0.01687 |
+| B -> S | A | 0.01259 | 0.008202 |
+| A -> CO | - | 0.007587 | 0.01327 |
+| B -> CO | - | 0.008202 | 0.01259 |
 
 ## Verification
 

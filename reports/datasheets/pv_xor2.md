@@ -27,10 +27,10 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 
 | quantity | value |
 |---|---|
-| width | 3.220 um (7 sites of 0.46 um) |
+| width | 3.680 um (8 sites of 0.46 um) |
 | height | 2.38 um |
-| area | 7.6636 um2 |
-| transistors | 10 |
+| area | 8.7584 um2 |
+| transistors | 12 |
 
 ## Pins
 
@@ -40,55 +40,55 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A | input | signal | li1 | 3.214 | 3.131 |
-| B | input | signal | li1 | 3.122 | 3.056 |
+| A | input | signal | li1 | 3.521 | 3.442 |
+| B | input | signal | li1 | 3.383 | 3.329 |
 | X | output | signal | li1 | - | - |
 
 ## Timing and power
 
 ### tt, 25 C, 1.80 V (`lib/pv_tt_025C_1v80.lib`)
 
-Leakage (cell_leakage_power): 0.01519 nW.
+Leakage (cell_leakage_power): 0.01975 nW.
 
-Worst delay at the mid table point: 0.2865 ns (A -> X, when B).
+Worst delay at the mid table point: 0.2475 ns (A -> X, when B).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> X | !B | 0.1225 | 0.004353 | 0.2526 | 0.2375 |
-| A -> X | B | 0.1225 | 0.004353 | 0.2865 | 0.1225 |
-| B -> X | !A | 0.1225 | 0.004353 | 0.264 | 0.222 |
-| B -> X | A | 0.1225 | 0.004353 | 0.2547 | 0.1234 |
+| A -> X | !B | 0.1225 | 0.005604 | 0.2375 | 0.2457 |
+| A -> X | B | 0.1225 | 0.005604 | 0.2475 | 0.1589 |
+| B -> X | !A | 0.1225 | 0.005604 | 0.2434 | 0.2313 |
+| B -> X | A | 0.1225 | 0.005604 | 0.2287 | 0.1598 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> X | !B | 0.006115 | 0.01513 |
-| A -> X | B | 0.0146 | -0.0009137 |
-| B -> X | !A | 0.005948 | 0.0141 |
-| B -> X | A | 0.01183 | 0.0001785 |
+| A -> X | !B | 0.01075 | 0.02066 |
+| A -> X | B | 0.01962 | 0.0004103 |
+| B -> X | !A | 0.01069 | 0.01943 |
+| B -> X | A | 0.01665 | 0.00176 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
-Leakage (cell_leakage_power): 0.0179 nW.
+Leakage (cell_leakage_power): 0.02196 nW.
 
-Worst delay at the mid table point: 0.372 ns (A -> X, when B).
+Worst delay at the mid table point: 0.3568 ns (A -> X, when !B).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> X | !B | 0.1225 | 0.003585 | 0.3463 | 0.348 |
-| A -> X | B | 0.1225 | 0.003585 | 0.372 | 0.1863 |
-| B -> X | !A | 0.1225 | 0.003585 | 0.3627 | 0.3224 |
-| B -> X | A | 0.1225 | 0.003585 | 0.3321 | 0.1806 |
+| A -> X | !B | 0.1225 | 0.004674 | 0.3261 | 0.3568 |
+| A -> X | B | 0.1225 | 0.004674 | 0.3164 | 0.2499 |
+| B -> X | !A | 0.1225 | 0.004674 | 0.3351 | 0.3337 |
+| B -> X | A | 0.1225 | 0.004674 | 0.2933 | 0.2445 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> X | !B | 0.005242 | 0.01205 |
-| A -> X | B | 0.01155 | -0.0004623 |
-| B -> X | !A | 0.005139 | 0.01131 |
-| B -> X | A | 0.009489 | 0.0003532 |
+| A -> X | !B | 0.008982 | 0.01634 |
+| A -> X | B | 0.01548 | 0.0007263 |
+| B -> X | !A | 0.009008 | 0.01546 |
+| B -> X | A | 0.01328 | 0.001743 |
 
 ## Verification
 
