@@ -1,5 +1,5 @@
 * pv_inv_1 : Y = !A
 .subckt pv_inv_1 A Y VGND VNB VPB VPWR
 XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
 .ends

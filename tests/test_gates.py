@@ -1,5 +1,6 @@
-"""Basic logic gates (pv_nand2_1 ... pv_or2_1): the switch-level enumeration of each
-hand-written CDL equals its Boolean function, full swing, with no Z/X rows."""
+"""Basic logic gates (pv_nand2_1 ... pv_or2_1) and the inverters and buffers of every
+drive: the switch-level enumeration of each hand-written CDL equals its Boolean
+function, full swing, with no Z/X rows."""
 from __future__ import annotations
 
 from itertools import product
@@ -30,6 +31,14 @@ GATES = {
     "pv_or3_1": (("A", "B", "C"), "X", lambda a, b, c: a or b or c),
     "pv_maj3_1": (("A", "B", "C"), "X", lambda a, b, c: (a and b) or (c and (a or b))),
     "pv_mux2i_1": (("A0", "A1", "S"), "Y", lambda a0, a1, s: not (a1 if s else a0)),
+    "pv_inv_1": (("A",), "Y", lambda a: not a),
+    "pv_inv_2": (("A",), "Y", lambda a: not a),
+    "pv_inv_4": (("A",), "Y", lambda a: not a),
+    "pv_inv_8": (("A",), "Y", lambda a: not a),
+    "pv_buf_1": (("A",), "Y", lambda a: a),
+    "pv_buf_2": (("A",), "Y", lambda a: a),
+    "pv_buf_4": (("A",), "Y", lambda a: a),
+    "pv_buf_8": (("A",), "Y", lambda a: a),
 }
 
 

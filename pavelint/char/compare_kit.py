@@ -41,11 +41,12 @@ from .run import canonical_netlist, chunks
 ROOT = Path(__file__).resolve().parent.parent.parent
 KIT_LIB = "sky130A/libs.ref/sky130_fd_sc_hd"
 KIT = "sky130_fd_sc_hd__"
-KIT_CELLS = ("fa_1", "ha_1", "xor2_1", "inv_1")
+KIT_CELLS = ("fa_1", "ha_1", "xor2_1", "xnor2_1", "inv_1")
 OURS = ("pv_fa_mirror", "pv_fa_9t", "pv_fa_ama2", "pv_fa_ama3", "pv_fa_ama4", "pv_fa_ama5",
-        "pv_ha", "pv_xor2", "pv_inv_1")
+        "pv_ha", "pv_xor2", "pv_xnor2", "pv_inv_1")
 PAIRS = {"pv_fa_mirror": "fa_1", "pv_fa_9t": "fa_1", "pv_fa_ama2": "fa_1", "pv_fa_ama3": "fa_1",
          "pv_fa_ama4": "fa_1", "pv_fa_ama5": "fa_1", "pv_ha": "ha_1", "pv_xor2": "xor2_1",
+         "pv_xnor2": "xnor2_1",
          "pv_inv_1": "inv_1"}
 SLEW_I = 1                        # SLEW_INDEX[1] ~ 35 ps
 LOADS = [0.0005, 0.005, 0.02, 0.05, 0.08]   # pF; j = 1 (5 fF) and j = 2 (20 fF) are simulated

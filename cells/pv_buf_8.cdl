@@ -1,0 +1,23 @@
+* pv_buf_8 : Y = A ; X = !A (x2 input stage), Y = !X (x8 output stage)
+.subckt pv_buf_8 A Y VGND VNB VPB VPWR
+XMN0 X A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN1 X A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP0 X A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
+XMP1 X A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
+XMN2 Y X VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN3 Y X VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN4 Y X VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN5 Y X VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN6 Y X VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN7 Y X VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN8 Y X VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN9 Y X VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP2 Y X VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
+XMP3 Y X VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
+XMP4 Y X VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
+XMP5 Y X VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
+XMP6 Y X VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
+XMP7 Y X VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
+XMP8 Y X VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
+XMP9 Y X VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
+.ends

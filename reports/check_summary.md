@@ -8,8 +8,10 @@ Cells: `cells`. Each entry is PASS or the number of violations.
 | pv_and3_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_aoi21_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_aoi22_1 | PASS | PASS | PASS | PASS | PASS | PASS |
+| pv_buf_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_buf_2 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_buf_4 | PASS | PASS | PASS | PASS | PASS | PASS |
+| pv_buf_8 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_cmp42 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_decap_4 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_eta_csgc | PASS | PASS | PASS | PASS | PASS | PASS |
@@ -28,6 +30,7 @@ Cells: `cells`. Each entry is PASS or the number of violations.
 | pv_inv_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_inv_2 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_inv_4 | PASS | PASS | PASS | PASS | PASS | PASS |
+| pv_inv_8 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_maj3_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_mux2_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_mux2i_1 | PASS | PASS | PASS | PASS | PASS | PASS |
@@ -47,5 +50,5 @@ Cells: `cells`. Each entry is PASS or the number of violations.
 | pv_xnor2 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_xor2 | PASS | PASS | PASS | PASS | PASS | PASS |
 
-42 cells, 42 clean, 0 failing.
-Wall time: 7.44 s.
+45 cells, 45 clean, 0 failing.
+Wall time: 9.52 s.
