@@ -185,6 +185,7 @@ def _cmd_signoff(args) -> int:
             print(f"error: originality check: {e}", file=sys.stderr)
             return 2
         text += "\n" + originality.report(orig).replace("# ", "## ", 1)
+    _write(build / "reports" / "signoff.md", text)     # the report this run names, always
     if _is_repo_cells(celldir) and not args.cells:
         _write(ROOT / "reports" / "signoff.md", text)
     for r in sorted(recs.values(), key=lambda r: r.cell):

@@ -1,85 +1,63 @@
-# Closing note (session 3, 2026-12-16)
+# Closing note (session 4, 2026-12-16)
 
 ## What landed this session
-- **The CI failure of session 2 is addressed.** The last CI run failed in `test_regen`. The
-  committed Liberty is byte-identical to a regeneration on this machine, even with FMA/AVX
-  code paths disabled in libm, so the CI machine's results differed in some other way that its
-  tail did not show. The test now compares the files normalised (`pavelint/char/libdiff.py`):
-  the text with numbers masked must be identical (same cells, pins, arcs, conditions,
-  functions), and every number must be within 2 %. A mismatch names the line, the cell and the
-  deviation, so the next failure says what moved. A test checks that it flags a 5 % change and a
-  changed name.
-- **Eight new gates** (built by helpers, all clean in pavelint, Magic DRC, KLayout, LVS and the
-  abutment array, characterised at tt and ss, extracted functional check passing at both):
-  pv_nand2_2, pv_nor2_2 and pv_aoi22_1 (5 sites each), pv_oai22_1 (6), pv_and3_1 (6),
-  pv_or3_1 (6), pv_maj3_1 (8, lanecell mirror majority) and pv_mux2i_1 (7). The library now has
-  **41 cells**. all_cells routes 36 instances (every row cell) clean.
-- **Characterisation**:
-  - tiny resistors (< 20 Ω) are shorted before simulation (`pavelint/char/reduce.py`, with
-    tests). Against the full network (fa_mirror and xor2, all tables) no entry moves by more than
-    0.3 %, for 10 % less CPU;
-  - sweep windows now cover the slowest output's delay plus 3 transitions, so no run is wasted
-    on a window too short and retried: 19 % less CPU together with the above, entries within
-    0.5 % of a tighter-tolerance reference (tmax/25, trtol 1);
-  - sense classes for wide cells (`REP_BENCHES` = 32 sensitising states): one positive_unate
-    and one negative_unate group per arc, as the kit's xor3 has. The slowest state per output
-    edge is chosen from one mid-slew run of all states. No library cell needs them yet.
-  - Measured and rejected: a 5× coarser step limit (2.8× faster) moves transitions by up to 7 %
-    and delays by 2 %, so it was not adopted.
-- **lanecell.check_pins** rejects the two pin placements that silently shorted nets, which the
-  helper found while drawing pv_maj3_1 (an output on a mixed contact column, an input on a bridge
-  pad). Tests cover both.
-- Duplicate code shared by the new gates moved into `pavelint.stdcell` (`two_finger_inputs`,
-  `centred_poly_pad`); geometry was checked identical by polygon hash.
+- **pv_cmp42 (exact 4:2 compressor) is a library cell.** 38 sites, 56 transistors, clean in
+  pavelint, Magic DRC, KLayout, LVS and the abutment array; characterised at tt, ss and ff by
+  sense classes (28 representative states for its 42 classes, chosen from all 80), extracted
+  functional check passing at tt and ss (32 vectors), placed and routed in all_cells (37
+  instances, 0 DRVs, DRC 0, LVS match). With it, all arithmetic cells of issue 3 are in the
+  library and clean in every gate: issue 3 is resolved.
+- **Characterisation is 3x cheaper** (all numbers on this machine, `reports/char.md`):
+  - the decks include the kit's models cut to the two devices in use
+    (`pavelint/char/models.py`, written into `build/` from `$PDK_ROOT` at run time): a model
+    load takes 0.1 s instead of 6 s, with identical results (`tests/test_models.py` compares a
+    transient against the full corner library at tt, ss and ff);
+  - each cell's testbenches are their own ngspice circuits in the process (up to 20
+    transistors per circuit), so a cell steps only at its own edges over its own window: a
+    28-bench deck of pv_cmp42 cost 2.4x the CPU of its benches run one by one;
+  - the step limit is 1/10 of the fastest edge (was 1/25), with threshold crossings
+    interpolated by a monotone cubic and charges integrated with the simulator's own BDF2
+    formula (`tests/test_waveform.py`). Against a 1/100 reference (fa_mirror, xor2, nor3, all
+    tables): delays and transitions within 1.5 %, energies within 0.26 fJ; the old method was
+    within 0.5 % and 0.94 fJ at 2.5x the CPU. Against the previous committed Liberty: every
+    delay, transition and input capacitance within 2 %;
+  - result: 42 cells at three corners take 2 230 CPU-s (500 s wall on 8 processes); the
+    library of 41 cells at two corners took 4 440 CPU-s before.
+- **A fast corner**: `lib/pv_ff_n40C_1v95.lib` (ff, -40 C, 1.95 V, as the kit's hd), read by
+  OpenSTA without warnings; a test times a chain at ff < tt < ss.
+- **Cells redesigned by helpers** (all gates clean, numbers from `reports/compare_kit.md`, tt):
+  - pv_fa_mirror 18 -> **17 sites = 18.6 µm² (0.93x hd fa_1)**, same netlist; route found by
+    rip-up/re-route scored by the exact compaction (`tools/fa_mirror_anneal.py`) and a tighter
+    pin-column placement in `pavelint.lanecell` (opt-in; every other lanecell cell builds to
+    identical polygons). 16 sites was not reached (see README).
+  - pv_ha: 16T with inverter-driven outputs and 0.79 µm pfets, 11 sites = 12.04 µm² (0.96x
+    hd ha_1), worst delay 259 / 345 ps at 5 / 20 fF (hd 303 / 411; old 375 / 877), but 16 %
+    more energy and 9 % more leakage than ha_1.
+  - pv_xor2: 12T, M gates in two fingers, 0.79 µm pfets, 8 sites = hd xor2_1's area; 209 /
+    449 ps (hd 200 / 456; old 269 / 668); 8 % more energy.
+- **pv_tap_1's R+C extraction no longer segfaults** (helper): Magic's extresist crashed on a
+  port that is only an alias of another port's net (VPB = VPWR through the ntap); those ports
+  are now `extresist ignore`d. Every other cell's script and netlist is unchanged.
+- Issue 5 (blocks) was resolved at the start: all five blocks route clean, as reported.
 
 ## What does not work (reported, not hidden)
-- **pv_cmp42** is still in `cells/pending/`. Moved into the library with sense classes, its
-  characterisation took about 4 500 CPU-s here (the 80-state selection run took 6–11 min per
-  corner and the 13-bench deck 25–27 min per corner), about as much as the rest of the library.
-  The spot re-simulation then found that a single representative per class is wrong: for
-  X1 → SUM cell_fall the table gave 0.745 ns, but the worst state of that class is 0.959 ns
-  (29 %). The fix, one representative per output edge, is in and tested, but it makes the deck
-  larger still. The cell would push the two-core CI to about its limit, so it stays pending.
-  The numbers are in `cells/pending/README.md`. Issue 3 is not done because of this cell.
 - **pv_fa_9t** still fails the extracted functional check (tt 49.8 %, ss 85.5 % off the rail,
-  limit 45 %). This is the topology: degraded levels creep after the 2 ns hold. It is dont_use,
-  untimed, and its test is xfail(strict). Issue 4 is not done because of this cell.
-- The mirror adder is 0.98× hd fa_1 in area, not "well under". inv_1, xor2 and ha are slower
-  than hd's (1.24–2.13×) while smaller and lower in energy (`reports/compare_kit.md`).
-- pv_tap_1's R+C extraction still segfaults in extresist (its leakage falls back to the LVS
-  extraction).
+  limit 45 %): a 0 through an hvt pfet or a 1 through an nfet is still creeping after the 2 ns
+  hold. Reference 001 ties each transistor's body to its source ("to nullify the
+  substrate-bias effect"), which a row of shared wells cannot do. It stays dont_use, untimed,
+  xfail(strict). Issue 4 is not done because of this cell.
+- pv_inv_1 is 1.3-1.5x slower than hd inv_1 (one finger's nfet is at most 0.42 µm in our row);
+  pv_xor2 is 5 % slower than xor2_1 at 5 fF; pv_ha and pv_xor2 use more energy than hd's.
+- pv_fa_mirror is 17 sites, not 16: the rest is in the lane model (two contact columns whose
+  li1 crosses the pad row, three series gates whose pads share one height).
+- No sequential cells yet (a DFF and a latch are what ABC would need for registered logic).
+- Duplicate finder: `tools/fa_mirror_anneal.py` repeats the lane router's Dijkstra loop of
+  `pavelint/lanecell.py` (a search tool, not on any build path); left as it is.
 
 ## Measured
-- **CI**: `.ci/run` on a clean clone of 1431b8a under `taskset -c 0,1` (nothing else on cores
-  0–1) **passed in 30 min 13 s**: 212 passed, 1 skipped, 1 xfailed (pv_fa_9t). Per stage:
-  test_regen 1186 s (full extraction and characterisation of 41 cells on 2 cores), test_char
-  174 s, test_blocks 153 s, test_library 79 s, test_functional 79 s, test_damage 76 s, the rest
-  under 30 s each.
-- Characterisation on 8 processes: 613 s wall, 813 sims per corner (41 cells).
-- Sign-off of 41 cells plus the abutment array: 98 s (4 cores). Blocks: 104 s for all five, all
-  clean. Functional check: 77 s, 82 cell-corners, 2 failing (pv_fa_9t tt/ss).
+- CI: see the last section.
+- Characterisation (8 processes): 500 s wall, 2 230 CPU-s, 3 corners, 12 000 tran runs.
+- Sign-off of 42 cells + abutment array: 81 s. Functional check: 84 cell-corners, 2 failing
+  (pv_fa_9t). Blocks: all five clean.
 
-## Review of the change (after the above)
-- A clean-clone CI run after the review caught a failure I had introduced: with the eight new
-  gates, the all_cells block has more than 63 input bits, and
-  `random.sample(range(2**n))` overflows. The test now draws its 2 000 distinct random vectors
-  with `getrandbits`, keeping the same count, seed and assertion (d644ca9). The 30-minute
-  measurement above was made on 74748bd, before all_cells.v was regenerated.
-- Simplified without changing behaviour (be0ab57): R/C nodes are now sorted once, after the
-  resistor reduction (all 41 netlists byte-identical); the representative selection builds its
-  statistics once, and its docstring names the per-edge keys; a wide cell's deck is submitted
-  from one place; the Verilog merges sense-class paths in one expression.
-- Left as they are: the duplicate finder also pairs shape-alike call sequences of different
-  gates (aoi22/or3, and3/or3, maj3/fa_mirror route tables) and the generated Verilog. Their
-  topologies differ, so no helper would serve both sides.
-- **Final CI**: `bash .ci/run` on a clean clone of d644ca9 under `taskset -c 0,1` **passed in
-  29 min 42 s** (test_regen 1175 s, test_char 114 s, test_damage 112 s, test_blocks 109 s,
-  test_functional 102 s, test_library 96 s).
-
-## No rule waived
-- The regeneration comparison changed from byte-for-byte to the normalised comparison the issue
-  allows ("or by a stated normalised comparison"). The 2 % bound is stated in the module and is
-  well below the 10 % spot-check bound.
-- The resistor reduction and the window change were measured against a tighter reference
-  before adoption.
-- pv_cmp42 and pv_fa_9t are reported as failures, not hidden.
+## CI
