@@ -97,6 +97,20 @@ class Rect:
         return Rect(self.layer, self.x0, height - self.y1, self.x1, height - self.y0)
 
 
+def touching(shapes: list[Rect], x: float, y: float) -> list[Rect]:
+    """The shapes joined, by touching or overlapping, to those that contain (x, y):
+    how a pin label names its shapes. Order of `shapes` is kept."""
+    got = [r for r in shapes if r.contains_point(x, y)]
+    todo = list(got)
+    while todo:
+        a = todo.pop()
+        for b in shapes:
+            if b not in got and a.x0 <= b.x1 and b.x0 <= a.x1 and a.y0 <= b.y1 and b.y0 <= a.y1:
+                got.append(b)
+                todo.append(b)
+    return [r for r in shapes if r in got]
+
+
 def rect(layer_name: str, x0, y0, x1, y1) -> Rect:
     """Rectangle from nm coordinates in any corner order; checks grid and layer."""
     layer(layer_name)

@@ -213,20 +213,71 @@ def dedupe(c: Cell) -> Cell:
     return c
 
 
+B_TRACK_Y = (1265, 1435)               # li1 track across the gap joining the B pads of an n-finger
+                                      # NAND2/NOR2: li.3 above a y-enclosed low-lane pad (1095) and
+                                      # below the rail-side p licons' li1 (1685 with enclosure)
+A_STRAP_Y = (PLICON_LO[0] - 30, PLICON_LO[1] + 30)   # met1 over the risers' mcons (m1.4)
+
+
+def finger_inputs(c: Cell, cols, a_wire: tuple[int, int] | None = None) -> tuple[Rect, Rect]:
+    """Inputs of an n-finger NAND2/NOR2 strip (n even)
+    ``S G(A) M G(B) C G(B) M G(A) S [G(A) M G(B) C G(B) M G(A) S ...]``: S columns at every
+    8th column from 0, a C column half way between two S.
+
+    B: one poly bar over the two B gates of every C column, its low-lane pad over C; with more
+    than one C the pads rise to the li1 track B_TRACK_Y, which joins them across the gap (the M
+    columns between the first and last C keep their li1 out of the gap).
+    A: a low-lane pad over every S column on one poly bar with the A gates either side; the
+    two end pads are taken up to the lower p licon row, every inner pad gets an mcon on the pad
+    and a met1 jog up; a met1 strap at the lower p licon row (LEF OBS) joins them, clear of the
+    B and Y access points. The strap is one 0.23 bar (A_STRAP_Y), or with a_wire=(y0, y1) a
+    thinner wire at that y with a 0.29 x 0.23 landing (m1.4/m1.5) on every mcon.
+    Returns (A pad at the first S, B pad at the first C)."""
+    n = len(cols)
+    if n < 9 or (n - 1) % 8:
+        raise ValueError(f"finger_inputs: {n} columns is not an even-finger NAND2/NOR2 strip")
+    ss = list(range(0, n, 8))
+    cs = list(range(4, n, 8))
+    s0, s_end = cols[0], cols[-1]
+    pads_b = [poly_contact(c, cols[k].x0, "low", (cols[k - 1].x0, cols[k + 1].x1)) for k in cs]
+    a = poly_contact(c, s0.x0, "low", (cols[1].x0, cols[1].x1), li_x=(145, s0.x1))
+    a_end = poly_contact(c, s_end.x0, "low", (cols[-2].x0, cols[-2].x1), li_x=(s_end.x0, s_end.x1 + 80))
+    m = RULE["mcon"]
+    y0, y1 = A_STRAP_Y
+    lands = []
+    for s, pad in ((s0, a), (s_end, a_end)):
+        c.box("li1", s.x0, pad.y0, s.x1, PLICON_LO[1] + 10)
+        c.box("mcon", s.x0, PLICON_LO[0], s.x1, PLICON_LO[1])
+        lands.append(s)
+    for k in ss[1:-1]:
+        s = cols[k]
+        poly_contact(c, s.x0, "low", (cols[k - 1].x0, cols[k + 1].x1))
+        py0 = PCON_Y["low"][0]
+        c.box("mcon", s.x0, py0, s.x1, py0 + m)
+        c.box("met1", s.x0 - 60, py0 - 30, s.x1 + 60, (a_wire or A_STRAP_Y)[1])
+    if a_wire is None:
+        c.box("met1", s0.x0 - 60, y0, s_end.x1 + 60, y1)
+    else:
+        c.box("met1", s0.x0 - 60, a_wire[0], s_end.x1 + 60, a_wire[1])
+        for s in lands:
+            c.box("met1", s.x0 - 60, y0, s.x1 + 60, y1)
+    if len(cs) > 1:
+        first, last = cols[cs[0]], cols[cs[-1]]
+        for k, pad in zip(cs, pads_b):
+            c.box("li1", cols[k].x0, pad.y0, cols[k].x1, B_TRACK_Y[1])
+        c.box("li1", first.x0, B_TRACK_Y[0], last.x1, B_TRACK_Y[1])
+    return a, pads_b[0]
+
+
 def two_finger_inputs(c: Cell, cols) -> tuple[Rect, Rect]:
     """Inputs of a two-finger NAND2/NOR2 strip ``S G(A) M G(B) C G(B) M G(A) S``:
     B on one poly bar over both B gates with its pad over C; A on a low-lane pad
     over each end column, each taken up to the lower p licon row and joined by a
-    met1 strap (LEF OBS) clear of the B and Y access points.  Returns (A pad, B pad)."""
-    s0, ga0, _, gb1, cc, gb2, _, ga3, s4 = cols
-    b = poly_contact(c, cc.x0, "low", (gb1.x0, gb2.x1))
-    a = poly_contact(c, s0.x0, "low", (ga0.x0, ga0.x1), li_x=(145, s0.x1))
-    a4 = poly_contact(c, s4.x0, "low", (ga3.x0, ga3.x1), li_x=(s4.x0, s4.x1 + 80))
-    for s, pad in ((s0, a), (s4, a4)):
-        c.box("li1", s.x0, pad.y0, s.x1, PLICON_LO[1] + 10)
-        c.box("mcon", s.x0, PLICON_LO[0], s.x1, PLICON_LO[1])
-    c.box("met1", s0.x0 - 60, PLICON_LO[0] - 30, s4.x1 + 60, PLICON_LO[1] + 30)
-    return a, b
+    met1 strap (LEF OBS) clear of the B and Y access points.  Returns (A pad, B pad).
+    (finger_inputs for two fingers.)"""
+    if len(cols) != 9:
+        raise ValueError(f"two_finger_inputs: {len(cols)} columns, want 9")
+    return finger_inputs(c, cols)
 
 
 def centred_poly_pad(c: Cell, g: Rect) -> tuple[int, int]:

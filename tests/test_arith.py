@@ -118,7 +118,7 @@ def _without_line(text, idx):
     return "\n".join(l for k, l in enumerate(lines) if not (k in dev and key(l) == group)) + "\n"
 
 
-@pytest.mark.parametrize("name", ["pv_fa_mirror", "pv_fa_ama1", "pv_xor2", "pv_eta_xor"])
+@pytest.mark.parametrize("name", ["pv_fa_mirror", "pv_fa_ama1", "pv_xor2", "pv_eta_xor", "pv_xor3_1"])
 def test_every_dropped_transistor_is_flagged(name):
     text = cdl_path(CELLS_DIR, name).read_text()
     spec = CELLS[name]

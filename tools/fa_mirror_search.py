@@ -150,8 +150,14 @@ def main(n=8, procs=4):
     with Pool(procs) as p:
         out = [r for r in p.imap_unordered(job, jobs, chunksize=2) if r]
     out.sort(key=lambda r: (r[0], r[1]))
-    w, _, text, pc, leans, table = out[0]
-    print(f"# {len(seen)} orders, {len(jobs)} routings; best {w / 460:.0f} sites")
+    print(f"# {len(seen)} orders, {len(jobs)} routings; best {out[0][0] / 460:.0f} sites")
+    print_best(out[0])
+
+
+def print_best(result) -> None:
+    """Print a routing result (width, last column, order, pins, leans, table) as the
+    ORDER / PIN_COLUMNS / PAD_LEAN / ROUTE constants a lanecell source stores."""
+    _, _, text, pc, leans, table = result
     print(f"ORDER = {text!r}\nPIN_COLUMNS = {pc!r}\nPAD_LEAN = {leans!r}\nROUTE = {{")
     for lane, row in table.items():
         print(f"    {lane!r}: {row!r},")

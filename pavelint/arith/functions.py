@@ -81,6 +81,7 @@ CELLS: dict[str, CellSpec] = {c.name: c for c in [
     CellSpec("pv_ha", ("A", "B"), ("S", "CO"), lambda a, b: (a ^ b, a & b), True),
     CellSpec("pv_xor2", ("A", "B"), ("X",), lambda a, b: (a ^ b,), True),
     CellSpec("pv_xnor2", ("A", "B"), ("Y",), lambda a, b: (1 - (a ^ b),), True),
+    CellSpec("pv_xor3_1", ("A", "B", "C"), ("X",), lambda a, b, c: (a ^ b ^ c,), True),
     CellSpec("pv_eta_xor", ("A", "B", "CTL"), ("Y",), lambda a, b, t: ((a ^ b) | t,), True),
     CellSpec("pv_eta_csgc", ("A", "B", "CTLI"), ("CTLO",), lambda a, b, t: ((a & b) | t,), True),
     CellSpec("pv_cmp42", ("X1", "X2", "X3", "X4", "CIN"), ("SUM", "CARRY", "COUT"), cmp42, True),

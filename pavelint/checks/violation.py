@@ -9,7 +9,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-from pavelint.geom import Rect
+from pavelint.geom import Rect, touching
 from pavelint.template import Template
 from pavelint.views.readers import GdsCell, LefLibrary, LefMacro, bbox, merge
 
@@ -94,18 +94,9 @@ class CellView:
             pl = LABEL_TO_PIN.get(lb.layer)
             if pl is None:
                 continue
-            cand = self.on(pl)
-            seeds = [r for r in cand if r.contains_point(lb.x, lb.y)]
-            got = set(seeds)
-            todo = list(seeds)
-            while todo:
-                a = todo.pop()
-                for b in cand:
-                    if b not in got and a.x0 <= b.x1 and b.x0 <= a.x1 and a.y0 <= b.y1 and b.y0 <= a.y1:
-                        got.add(b)
-                        todo.append(b)
+            got = touching(self.on(pl), lb.x, lb.y)
             p = out.setdefault(lb.text, GdsPin(lb.text, pl, lb.x, lb.y))
-            p.shapes = sorted(set(p.shapes) | got)
+            p.shapes = sorted(set(p.shapes) | set(got))
         return out
 
 

@@ -1,0 +1,19 @@
+* pv_nand2_4 : Y = !(A & B), four fingers
+.subckt pv_nand2_4 A B Y VGND VNB VPB VPWR
+XMN1 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN2 Y B n1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN3 Y B n2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN4 n2 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN5 n3 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN6 Y B n3 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN7 Y B n4 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN8 n4 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
+XMP2 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
+XMP3 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
+XMP4 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
+XMP5 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
+XMP6 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
+XMP7 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
+XMP8 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
+.ends
