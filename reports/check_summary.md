@@ -5,6 +5,7 @@ Cells: `cells`. Each entry is PASS or the number of violations.
 | cell | site_width | abutment | pin_access | lef_match | well_implant | tap_distance |
 |---|---|---|---|---|---|---|
 | pv_and2_1 | PASS | PASS | PASS | PASS | PASS | PASS |
+| pv_and2_2 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_and3_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_aoi21_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_aoi22_1 | PASS | PASS | PASS | PASS | PASS | PASS |
@@ -36,19 +37,23 @@ Cells: `cells`. Each entry is PASS or the number of violations.
 | pv_mux2i_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_nand2_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_nand2_2 | PASS | PASS | PASS | PASS | PASS | PASS |
+| pv_nand2_4 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_nand3_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_nor2_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_nor2_2 | PASS | PASS | PASS | PASS | PASS | PASS |
+| pv_nor2_4 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_nor3_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_oai21_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_oai22_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_or2_1 | PASS | PASS | PASS | PASS | PASS | PASS |
+| pv_or2_2 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_or3_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_tap_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_tiehi_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_tielo_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_xnor2 | PASS | PASS | PASS | PASS | PASS | PASS |
 | pv_xor2 | PASS | PASS | PASS | PASS | PASS | PASS |
+| pv_xor3_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 
-45 cells, 45 clean, 0 failing.
-Wall time: 9.52 s.
+50 cells, 50 clean, 0 failing.
+Wall time: 10.33 s.

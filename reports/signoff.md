@@ -7,11 +7,14 @@ Magic-extracted cell against its hand-written CDL (kit setup; property errors fa
 | cell | Magic DRC | KLayout DRC | LVS |
 |---|---|---|---|
 | pv_and2_1 | 0 | 0 | match |
+| pv_and2_2 | 0 | 0 | match |
 | pv_and3_1 | 0 | 0 | match |
 | pv_aoi21_1 | 0 | 0 | match |
 | pv_aoi22_1 | 0 | 0 | match |
+| pv_buf_1 | 0 | 0 | match |
 | pv_buf_2 | 0 | 0 | match |
 | pv_buf_4 | 0 | 0 | match |
+| pv_buf_8 | 0 | 0 | match |
 | pv_cmp42 | 0 | 0 | match |
 | pv_decap_4 | 0 | 0 | match |
 | pv_eta_csgc | 0 | 0 | match |
@@ -30,33 +33,38 @@ Magic-extracted cell against its hand-written CDL (kit setup; property errors fa
 | pv_inv_1 | 0 | 0 | match |
 | pv_inv_2 | 0 | 0 | match |
 | pv_inv_4 | 0 | 0 | match |
+| pv_inv_8 | 0 | 0 | match |
 | pv_maj3_1 | 0 | 0 | match |
 | pv_mux2_1 | 0 | 0 | match |
 | pv_mux2i_1 | 0 | 0 | match |
 | pv_nand2_1 | 0 | 0 | match |
 | pv_nand2_2 | 0 | 0 | match |
+| pv_nand2_4 | 0 | 0 | match |
 | pv_nand3_1 | 0 | 0 | match |
 | pv_nor2_1 | 0 | 0 | match |
 | pv_nor2_2 | 0 | 0 | match |
+| pv_nor2_4 | 0 | 0 | match |
 | pv_nor3_1 | 0 | 0 | match |
 | pv_oai21_1 | 0 | 0 | match |
 | pv_oai22_1 | 0 | 0 | match |
 | pv_or2_1 | 0 | 0 | match |
+| pv_or2_2 | 0 | 0 | match |
 | pv_or3_1 | 0 | 0 | match |
 | pv_tap_1 | 0 | 0 | match (no devices) |
 | pv_tiehi_1 | 0 | 0 | match |
 | pv_tielo_1 | 0 | 0 | match |
 | pv_xnor2 | 0 | 0 | match |
 | pv_xor2 | 0 | 0 | match |
+| pv_xor3_1 | 0 | 0 | match |
 
-Abutment array (12343 placements, every ordered pair in N/N, N/FN, FN/N, rows alternating N/FS, a tap wherever the logic since the last tap would exceed the template's tap pitch of 28.98 um; 1 ordered pairs too wide to fit together between two taps at that pitch, which no legal placement can abut, are placed A | tap | B: not a waiver, every other meeting and orientation is still placed): Magic 0 errors, KLayout 0 errors.
-Sign-off wall time 80.7 s.
+Abutment array (17782 placements, every ordered pair in N/N, N/FN, FN/N, rows alternating N/FS, a tap wherever the logic since the last tap would exceed the template's tap pitch of 28.98 um; 1 ordered pairs too wide to fit together between two taps at that pitch, which no legal placement can abut, are placed A | tap | B: not a waiver, every other meeting and orientation is still placed): Magic 0 errors, KLayout 0 errors.
+Sign-off wall time 159.0 s.
 
 Pairs placed A | tap | B (widths together exceed the room between two taps): pv_cmp42/pv_cmp42.
 
 ## Originality: our cells XOR the kit's cells
 
-42 pv_ cells against 771 kit cells (sky130_fd_sc_hd, sky130_fd_sc_hdll) in the kit cell's 8 orientations, on diff, tap, poly, li1 and met1.
-- (ours, kit, orientation) triples compared by device-layer box: 259056
+50 pv_ cells against 771 kit cells (sky130_fd_sc_hd, sky130_fd_sc_hdll) in the kit cell's 8 orientations, on diff, tap, poly, li1 and met1.
+- (ours, kit, orientation) triples compared by device-layer box: 308400
 - of those with equal box size, XORed layer by layer: 0
 - equal (empty XOR on all five layers): 0
