@@ -12,7 +12,7 @@ from pavelint.stdcell import NLICON_Y, PLICON_HI, PLICON_LO, dedupe, frame, gnd_
 
 def build(t):
     c = frame(t, "pv_and2_1", 5)
-    l, ga, m, gb, s, gy, x = mos_strip(c, t, "L.hi G M.p G S.hi@1320 G X@2040")
+    l, ga, m, gb, s, gy, x = mos_strip(c, t, "L.hi G M.p G S.hi@1320 G X@2040", wp=790)
     pwr_strap(c, t, l)
     gnd_strap(c, s)
     pwr_strap(c, t, s)

@@ -17,7 +17,7 @@ from pavelint.stdcell import NLICON_Y, PLICON_HI, PLICON_LO, dedupe, frame, gnd_
 
 def build(t):
     c = frame(t, "pv_and3_1", 6)
-    l, ga, m, gb, n, gc, s, gy, x = mos_strip(c, t, "L G M.p.hi@820 G N.p G S.hi@1790 G X@2400")
+    l, ga, m, gb, n, gc, s, gy, x = mos_strip(c, t, "L G M.p.hi@820 G N.p G S.hi@1790 G X@2400", wp=790)
     li = lambda *a: c.box("li1", *a)
     gnd_strap(c, s)
     pwr_strap(c, t, m)

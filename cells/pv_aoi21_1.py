@@ -15,7 +15,7 @@ LC = 170
 
 def build(t):
     c = frame(t, "pv_aoi21_1", 4)
-    p, ga1, v, ga2, q, gb1, r = mos_strip(c, t, "P G V.p.hi G Q G R")
+    p, ga1, v, ga2, q, gb1, r = mos_strip(c, t, "P G V.p.hi G Q G R", wp=790)
     li = lambda *a: c.box("li1", *a)
     gnd_strap(c, p)
     gnd_strap(c, r)

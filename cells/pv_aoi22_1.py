@@ -19,7 +19,7 @@ LC = 170
 
 def build(t):
     c = frame(t, "pv_aoi22_1", 5)
-    p, ga1, v, ga2, q, gb2, r, gb1, s = mos_strip(c, t, "P G V.p.hi G Q@1170 G R.p.hi G S")
+    p, ga1, v, ga2, q, gb2, r, gb1, s = mos_strip(c, t, "P G V.p.hi G Q@1170 G R.p.hi G S", wp=790)
     li = lambda *a: c.box("li1", *a)
     gnd_strap(c, p)
     gnd_strap(c, s)

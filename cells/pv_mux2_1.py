@@ -25,7 +25,7 @@ LC = 170
 
 def build(t):
     c = frame(t, "pv_mux2_1", 9)
-    cols = mos_strip(c, t, "C2@300 G C1.hi G C0 | Q0 G Q1.p.hi G Q2@2990 G Q3.p G Q4")
+    cols = mos_strip(c, t, "C2@300 G C1.hi G C0 | Q0 G Q1.p.hi G Q2@2990 G Q3.p G Q4", wp=790)
     c2, ky, c1, ks, c0, _, q0, hs, q1, ha1, q2, ha0, q3, hsb, q4 = cols
     li = lambda *a: c.box("li1", *a)
     mcon = lambda x, y: c.box("mcon", x, y, x + LC, y + LC)

@@ -22,7 +22,7 @@ LC = 170
 
 def build(t):
     c = frame(t, "pv_mux2i_1", 7)
-    cols = mos_strip(c, t, "K0 G R.hi G N1.p.hi G Y0.hi | P0.hi G N2.p@2530 G Y1.hi")
+    cols = mos_strip(c, t, "K0 G R.hi G N1.p.hi G Y0.hi | P0.hi G N2.p@2530 G Y1.hi", wp=790)
     k0, gs1, r, gs2, n1, ga1, y0, _, p0, gsb, n2, ga0, y1 = cols
     li = lambda *a: c.box("li1", *a)
     mcon = lambda x, y: c.box("mcon", x, y, x + LC, y + LC)

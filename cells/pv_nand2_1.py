@@ -11,7 +11,7 @@ from pavelint.stdcell import NLICON_Y, PLICON_HI, dedupe, frame, gnd_strap, mos_
 
 def build(t):
     c = frame(t, "pv_nand2_1", 3)
-    s, ga, m, gb, r = mos_strip(c, t, "S.hi G M.p G R.hi")
+    s, ga, m, gb, r = mos_strip(c, t, "S.hi G M.p G R.hi", wp=790)
     gnd_strap(c, s)
     pwr_strap(c, t, s)
     pwr_strap(c, t, r)

@@ -18,7 +18,7 @@ LC = 170
 
 def build(t):
     c = frame(t, "pv_nand2_2", 5)
-    cols = mos_strip(c, t, "S.hi G M.p G C.hi@1150 G M.p G S.hi")
+    cols = mos_strip(c, t, "S.hi G M.p G C.hi@1150 G M.p G S.hi", wp=790)
     s0, _, m1, _, cc, _, m3, _, s4 = cols
     li = lambda *a: c.box("li1", *a)
     for s in (s0, s4):

@@ -11,7 +11,7 @@ from pavelint.stdcell import NLICON_Y, PLICON_HI, PLICON_LO, dedupe, frame, gnd_
 
 def build(t):
     c = frame(t, "pv_nor2_1", 3)
-    s, ga, m, gb, r = mos_strip(c, t, "S.hi G M.n G R")
+    s, ga, m, gb, r = mos_strip(c, t, "S.hi G M.n G R", wp=790)
     gnd_strap(c, s)
     pwr_strap(c, t, s)
     gnd_strap(c, r)

@@ -4,8 +4,8 @@ XMN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN2 Y B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN3 Y B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN4 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP1 p1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-XMP2 Y B p1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-XMP3 Y B p2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-XMP4 p2 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP1 p1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
+XMP2 Y B p1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
+XMP3 Y B p2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
+XMP4 p2 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
 .ends

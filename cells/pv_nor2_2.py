@@ -15,7 +15,7 @@ from pavelint.stdcell import (NLICON_Y, PLICON_HI, dedupe, frame, gnd_strap, mos
 
 def build(t):
     c = frame(t, "pv_nor2_2", 5)
-    cols = mos_strip(c, t, "S.hi G M.n G C.hi@1150 G M.n G S.hi")
+    cols = mos_strip(c, t, "S.hi G M.n G C.hi@1150 G M.n G S.hi", wp=790)
     s0, _, m1, _, cc, _, m3, _, s4 = cols
     li = lambda *a: c.box("li1", *a)
     for s in (s0, s4):

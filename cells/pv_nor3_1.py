@@ -15,7 +15,7 @@ LC = 170
 
 def build(t):
     c = frame(t, "pv_nor3_1", 4)
-    s, ga, m, gb, n, gc, r = mos_strip(c, t, "S G M.n G N.n G R.hi")
+    s, ga, m, gb, n, gc, r = mos_strip(c, t, "S G M.n G N.n G R.hi", wp=790)
     li = lambda *a: c.box("li1", *a)
     gnd_strap(c, s)
     gnd_strap(c, n)

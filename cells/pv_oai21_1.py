@@ -15,7 +15,7 @@ LC = 170
 
 def build(t):
     c = frame(t, "pv_oai21_1", 4)
-    p, ga1, v, ga2, q, gb1, r = mos_strip(c, t, "P.hi G V.n G Q.hi G R.hi")
+    p, ga1, v, ga2, q, gb1, r = mos_strip(c, t, "P.hi G V.n G Q.hi G R.hi", wp=790)
     li = lambda *a: c.box("li1", *a)
     pwr_strap(c, t, p)
     gnd_strap(c, v)

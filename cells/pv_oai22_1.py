@@ -22,7 +22,7 @@ LC = 170
 
 def build(t):
     c = frame(t, "pv_oai22_1", 6)
-    p, ga1, v, ga2, q, gb2, r, gb1, s = mos_strip(c, t, "P.hi G V.n G Q.hi@1170 G R.n@2070 G S.hi")
+    p, ga1, v, ga2, q, gb2, r, gb1, s = mos_strip(c, t, "P.hi G V.n G Q.hi@1170 G R.n@2070 G S.hi", wp=790)
     li = lambda *a: c.box("li1", *a)
     pwr_strap(c, t, p)
     pwr_strap(c, t, s)

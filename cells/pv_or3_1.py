@@ -19,7 +19,7 @@ LC = 170
 
 def build(t):
     c = frame(t, "pv_or3_1", 6)
-    l, ga, m, gb, n, gc, s, gy, x = mos_strip(c, t, "L.hi G M.n@820 G N.n G S.hi@1790 G X@2400")
+    l, ga, m, gb, n, gc, s, gy, x = mos_strip(c, t, "L.hi G M.n@820 G N.n G S.hi@1790 G X@2400", wp=790)
     li = lambda *a: c.box("li1", *a)
     gnd_strap(c, m)
     gnd_strap(c, s)

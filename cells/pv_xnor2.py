@@ -29,7 +29,7 @@ def mcon(c, x, y):
 
 def build(t):
     c = frame(t, "pv_xnor2", 7)
-    cols = mos_strip(c, t, "L3.hi G S.hi G G L0@1490 | K2.hi G K1.hi G K0@2930")
+    cols = mos_strip(c, t, "L3.hi G S.hi G G L0@1490 | K2.hi G K1.hi G K0@2930", wp=790)
     L3, A1, S, A2, B1, L0, _, K2, B2, K1, N, K0 = cols
     W = c.width
     # rails

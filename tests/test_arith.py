@@ -20,7 +20,7 @@ CELLS_DIR = Path(__file__).resolve().parents[1] / "cells"
 # (pdiff_y_max: 1.355..2.145 = 0.79), which pv_ha (inverter-driven outputs) and pv_xor2 do
 _PD = template.load(CELLS_DIR / "template.toml").pdiff_y
 PDIFF_BAND = (_PD[1] - _PD[0]) / 1000
-PFET_W = {"pv_ha": PDIFF_BAND, "pv_xor2": PDIFF_BAND}
+PFET_W = {"pv_ha": PDIFF_BAND, "pv_xor2": PDIFF_BAND, "pv_xnor2": PDIFF_BAND}
 
 
 def rows_of(name, text=None):

@@ -41,13 +41,17 @@ from .run import canonical_netlist, chunks
 ROOT = Path(__file__).resolve().parent.parent.parent
 KIT_LIB = "sky130A/libs.ref/sky130_fd_sc_hd"
 KIT = "sky130_fd_sc_hd__"
-KIT_CELLS = ("fa_1", "ha_1", "xor2_1", "xnor2_1", "inv_1")
-OURS = ("pv_fa_mirror", "pv_fa_9t", "pv_fa_ama2", "pv_fa_ama3", "pv_fa_ama4", "pv_fa_ama5",
-        "pv_ha", "pv_xor2", "pv_xnor2", "pv_inv_1")
+# ours -> the kit cell of the same function and drive (the arithmetic cells against fa_1)
 PAIRS = {"pv_fa_mirror": "fa_1", "pv_fa_9t": "fa_1", "pv_fa_ama2": "fa_1", "pv_fa_ama3": "fa_1",
          "pv_fa_ama4": "fa_1", "pv_fa_ama5": "fa_1", "pv_ha": "ha_1", "pv_xor2": "xor2_1",
-         "pv_xnor2": "xnor2_1",
-         "pv_inv_1": "inv_1"}
+         "pv_xnor2": "xnor2_1", "pv_xor3_1": "xor3_1",
+         "pv_inv_1": "inv_1", "pv_inv_2": "inv_2", "pv_inv_4": "inv_4", "pv_inv_8": "inv_8",
+         "pv_buf_1": "buf_1", "pv_buf_2": "buf_2", "pv_buf_4": "buf_4", "pv_buf_8": "buf_8",
+         "pv_nand2_1": "nand2_1", "pv_nand2_2": "nand2_2", "pv_nand2_4": "nand2_4",
+         "pv_nor2_1": "nor2_1", "pv_nor2_2": "nor2_2", "pv_nor2_4": "nor2_4",
+         "pv_and2_1": "and2_1", "pv_and2_2": "and2_2", "pv_or2_1": "or2_1", "pv_or2_2": "or2_2"}
+OURS = tuple(PAIRS)
+KIT_CELLS = tuple(dict.fromkeys(PAIRS.values()))
 SLEW_I = 1                        # SLEW_INDEX[1] ~ 35 ps
 LOADS = [0.0005, 0.005, 0.02, 0.05, 0.08]   # pF; j = 1 (5 fF) and j = 2 (20 fF) are simulated
 POINTS = [(SLEW_I, 1), (SLEW_I, 2)]
@@ -108,13 +112,21 @@ def kit_cdl(cell: str, out: Path) -> Path:
     outl = []
     for ln in lines:
         w = ln.split()
-        if w[0][0] in "MmXx":
-            w = [t for t in w if "=" not in t or _NUM.match(t.split("=", 1)[1])]
-            for k in ("m", "mult"):   # meaning kept: a multiplier other than 1 is not modelled here
-                v = next((t.split("=")[1] for t in w if t.lower().startswith(k + "=")), "1")
-                if float(re.sub(r"[a-zA-Z]+$", "", v)) != 1:
-                    raise RuntimeError(f"{cell}: {w[0]} has {k}={v}, not supported")
-        outl.append(" ".join(w))
+        if w[0][0] not in "MmXx":
+            outl.append(ln)
+            continue
+        w = [t for t in w if "=" not in t or _NUM.match(t.split("=", 1)[1])]
+        # a multiplier m=k (mult=k) is k devices in parallel: written out as k lines, so
+        # the switch-level enumeration sees what the layout (extracted for simulation) has
+        mult = [t for t in w if t.split("=")[0].lower() in ("m", "mult")]
+        k = 1
+        for t in mult:
+            v = float(re.sub(r"[a-zA-Z]+$", "", t.split("=", 1)[1]))
+            if v != int(v) or v < 1:
+                raise RuntimeError(f"{cell}: {w[0]} has {t}, not a whole device count")
+            k *= int(v)
+        w = [t for t in w if t not in mult]
+        outl += [" ".join(w)] if k == 1 else [" ".join([f"{w[0]}_{i}"] + w[1:]) for i in range(k)]
     atomic_write(out, lambda p: p.write_text("\n".join(outl) + "\n"))
     return out
 

@@ -6,7 +6,9 @@ Draw with `pavelint.stdcell` so that the rule-bound numbers live in one place:
 - `frame(t, name, sites)` — rails, nwell, hvtp, implants, areaid.standardc, prBoundary and the
   VPWR/VGND/VPB/VNB pins.
 - `mos_strip(c, t, "S.hi G Y G S.hi | ...")` — one diffusion strip per side (ndiff 0.235–0.655,
-  nfet W 0.42; pdiff 1.355–1.995, pfet W 0.64), columns left to right from x=0.185:
+  nfet W 0.42; pdiff from 1.355, pfet W 0.64 by default, `wp=790` for the template's whole
+  band up to 2.145, which the gates, inverters and buffers use: the hvt pfet is the slow side),
+  columns left to right from x=0.185:
   - `G` a gate over both diffusions (L 0.15, or `lengths={i: L}`); `Gn` / `Gp` a gate over one
     side only — only in a segment that has no diffusion on the other side;
   - anything else a contact column: `.n` / `.p` contact one side only (the other side's diffusion
