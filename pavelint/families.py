@@ -67,41 +67,105 @@ def _pin_x(t: Template, x0: int, x1: int) -> int:
 
 
 def buffer(t: Template, name: str, out_fingers: int, in_fingers: int | None = None) -> Cell:
-    """Two stages: an in_fingers input inverter (default x2 for out_fingers 2, else x1)
-    driving an out_fingers output inverter after a diffusion break; the inner node X runs
-    in li1 through the gap's upper lane (it joins every X drain strip on its way).
-    The Y pin sits on the x track nearest the middle of the Y drains (a li1 pad on the
-    bar's lane reaches the track when a single drain strip is off the grid)."""
+    """Two stages on one diffusion strip sharing a rail contact column (no diffusion break):
+    ``X G(A) S G(X) Y G(X) S ...`` (one input finger) or ``S G(A) X G(A) S G(X) Y ...`` (two);
+    in_fingers defaults to 2 for out_fingers 2, else 1.
+
+    A: with two input fingers a low-lane pad over the left rail column (as the inverters);
+    with one, a low-lane pad 0.17 right of the X strip, its li1 reaching the next x track.
+    The output gates hang on one high-lane poly bar starting 0.21 after A's poly.
+    X (the inner node):
+      - one output finger: li1 from the X strip along the lower p licon row (over the
+        rail-side-only S column) and down to a high-lane pad between S and Y;
+      - more: met1 (LEF OBS) from an mcon on the X strip along the lower p licon row to a
+        high-lane pad with an mcon over every output-stage S column but the shared one.
+    Y: the drain strips, joined (out >= 4) by a li1 bar along the lower p licon row (the gap
+    holds the X pads); pin at y 0.85 on the first Y strip over an x track (or a li1 pad
+    reaching the nearest track)."""
     if in_fingers is None:
         in_fingers = 2 if out_fingers == 2 else 1
-    first = _stage_spec(in_fingers, "X@690")
-    second = _stage_spec(out_fingers, "Y")
-    at = {2: "Y@2070", 4: "Y"}.get(out_fingers, "Y")
-    second = second.replace("Y", at, 1)
+    if in_fingers not in (1, 2) or (out_fingers > 1 and out_fingers % 2):
+        raise ValueError(f"{name}: buffer of {in_fingers} -> {out_fingers} fingers not drawn")
+    R = RULE
+    e = R["li_licon_1d"]
+    h = t.mcon // 2
+    pin_y = 850
+    track_at = lambda x: t.track_x0 + -(-(x - t.track_x0) // t.track_dx) * t.track_dx  # first track >= x
+    out2 = []
+    for i in range(out_fingers):
+        out2 += ["G", "Y" if i % 2 == 0 else "S.hi"]
+    if in_fingers == 2:
+        x_start = 185
+        spec = ["S.hi", "G", "X", "G", "S.hi"]
+        nat = x_start + 3 * (R["licon"] + 2 * R["licon_gate"] + t.l)   # first Y x0 when packed
+        out2[1] = f"Y@{track_at(nat + R['licon'] // 2)}"
+    else:
+        x_start = EDGE_DIFF + R["diff_licon"]
+        x_x1 = x_start + R["licon"]
+        a_x0 = x_x1 + R["li_space"]                          # A licon, li.3 from the X strip
+        a_track = track_at(a_x0 + h)
+        a_li_x1 = a_track + h
+        a_poly_x1 = a_x0 + R["licon"] + R["poly_licon"]
+        gx0 = a_poly_x1 + R["poly_space"]                     # output poly starts here
+        if out_fingers == 1:
+            xp_x0 = max(a_li_x1 + R["li_space"], gx0 + R["poly_licon"])   # X pad licon
+            g_x1 = xp_x0 + R["licon"] + R["poly_licon"]                    # gate under the pad's right end
+            s_c = g_x1 - 150 - R["licon_gate"] - R["licon"] // 2
+            y_c = max(g_x1 + R["licon_gate"], xp_x0 + R["licon"] + R["li_space"]) + R["licon"] // 2
+            out2 = ["G", f"Y@{y_c}"]
+        else:
+            s_c = gx0 - R["licon_gate"] - R["licon"] // 2
+        spec = ["X", "G", f"S.hi@{s_c}"]
     probe = Cell(name, 0, t.height)
-    cols = mos_strip(probe, t, first + " | " + second, wp=WP)
+    cols = mos_strip(probe, t, " ".join(spec + out2), x_start=x_start, wp=WP)
     c = frame(t, name, sites_for(t, cols))
     c.shapes += probe.shapes
-    brk = next(i for i, k in enumerate(cols) if k.kind == "|")
-    s1, s2 = cols[:brk], cols[brk + 1:]
+    n1 = len(spec)
+    s1, s2 = cols[:n1], cols[n1 - 1:]                 # s2 starts with the shared S
     g1 = [k for k in s1 if k.kind == "g"]
     g2 = [k for k in s2 if k.kind == "g"]
     rails = [k for k in cols if k.kind == "c" and k.pcon == "hi"]
     x_cols = [k for k in s1 if k.kind == "c" and k.pcon == "both"]
     y_cols = [k for k in s2 if k.kind == "c" and k.pcon == "both"]
     strips = _rails_and_drains(c, t, cols, rails, x_cols + y_cols)
-    x_strip, y_strips = strips[0], strips[len(x_cols):]
-    a = poly_contact(c, s1[0].x0, "low", (g1[0].x0, g1[-1].x1), li_x=(145, s1[0].x1))
-    # inner node: X strip(s) -> upper-lane poly contact over the first rail column of stage 2
-    xpad = poly_contact(c, s2[0].x0, "high", (g2[0].x0, g2[-1].x1))
-    c.box("li1", x_strip.x0, xpad.y0, xpad.x1, xpad.y1)
-    y_shapes = y_strips + ([_bar(c, y_strips)] if len(y_strips) > 1 else [])
-    y_x = _pin_x(t, y_strips[0].x0, y_strips[-1].x1)
-    h = t.mcon // 2
-    if y_x - h < y_strips[0].x0 or y_x + h > y_strips[-1].x1:
-        y_shapes.append(_bar(c, y_strips, reach=(y_x - h, y_x + h)))
-    c.pin("A", a, 230, 850, "INPUT")
-    c.pin("Y", y_shapes, y_x, 1190, "OUTPUT")
+    y_strips = strips[len(x_cols):]
+    x_strip = strips[0]
+    li = lambda *a: c.box("li1", *a)
+    if in_fingers == 2:
+        a = poly_contact(c, s1[0].x0, "low", (g1[0].x0, g1[-1].x1), li_x=(145, s1[0].x1))
+        a_pin = (230, pin_y)
+    else:
+        a = poly_contact(c, a_x0, "low", (g1[0].x0, g1[0].x1), li_x=(a_x0, a_li_x1))
+        a_pin = (a_track, pin_y)
+    lo_row = (PLICON_LO[0] - 5, PLICON_LO[1] + 5)     # li1 along the lower p licon row
+    if out_fingers == 1:
+        xpad = poly_contact(c, xp_x0, "high", (g2[0].x0, g2[0].x1))
+        li(x_strip.x0, lo_row[0], xpad.x1, lo_row[1])
+        li(xpad.x0, xpad.y0, xpad.x1, lo_row[1])
+    else:
+        pads = [k for k in s2[1:] if k.kind == "c" and k.pcon == "hi"]
+        ml0, ml1 = PLICON_LO[0] - 30, PLICON_LO[1] + 30
+        xs = x_cols[0]
+        c.box("mcon", xs.x0, PLICON_LO[0], xs.x1, PLICON_LO[1])
+        c.box("met1", xs.x0 - 60, ml0, pads[-1].x1 + 30, ml1)
+        for k in pads:
+            pad = poly_contact(c, k.x0, "high", (g2[0].x0, g2[-1].x1))
+            my0 = (pad.y0 + pad.y1) // 2 - h
+            c.box("mcon", k.x0, my0, k.x1, my0 + t.mcon)
+            c.box("met1", k.x0 - 30, my0 - 60, k.x1 + 30, ml1)
+    y_shapes = list(y_strips)
+    if len(y_strips) > 1:
+        y_shapes.append(li(y_strips[0].x0, lo_row[0], y_strips[-1].x1, lo_row[1]))
+    on = [(s, _pin_x(t, s.x0, s.x1)) for s in y_strips]
+    on = [(s, x) for s, x in on if s.x0 <= x - h and x + h <= s.x1]
+    if on:
+        y_x = on[0][1]
+    else:
+        s0 = y_strips[0]
+        y_x = track_at(s0.x1 - h)
+        y_shapes.append(li(s0.x0, pin_y - h, y_x + h, pin_y + h))
+    c.pin("A", a, *a_pin, "INPUT")
+    c.pin("Y", y_shapes, y_x, pin_y, "OUTPUT")
     return dedupe(c)
 
 

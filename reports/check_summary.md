@@ -56,4 +56,4 @@ Cells: `cells`. Each entry is PASS or the number of violations.
 | pv_xor3_1 | PASS | PASS | PASS | PASS | PASS | PASS |
 
 50 cells, 50 clean, 0 failing.
-Wall time: 11.25 s.
+Wall time: 6.56 s.
