@@ -23,8 +23,34 @@ module pv_and2_1 (
     assign X = (A&B);
 `ifndef FUNCTIONAL
     specify
-        (A => X) = (197, 169);  // positive_unate
-        (B => X) = (198, 180);  // positive_unate
+        (A => X) = (193, 167);  // positive_unate
+        (B => X) = (193, 177);  // positive_unate
+    endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module pv_and2_2 (
+    A, B, X
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input  A;
+    input  B;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+    assign X = (A&B);
+`ifndef FUNCTIONAL
+    specify
+        (A => X) = (193, 180);  // positive_unate
+        (B => X) = (192, 189);  // positive_unate
     endspecify
 `endif
 endmodule
@@ -50,9 +76,9 @@ module pv_and3_1 (
     assign X = (A&B&C);
 `ifndef FUNCTIONAL
     specify
-        (A => X) = (232, 180);  // positive_unate
-        (B => X) = (240, 193);  // positive_unate
-        (C => X) = (239, 202);  // positive_unate
+        (A => X) = (230, 179);  // positive_unate
+        (B => X) = (238, 190);  // positive_unate
+        (C => X) = (237, 197);  // positive_unate
     endspecify
 `endif
 endmodule
@@ -78,9 +104,9 @@ module pv_aoi21_1 (
     assign Y = (~A1&~B1)|(~A2&~B1);
 `ifndef FUNCTIONAL
     specify
-        (A1 => Y) = (264, 117);  // negative_unate
-        (A2 => Y) = (236, 118);  // negative_unate
-        (B1 => Y) = (240, 83);  // negative_unate
+        (A1 => Y) = (242, 126);  // negative_unate
+        (A2 => Y) = (218, 127);  // negative_unate
+        (B1 => Y) = (219, 87);  // negative_unate
     endspecify
 `endif
 endmodule
@@ -107,10 +133,34 @@ module pv_aoi22_1 (
     assign Y = (~A1&~B1)|(~A1&~B2)|(~A2&~B1)|(~A2&~B2);
 `ifndef FUNCTIONAL
     specify
-        (A1 => Y) = (305, 131);  // negative_unate
-        (A2 => Y) = (283, 132);  // negative_unate
-        (B1 => Y) = (271, 109);  // negative_unate
-        (B2 => Y) = (248, 109);  // negative_unate
+        (A1 => Y) = (277, 143);  // negative_unate
+        (A2 => Y) = (259, 144);  // negative_unate
+        (B1 => Y) = (244, 115);  // negative_unate
+        (B2 => Y) = (226, 116);  // negative_unate
+    endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module pv_buf_1 (
+    A, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input  A;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+    assign Y = (A);
+`ifndef FUNCTIONAL
+    specify
+        (A => Y) = (161, 159);  // positive_unate
     endspecify
 `endif
 endmodule
@@ -134,7 +184,7 @@ module pv_buf_2 (
     assign Y = (A);
 `ifndef FUNCTIONAL
     specify
-        (A => Y) = (136, 140);  // positive_unate
+        (A => Y) = (131, 139);  // positive_unate
     endspecify
 `endif
 endmodule
@@ -158,7 +208,31 @@ module pv_buf_4 (
     assign Y = (A);
 `ifndef FUNCTIONAL
     specify
-        (A => Y) = (168, 213);  // positive_unate
+        (A => Y) = (169, 206);  // positive_unate
+    endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module pv_buf_8 (
+    A, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input  A;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+    assign Y = (A);
+`ifndef FUNCTIONAL
+    specify
+        (A => Y) = (157, 196);  // positive_unate
     endspecify
 `endif
 endmodule
@@ -602,7 +676,7 @@ module pv_inv_1 (
     assign Y = (~A);
 `ifndef FUNCTIONAL
     specify
-        (A => Y) = (159, 91);  // negative_unate
+        (A => Y) = (149, 96);  // negative_unate
     endspecify
 `endif
 endmodule
@@ -626,7 +700,7 @@ module pv_inv_2 (
     assign Y = (~A);
 `ifndef FUNCTIONAL
     specify
-        (A => Y) = (131, 77);  // negative_unate
+        (A => Y) = (124, 81);  // negative_unate
     endspecify
 `endif
 endmodule
@@ -650,7 +724,31 @@ module pv_inv_4 (
     assign Y = (~A);
 `ifndef FUNCTIONAL
     specify
-        (A => Y) = (116, 68);  // negative_unate
+        (A => Y) = (111, 71);  // negative_unate
+    endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module pv_inv_8 (
+    A, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input  A;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+    assign Y = (~A);
+`ifndef FUNCTIONAL
+    specify
+        (A => Y) = (102, 65);  // negative_unate
     endspecify
 `endif
 endmodule
@@ -704,10 +802,10 @@ module pv_mux2_1 (
     assign X = (A0&~S)|(A1&S);
 `ifndef FUNCTIONAL
     specify
-        (A0 => X) = (223, 274);  // positive_unate
-        (A1 => X) = (247, 317);  // positive_unate
-        if (A0 == 1'b0 && A1 == 1'b1) (S => X) = (235, 310);  // positive_unate
-        if (A0 == 1'b1 && A1 == 1'b0) (S => X) = (298, 295);  // negative_unate
+        (A0 => X) = (218, 260);  // positive_unate
+        (A1 => X) = (247, 301);  // positive_unate
+        if (A0 == 1'b0 && A1 == 1'b1) (S => X) = (234, 294);  // positive_unate
+        if (A0 == 1'b1 && A1 == 1'b0) (S => X) = (286, 284);  // negative_unate
     endspecify
 `endif
 endmodule
@@ -733,10 +831,10 @@ module pv_mux2i_1 (
     assign Y = (~A0&~S)|(~A1&S);
 `ifndef FUNCTIONAL
     specify
-        (A0 => Y) = (261, 112);  // negative_unate
-        (A1 => Y) = (299, 134);  // negative_unate
-        if (A0 == 1'b0 && A1 == 1'b1) (S => Y) = (295, 126);  // negative_unate
-        if (A0 == 1'b1 && A1 == 1'b0) (S => Y) = (275, 186);  // positive_unate
+        (A0 => Y) = (237, 118);  // negative_unate
+        (A1 => Y) = (272, 146);  // negative_unate
+        if (A0 == 1'b0 && A1 == 1'b1) (S => Y) = (270, 136);  // negative_unate
+        if (A0 == 1'b1 && A1 == 1'b0) (S => Y) = (253, 187);  // positive_unate
     endspecify
 `endif
 endmodule
@@ -761,8 +859,8 @@ module pv_nand2_1 (
     assign Y = (~A)|(~B);
 `ifndef FUNCTIONAL
     specify
-        (A => Y) = (175, 121);  // negative_unate
-        (B => Y) = (164, 122);  // negative_unate
+        (A => Y) = (162, 129);  // negative_unate
+        (B => Y) = (153, 130);  // negative_unate
     endspecify
 `endif
 endmodule
@@ -787,8 +885,34 @@ module pv_nand2_2 (
     assign Y = (~A)|(~B);
 `ifndef FUNCTIONAL
     specify
-        (A => Y) = (150, 104);  // negative_unate
-        (B => Y) = (143, 104);  // negative_unate
+        (A => Y) = (138, 109);  // negative_unate
+        (B => Y) = (136, 109);  // negative_unate
+    endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module pv_nand2_4 (
+    A, B, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input  A;
+    input  B;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+    assign Y = (~A)|(~B);
+`ifndef FUNCTIONAL
+    specify
+        (A => Y) = (129, 100);  // negative_unate
+        (B => Y) = (122, 98);  // negative_unate
     endspecify
 `endif
 endmodule
@@ -841,8 +965,8 @@ module pv_nor2_1 (
     assign Y = (~A&~B);
 `ifndef FUNCTIONAL
     specify
-        (A => Y) = (229, 89);  // negative_unate
-        (B => Y) = (215, 83);  // negative_unate
+        (A => Y) = (211, 94);  // negative_unate
+        (B => Y) = (197, 88);  // negative_unate
     endspecify
 `endif
 endmodule
@@ -867,8 +991,34 @@ module pv_nor2_2 (
     assign Y = (~A&~B);
 `ifndef FUNCTIONAL
     specify
-        (A => Y) = (194, 79);  // negative_unate
-        (B => Y) = (178, 74);  // negative_unate
+        (A => Y) = (179, 84);  // negative_unate
+        (B => Y) = (164, 78);  // negative_unate
+    endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module pv_nor2_4 (
+    A, B, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input  A;
+    input  B;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+    assign Y = (~A&~B);
+`ifndef FUNCTIONAL
+    specify
+        (A => Y) = (161, 78);  // negative_unate
+        (B => Y) = (145, 70);  // negative_unate
     endspecify
 `endif
 endmodule
@@ -894,9 +1044,9 @@ module pv_nor3_1 (
     assign Y = (~A&~B&~C);
 `ifndef FUNCTIONAL
     specify
-        (A => Y) = (281, 83);  // negative_unate
-        (B => Y) = (315, 89);  // negative_unate
-        (C => Y) = (328, 91);  // negative_unate
+        (A => Y) = (252, 87);  // negative_unate
+        (B => Y) = (286, 94);  // negative_unate
+        (C => Y) = (298, 97);  // negative_unate
     endspecify
 `endif
 endmodule
@@ -922,9 +1072,9 @@ module pv_oai21_1 (
     assign Y = (~A1&~A2)|(~B1);
 `ifndef FUNCTIONAL
     specify
-        (A1 => Y) = (269, 124);  // negative_unate
-        (A2 => Y) = (256, 113);  // negative_unate
-        (B1 => Y) = (144, 119);  // negative_unate
+        (A1 => Y) = (244, 133);  // negative_unate
+        (A2 => Y) = (231, 120);  // negative_unate
+        (B1 => Y) = (135, 129);  // negative_unate
     endspecify
 `endif
 endmodule
@@ -951,10 +1101,10 @@ module pv_oai22_1 (
     assign Y = (~A1&~A2)|(~B1&~B2);
 `ifndef FUNCTIONAL
     specify
-        (A1 => Y) = (301, 142);  // negative_unate
-        (A2 => Y) = (286, 134);  // negative_unate
-        (B1 => Y) = (244, 132);  // negative_unate
-        (B2 => Y) = (225, 121);  // negative_unate
+        (A1 => Y) = (270, 155);  // negative_unate
+        (A2 => Y) = (255, 144);  // negative_unate
+        (B1 => Y) = (225, 144);  // negative_unate
+        (B2 => Y) = (206, 131);  // negative_unate
     endspecify
 `endif
 endmodule
@@ -979,8 +1129,34 @@ module pv_or2_1 (
     assign X = (A)|(B);
 `ifndef FUNCTIONAL
     specify
-        (A => X) = (177, 218);  // positive_unate
-        (B => X) = (185, 232);  // positive_unate
+        (A => X) = (170, 211);  // positive_unate
+        (B => X) = (180, 226);  // positive_unate
+    endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module pv_or2_2 (
+    A, B, X
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input  A;
+    input  B;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+    assign X = (A)|(B);
+`ifndef FUNCTIONAL
+    specify
+        (A => X) = (162, 243);  // positive_unate
+        (B => X) = (170, 257);  // positive_unate
     endspecify
 `endif
 endmodule
@@ -1006,9 +1182,9 @@ module pv_or3_1 (
     assign X = (A)|(B)|(C);
 `ifndef FUNCTIONAL
     specify
-        (A => X) = (186, 294);  // positive_unate
-        (B => X) = (194, 329);  // positive_unate
-        (C => X) = (198, 340);  // positive_unate
+        (A => X) = (179, 277);  // positive_unate
+        (B => X) = (189, 312);  // positive_unate
+        (C => X) = (194, 324);  // positive_unate
     endspecify
 `endif
 endmodule
@@ -1084,10 +1260,10 @@ module pv_xnor2 (
     assign Y = (~A&~B)|(A&B);
 `ifndef FUNCTIONAL
     specify
-        if (B == 1'b0) (A => Y) = (280, 131);  // negative_unate
-        if (B == 1'b1) (A => Y) = (193, 211);  // positive_unate
-        if (A == 1'b0) (B => Y) = (266, 121);  // negative_unate
-        if (A == 1'b1) (B => Y) = (193, 201);  // positive_unate
+        if (B == 1'b0) (A => Y) = (254, 140);  // negative_unate
+        if (B == 1'b1) (A => Y) = (191, 209);  // positive_unate
+        if (A == 1'b0) (B => Y) = (240, 128);  // negative_unate
+        if (A == 1'b1) (B => Y) = (190, 202);  // positive_unate
     endspecify
 `endif
 endmodule
@@ -1116,6 +1292,43 @@ module pv_xor2 (
         if (B == 1'b1) (A => X) = (247, 159);  // negative_unate
         if (A == 1'b0) (B => X) = (243, 231);  // positive_unate
         if (A == 1'b1) (B => X) = (229, 160);  // negative_unate
+    endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module pv_xor3_1 (
+    A, B, C, X
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input  A;
+    input  B;
+    input  C;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+    assign X = (~A&~B&C)|(~A&B&~C)|(A&~B&~C)|(A&B&C);
+`ifndef FUNCTIONAL
+    specify
+        if (B == 1'b0 && C == 1'b0) (A => X) = (250, 446);  // positive_unate
+        if (B == 1'b0 && C == 1'b1) (A => X) = (478, 350);  // negative_unate
+        if (B == 1'b1 && C == 1'b0) (A => X) = (436, 401);  // negative_unate
+        if (B == 1'b1 && C == 1'b1) (A => X) = (287, 330);  // positive_unate
+        if (A == 1'b0 && C == 1'b0) (B => X) = (242, 427);  // positive_unate
+        if (A == 1'b0 && C == 1'b1) (B => X) = (474, 376);  // negative_unate
+        if (A == 1'b1 && C == 1'b0) (B => X) = (477, 393);  // negative_unate
+        if (A == 1'b1 && C == 1'b1) (B => X) = (287, 293);  // positive_unate
+        if (A == 1'b0 && B == 1'b0) (C => X) = (268, 459);  // positive_unate
+        if (A == 1'b0 && B == 1'b1) (C => X) = (420, 375);  // negative_unate
+        if (A == 1'b1 && B == 1'b0) (C => X) = (453, 345);  // negative_unate
+        if (A == 1'b1 && B == 1'b1) (C => X) = (288, 357);  // positive_unate
     endspecify
 `endif
 endmodule

@@ -34,13 +34,9 @@ def _stage_spec(fingers: int, out: str) -> str:
     return " ".join(toks)
 
 
-def _bar(c: Cell, drains: list, y0: int = 1105, y1: int = 1275, reach: tuple[int, int] | None = None):
-    """li1 bar across the gap joining drain strips (S straps stop short of the gap);
-    reach = (x0, x1) widens it to cover that span too (a pin track beside one strip)."""
-    x0, x1 = drains[0].x0, drains[-1].x1
-    if reach:
-        x0, x1 = min(x0, reach[0]), max(x1, reach[1])
-    return c.box("li1", x0, y0, x1, y1)
+def _bar(c: Cell, drains: list, y0: int = 1105, y1: int = 1275):
+    """li1 bar across the gap joining drain strips (S straps stop short of the gap)."""
+    return c.box("li1", drains[0].x0, y0, drains[-1].x1, y1)
 
 
 def inverter(t: Template, name: str, fingers: int) -> Cell:

@@ -9,11 +9,14 @@ Ties: output level with 5 uA load within 10% of the rail. Decap, tap, fill: leak
 | cell | tt | ss |
 |---|---|---|
 | pv_and2_1 | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
+| pv_and2_2 | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_and3_1 | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_aoi21_1 | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_aoi22_1 | PASS: 16 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 16 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
+| pv_buf_1 | PASS: 2 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 2 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_buf_2 | PASS: 2 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 2 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_buf_4 | PASS: 2 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 2 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
+| pv_buf_8 | PASS: 2 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 2 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_cmp42 | PASS: 32 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 32 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_decap_4 | PASS: VPWR->VGND leakage 2.112e-16 A, capacitance 6.90 fF | PASS: VPWR->VGND leakage 2.309e-16 A, capacitance 6.80 fF |
 | pv_eta_csgc | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
@@ -32,23 +35,28 @@ Ties: output level with 5 uA load within 10% of the rail. Decap, tap, fill: leak
 | pv_inv_1 | PASS: 2 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 2 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_inv_2 | PASS: 2 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 2 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_inv_4 | PASS: 2 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 2 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
+| pv_inv_8 | PASS: 2 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 2 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_maj3_1 | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_mux2_1 | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_mux2i_1 | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_nand2_1 | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_nand2_2 | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
+| pv_nand2_4 | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_nand3_1 | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_nor2_1 | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_nor2_2 | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
+| pv_nor2_4 | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_nor3_1 | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_oai21_1 | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_oai22_1 | PASS: 16 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 16 vectors, worst level 0.1 % of VDD off the rail (limit 10 %) |
 | pv_or2_1 | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
+| pv_or2_2 | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_or3_1 | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_tap_1 | PASS: VPWR->VGND leakage 0.000e+00 A, capacitance 0.34 fF | PASS: VPWR->VGND leakage 0.000e+00 A, capacitance 0.34 fF |
 | pv_tiehi_1 | PASS: output 1.760 V at 5 uA load | PASS: output 1.546 V at 5 uA load |
 | pv_tielo_1 | PASS: output 0.014 V at 5 uA load | PASS: output 0.022 V at 5 uA load |
 | pv_xnor2 | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_xor2 | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 4 vectors, worst level 0.1 % of VDD off the rail (limit 10 %) |
+| pv_xor3_1 | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 
-Wall time 94.7 s.
+Wall time 381.9 s.
