@@ -160,7 +160,7 @@ module pv_buf_1 (
     assign Y = (A);
 `ifndef FUNCTIONAL
     specify
-        (A => Y) = (161, 159);  // positive_unate
+        (A => Y) = (162, 159);  // positive_unate
     endspecify
 `endif
 endmodule
@@ -184,7 +184,7 @@ module pv_buf_2 (
     assign Y = (A);
 `ifndef FUNCTIONAL
     specify
-        (A => Y) = (131, 139);  // positive_unate
+        (A => Y) = (133, 141);  // positive_unate
     endspecify
 `endif
 endmodule
@@ -208,7 +208,7 @@ module pv_buf_4 (
     assign Y = (A);
 `ifndef FUNCTIONAL
     specify
-        (A => Y) = (169, 206);  // positive_unate
+        (A => Y) = (173, 211);  // positive_unate
     endspecify
 `endif
 endmodule
@@ -232,7 +232,7 @@ module pv_buf_8 (
     assign Y = (A);
 `ifndef FUNCTIONAL
     specify
-        (A => Y) = (157, 196);  // positive_unate
+        (A => Y) = (159, 199);  // positive_unate
     endspecify
 `endif
 endmodule

@@ -8,10 +8,10 @@ Flow: OpenROAD (flow/pnr.tcl: kit tech LEF + lib/pv.lef, floorplan on pavel_site
 
 | block | status | instances | die / core µm² | cell µm² | util | wire µm | router DRVs | Magic DRC | KLayout DRC | LVS | WNS tt / ss ns |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| support_chain | clean | 13 | 275.9 / 131.4 | 59.1 | 45% | 79.3 | 0 | 0 | 0 | match | 4.400 / 4.099 |
+| support_chain | clean | 13 | 268.2 / 125.9 | 54.7 | 43% | 81.3 | 0 | 0 | 0 | match | 4.457 / 4.196 |
 | rca8_approx | clean | 9 | 443.4 / 252.9 | 112.8 | 45% | 416.4 | 0 | 0 | 0 | match | 3.225 / 2.215 |
-| rca8_approx_ha | clean | 17 | 569.3 / 350.3 | 156.6 | 45% | 516.4 | 0 | 0 | 0 | match | 3.215 / 2.189 |
-| all_cells | clean | 37 | 1401.3 / 1042.2 | 310.9 | 30% | 2394.2 | 0 | 0 | 0 | match | 3.448 / 2.587 |
+| rca8_approx_ha | clean | 17 | 569.3 / 350.3 | 156.6 | 45% | 516.4 | 0 | 0 | 0 | match | 3.284 / 2.309 |
+| all_cells | clean | 45 | 1675.0 / 1278.7 | 383.2 | 30% | 2515.8 | 0 | 0 | 0 | match | 3.583 / 2.796 |
 | add16 | clean | 16 | 939.3 / 650.3 | 291.2 | 45% | 1131.8 | 0 | 0 | 0 | match | -0.779 / -4.128 |
 
 Utilisation = row-cell area / core area (taps and fillers not counted). WNS: all inputs and outputs constrained to a virtual clock of the block's period (input slew 50 ps, 10 fF output load), so WNS = period − worst in→out delay.
@@ -23,11 +23,11 @@ Utilisation = row-cell area / core area (taps and fillers not counted). WNS: all
 support cells only (inv, buf, ties): proves the flow before the arithmetic cells exist
 
 Cells: pv_buf_2 ×3, pv_buf_4 ×1, pv_inv_1 ×4, pv_inv_2 ×2, pv_inv_4 ×1, pv_tiehi_1 ×1, pv_tielo_1 ×1.
-Floorplan: die `0 0 16.560 16.660`, core `2.760 2.380 13.800 14.280` (5 rows × 24 sites).
-Taps + fillers: 30 instances, 72.3 µm².
-Taps: 10 pv_tap_1 in 5 rows; widest run without a tap 10.12 µm (room between taps at the 28.98 µm pitch: 28.52 µm).
+Floorplan: die `0 0 16.100 16.660`, core `2.760 2.380 13.340 14.280` (5 rows × 23 sites).
+Taps + fillers: 32 instances, 71.2 µm².
+Taps: 10 pv_tap_1 in 5 rows; widest run without a tap 9.66 µm (room between taps at the 28.98 µm pitch: 28.52 µm).
 LVS report: `build/blocks/support_chain/signoff/support_chain.lvs.out`.
-Timing (period 5.0 ns): worst arrival tt 0.6002 ns at y, ss 0.9012 ns at y; WNS tt 4.3998, ss 4.0988 ns.
+Timing (period 5.0 ns): worst arrival tt 0.5425 ns at y, ss 0.8037 ns at y; WNS tt 4.4575, ss 4.1963 ns.
 
 ![support_chain](block_support_chain.png)
 
@@ -53,7 +53,7 @@ Floorplan: die `0 0 23.920 23.800`, core `2.760 2.380 21.160 21.420` (8 rows × 
 Taps + fillers: 74 instances, 193.8 µm².
 Taps: 21 pv_tap_1 in 8 rows; widest run without a tap 17.48 µm (room between taps at the 28.98 µm pitch: 28.52 µm).
 LVS report: `build/blocks/rca8_approx_ha/signoff/rca8_approx_ha.lvs.out`.
-Timing (period 5.0 ns): worst arrival tt 1.7852 ns at s[8], ss 2.8114 ns at s[8]; WNS tt 3.2148, ss 2.1886 ns.
+Timing (period 5.0 ns): worst arrival tt 1.7158 ns at s[8], ss 2.6906 ns at s[8]; WNS tt 3.2842, ss 2.3094 ns.
 
 ![rca8_approx_ha](block_rca8_approx_ha.png)
 
@@ -61,12 +61,12 @@ Timing (period 5.0 ns): worst arrival tt 1.7852 ns at s[8], ss 2.8114 ns at s[8]
 
 every row cell of lib/pv.lef at least once, generated from the LEF + CDLs
 
-Cells: pv_and2_1 ×1, pv_and3_1 ×1, pv_aoi21_1 ×1, pv_aoi22_1 ×1, pv_buf_2 ×1, pv_buf_4 ×1, pv_cmp42 ×1, pv_eta_csgc ×1, pv_eta_xor ×1, pv_fa_9t ×1, pv_fa_ama1 ×1, pv_fa_ama2 ×1, pv_fa_ama3 ×1, pv_fa_ama4 ×1, pv_fa_ama5 ×1, pv_fa_mirror ×1, pv_ha ×1, pv_inv_1 ×1, pv_inv_2 ×1, pv_inv_4 ×1, pv_maj3_1 ×1, pv_mux2_1 ×1, pv_mux2i_1 ×1, pv_nand2_1 ×1, pv_nand2_2 ×1, pv_nand3_1 ×1, pv_nor2_1 ×1, pv_nor2_2 ×1, pv_nor3_1 ×1, pv_oai21_1 ×1, pv_oai22_1 ×1, pv_or2_1 ×1, pv_or3_1 ×1, pv_tiehi_1 ×1, pv_tielo_1 ×1, pv_xnor2 ×1, pv_xor2 ×1.
-Floorplan: die `0 0 36.800 38.080`, core `2.760 2.380 34.040 35.700` (14 rows × 68 sites).
-Taps + fillers: 234 instances, 731.3 µm².
-Taps: 44 pv_tap_1 in 14 rows; widest run without a tap 28.52 µm (room between taps at the 28.98 µm pitch: 28.52 µm).
+Cells: pv_and2_1 ×1, pv_and2_2 ×1, pv_and3_1 ×1, pv_aoi21_1 ×1, pv_aoi22_1 ×1, pv_buf_1 ×1, pv_buf_2 ×1, pv_buf_4 ×1, pv_buf_8 ×1, pv_cmp42 ×1, pv_eta_csgc ×1, pv_eta_xor ×1, pv_fa_9t ×1, pv_fa_ama1 ×1, pv_fa_ama2 ×1, pv_fa_ama3 ×1, pv_fa_ama4 ×1, pv_fa_ama5 ×1, pv_fa_mirror ×1, pv_ha ×1, pv_inv_1 ×1, pv_inv_2 ×1, pv_inv_4 ×1, pv_inv_8 ×1, pv_maj3_1 ×1, pv_mux2_1 ×1, pv_mux2i_1 ×1, pv_nand2_1 ×1, pv_nand2_2 ×1, pv_nand2_4 ×1, pv_nand3_1 ×1, pv_nor2_1 ×1, pv_nor2_2 ×1, pv_nor2_4 ×1, pv_nor3_1 ×1, pv_oai21_1 ×1, pv_oai22_1 ×1, pv_or2_1 ×1, pv_or2_2 ×1, pv_or3_1 ×1, pv_tiehi_1 ×1, pv_tielo_1 ×1, pv_xnor2 ×1, pv_xor2 ×1, pv_xor3_1 ×1.
+Floorplan: die `0 0 39.100 42.840`, core `2.760 2.380 36.340 40.460` (16 rows × 73 sites).
+Taps + fillers: 273 instances, 895.5 µm².
+Taps: 50 pv_tap_1 in 16 rows; widest run without a tap 28.52 µm (room between taps at the 28.98 µm pitch: 28.52 µm).
 LVS report: `build/blocks/all_cells/signoff/all_cells.lvs.out`.
-Timing (period 5.0 ns): worst arrival tt 1.5522 ns at o_fa_ama3_s, ss 2.4133 ns at o_fa_ama3_s; WNS tt 3.4478, ss 2.5867 ns.
+Timing (period 5.0 ns): worst arrival tt 1.4172 ns at o_fa_ama3_s, ss 2.2039 ns at o_fa_ama3_s; WNS tt 3.5828, ss 2.7961 ns.
 
 ![all_cells](block_all_cells.png)
 
@@ -99,20 +99,20 @@ Probe in the last run (flow/synth.py `abc_probe`): Yosys `abc -liberty lib/pv_tt
 
 | block | generate | synth | openroad | def2gds | magic_drc | klayout_drc | magic_extract | netgen_lvs | sta | png | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| support_chain | – | – | 1.42 | 0.20 | 1.32 | 4.73 | 1.22 | 0.06 | 0.12 | 0.24 | 9.36 |
-| rca8_approx | – | – | 9.30 | 0.01 | 1.42 | 4.78 | 4.33 | 0.06 | 0.17 | 0.33 | 20.42 |
-| rca8_approx_ha | – | – | 6.03 | 0.02 | 2.27 | 7.24 | 5.95 | 0.06 | 0.12 | 0.28 | 22.01 |
-| all_cells | 0.06 | – | 36.42 | 0.03 | 2.93 | 6.99 | 22.15 | 0.22 | 0.27 | 0.54 | 69.65 |
-| add16 | – | 0.31 | 8.69 | 0.02 | 1.87 | 5.38 | 9.80 | 0.07 | 0.17 | 0.35 | 26.99 |
+| support_chain | – | – | 1.47 | 0.21 | 1.58 | 5.65 | 1.32 | 0.06 | 0.17 | 0.29 | 10.79 |
+| rca8_approx | – | – | 8.15 | 0.01 | 1.62 | 5.28 | 3.88 | 0.06 | 0.17 | 0.30 | 19.52 |
+| rca8_approx_ha | – | – | 5.50 | 0.02 | 1.93 | 6.04 | 6.65 | 0.07 | 0.17 | 0.34 | 20.74 |
+| all_cells | 0.07 | – | 38.78 | 0.05 | 3.38 | 8.27 | 32.45 | 0.22 | 0.17 | 0.38 | 83.80 |
+| add16 | – | 0.29 | 8.65 | 0.02 | 1.77 | 4.83 | 11.92 | 0.07 | 0.17 | 0.37 | 28.33 |
 
 Inside OpenROAD:
 
 | block | read | floorplan | tapcell | pdn | place | global_route | detailed_route | write | reports | rcx |
 |---|---|---|---|---|---|---|---|---|---|---|
-| support_chain | 0.055 | 0.002 | 0.001 | 0.006 | 0.016 | 0.081 | 0.797 | 0.009 | 0.003 | 0.011 |
-| rca8_approx | 0.055 | 0.002 | 0.001 | 0.005 | 0.007 | 0.058 | 8.880 | 0.006 | 0.002 | 0.009 |
-| rca8_approx_ha | 0.049 | 0.003 | 0.000 | 0.008 | 0.015 | 0.079 | 5.608 | 0.009 | 0.004 | 0.016 |
-| all_cells | 0.049 | 0.002 | 0.001 | 0.011 | 0.021 | 0.078 | 35.973 | 0.014 | 0.007 | 0.038 |
-| add16 | 0.034 | 0.002 | 0.000 | 0.005 | 0.014 | 0.091 | 8.275 | 0.007 | 0.002 | 0.013 |
+| support_chain | 0.056 | 0.003 | 0.000 | 0.006 | 0.018 | 0.071 | 0.717 | 0.007 | 0.002 | 0.009 |
+| rca8_approx | 0.054 | 0.004 | 0.001 | 0.006 | 0.011 | 0.068 | 7.722 | 0.006 | 0.003 | 0.013 |
+| rca8_approx_ha | 0.053 | 0.002 | 0.001 | 0.007 | 0.012 | 0.081 | 5.089 | 0.008 | 0.003 | 0.015 |
+| all_cells | 0.048 | 0.002 | 0.001 | 0.011 | 0.020 | 0.074 | 38.335 | 0.015 | 0.006 | 0.030 |
+| add16 | 0.047 | 0.002 | 0.001 | 0.007 | 0.013 | 0.083 | 8.245 | 0.008 | 0.005 | 0.020 |
 
-Whole run: 148.5 s wall (8 CPUs visible; detailed_route and the KLayout deck use 2 threads).
+Whole run: 163.2 s wall (8 CPUs visible; detailed_route and the KLayout deck use 2 threads).

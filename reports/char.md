@@ -11,10 +11,10 @@ Mid point: input slew 0.12247 ns, load = index_2[2] of each output.
 | pv_and3_1 | 0.2376 @ 0.00706 | 0.3694 @ 0.006029 | 0.1784 @ 0.007714 |
 | pv_aoi21_1 | 0.2417 @ 0.004945 | 0.3064 @ 0.004129 | 0.2039 @ 0.00555 |
 | pv_aoi22_1 | 0.2767 @ 0.004863 | 0.355 @ 0.00405 | 0.231 @ 0.005459 |
-| pv_buf_1 | 0.1607 @ 0.007064 | 0.2155 @ 0.006041 | 0.1275 @ 0.007714 |
-| pv_buf_2 | 0.1394 @ 0.009925 | 0.1825 @ 0.008515 | 0.1127 @ 0.01079 |
-| pv_buf_4 | 0.2065 @ 0.01391 | 0.2796 @ 0.01198 | 0.1676 @ 0.01513 |
-| pv_buf_8 | 0.1957 @ 0.0194 | 0.2631 @ 0.01676 | 0.1599 @ 0.02111 |
+| pv_buf_1 | 0.1622 @ 0.007057 | 0.2179 @ 0.006033 | 0.1278 @ 0.007714 |
+| pv_buf_2 | 0.1406 @ 0.0099 | 0.1845 @ 0.008515 | 0.1136 @ 0.01079 |
+| pv_buf_4 | 0.2106 @ 0.01395 | 0.2863 @ 0.012 | 0.1704 @ 0.01518 |
+| pv_buf_8 | 0.1991 @ 0.01946 | 0.2692 @ 0.01679 | 0.162 @ 0.02115 |
 | pv_cmp42 | 1.015 @ 0.006348 | 1.562 @ 0.005334 | 0.7288 @ 0.007141 |
 | pv_decap_4 | no arcs | no arcs | no arcs |
 | pv_eta_csgc | 0.2836 @ 0.006348 | 0.4105 @ 0.005357 | 0.2132 @ 0.007141 |
@@ -59,11 +59,11 @@ Mid point: input slew 0.12247 ns, load = index_2[2] of each output.
 
 | corner | decks | model loads (s) | sims | sim time (s) | sims/s | arc-edge points | points/s | CPU (s) | corner wall (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 28 | 52.9 | 4631 | 851.2 | 5.44 | 12852 | 15.1 | 940.8 | 655.4 |
-| ss_100C_1v60 | 28 | 52.3 | 4685 | 796.2 | 5.88 | 12798 | 16.1 | 883.2 | 652.8 |
-| ff_n40C_1v95 | 28 | 51.9 | 4631 | 895.9 | 5.17 | 12906 | 14.4 | 986.5 | 664.1 |
+| tt_025C_1v80 | 28 | 30.5 | 4631 | 652.4 | 7.10 | 12852 | 19.7 | 712.0 | 504.3 |
+| ss_100C_1v60 | 28 | 30.9 | 4685 | 609.7 | 7.68 | 12798 | 21.0 | 667.9 | 508.2 |
+| ff_n40C_1v95 | 28 | 30.4 | 4631 | 689.0 | 6.72 | 12906 | 18.7 | 749.8 | 515.3 |
 
-Wall time: build+extract 18.1 s, corners (parallel) 665.6 s, tt corner 655.4 s, ss corner 652.8 s, ff corner 664.1 s, total 684.1 s (6 processes; a corner's wall runs from its first deck's start to its last deck's end)
+Wall time: build+extract 10.7 s, corners (parallel) 516.4 s, tt corner 504.3 s, ss corner 508.2 s, ff corner 515.3 s, total 527.4 s (6 processes; a corner's wall runs from its first deck's start to its last deck's end)
 
 ## Warnings
 

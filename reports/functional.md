@@ -48,7 +48,7 @@ Ties: output level with 5 uA load within 10% of the rail. Decap, tap, fill: leak
 | pv_nor2_4 | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_nor3_1 | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_oai21_1 | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
-| pv_oai22_1 | PASS: 16 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 16 vectors, worst level 0.1 % of VDD off the rail (limit 10 %) |
+| pv_oai22_1 | PASS: 16 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 16 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_or2_1 | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_or2_2 | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 | pv_or3_1 | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
@@ -59,4 +59,4 @@ Ties: output level with 5 uA load within 10% of the rail. Decap, tap, fill: leak
 | pv_xor2 | PASS: 4 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 4 vectors, worst level 0.1 % of VDD off the rail (limit 10 %) |
 | pv_xor3_1 | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) | PASS: 8 vectors, worst level 0.0 % of VDD off the rail (limit 10 %) |
 
-Wall time 381.9 s.
+Wall time 135.7 s.

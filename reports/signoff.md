@@ -57,8 +57,8 @@ Magic-extracted cell against its hand-written CDL (kit setup; property errors fa
 | pv_xor2 | 0 | 0 | match |
 | pv_xor3_1 | 0 | 0 | match |
 
-Abutment array (17782 placements, every ordered pair in N/N, N/FN, FN/N, rows alternating N/FS, a tap wherever the logic since the last tap would exceed the template's tap pitch of 28.98 um; 1 ordered pairs too wide to fit together between two taps at that pitch, which no legal placement can abut, are placed A | tap | B: not a waiver, every other meeting and orientation is still placed): Magic 0 errors, KLayout 0 errors.
-Sign-off wall time 423.7 s.
+Abutment array (17733 placements, every ordered pair in N/N, N/FN, FN/N, rows alternating N/FS, a tap wherever the logic since the last tap would exceed the template's tap pitch of 28.98 um; 1 ordered pairs too wide to fit together between two taps at that pitch, which no legal placement can abut, are placed A | tap | B: not a waiver, every other meeting and orientation is still placed): Magic 0 errors, KLayout 0 errors.
+Sign-off wall time 145.9 s.
 
 Pairs placed A | tap | B (widths together exceed the room between two taps): pv_cmp42/pv_cmp42.
 

@@ -40,47 +40,47 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A | input | signal | li1 | 1.794 | 1.748 |
-| B | input | signal | li1 | 1.799 | 1.751 |
+| A | input | signal | li1 | 1.959 | 1.918 |
+| B | input | signal | li1 | 1.965 | 1.923 |
 | X | output | signal | li1 | - | - |
 
 ## Timing and power
 
 ### tt, 25 C, 1.80 V (`lib/pv_tt_025C_1v80.lib`)
 
-Leakage (cell_leakage_power): 0.0118 nW.
+Leakage (cell_leakage_power): 0.01186 nW.
 
-Worst delay at the mid table point: 0.1978 ns (B -> X).
+Worst delay at the mid table point: 0.1926 ns (B -> X).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> X | - | 0.1225 | 0.00638 | 0.1974 | 0.1686 |
-| B -> X | - | 0.1225 | 0.00638 | 0.1978 | 0.1796 |
+| A -> X | - | 0.1225 | 0.007039 | 0.1925 | 0.1674 |
+| B -> X | - | 0.1225 | 0.007039 | 0.1926 | 0.1766 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> X | - | 0.004448 | 0.01056 |
-| B -> X | - | 0.004538 | 0.01209 |
+| A -> X | - | 0.004817 | 0.01164 |
+| B -> X | - | 0.004903 | 0.01309 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
-Leakage (cell_leakage_power): 0.01303 nW.
+Leakage (cell_leakage_power): 0.01322 nW.
 
-Worst delay at the mid table point: 0.2829 ns (B -> X).
+Worst delay at the mid table point: 0.2767 ns (B -> X).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> X | - | 0.1225 | 0.005367 | 0.276 | 0.2271 |
-| B -> X | - | 0.1225 | 0.005367 | 0.2829 | 0.2422 |
+| A -> X | - | 0.1225 | 0.006012 | 0.2697 | 0.2244 |
+| B -> X | - | 0.1225 | 0.006012 | 0.2767 | 0.2361 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> X | - | 0.003867 | 0.008507 |
-| B -> X | - | 0.003946 | 0.009708 |
+| A -> X | - | 0.004182 | 0.009395 |
+| B -> X | - | 0.004263 | 0.01054 |
 
 ## Verification
 

@@ -44,52 +44,52 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A | input | signal | li1 | 1.807 | 1.763 |
-| B | input | signal | li1 | 1.878 | 1.832 |
-| C | input | signal | li1 | 1.784 | 1.738 |
+| A | input | signal | li1 | 1.974 | 1.930 |
+| B | input | signal | li1 | 2.045 | 1.999 |
+| C | input | signal | li1 | 1.951 | 1.906 |
 | X | output | signal | li1 | - | - |
 
 ## Timing and power
 
 ### tt, 25 C, 1.80 V (`lib/pv_tt_025C_1v80.lib`)
 
-Leakage (cell_leakage_power): 0.013 nW.
+Leakage (cell_leakage_power): 0.01306 nW.
 
-Worst delay at the mid table point: 0.2396 ns (B -> X).
+Worst delay at the mid table point: 0.2376 ns (B -> X).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> X | - | 0.1225 | 0.006395 | 0.2324 | 0.1805 |
-| B -> X | - | 0.1225 | 0.006395 | 0.2396 | 0.1934 |
-| C -> X | - | 0.1225 | 0.006395 | 0.2395 | 0.2024 |
+| A -> X | - | 0.1225 | 0.00706 | 0.2303 | 0.1793 |
+| B -> X | - | 0.1225 | 0.00706 | 0.2376 | 0.19 |
+| C -> X | - | 0.1225 | 0.00706 | 0.2374 | 0.1966 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> X | - | 0.005408 | 0.01141 |
-| B -> X | - | 0.005467 | 0.01335 |
-| C -> X | - | 0.005442 | 0.01472 |
+| A -> X | - | 0.005972 | 0.0125 |
+| B -> X | - | 0.006024 | 0.01443 |
+| C -> X | - | 0.005997 | 0.0157 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
-Leakage (cell_leakage_power): 0.0144 nW.
+Leakage (cell_leakage_power): 0.01466 nW.
 
-Worst delay at the mid table point: 0.3687 ns (C -> X).
+Worst delay at the mid table point: 0.3694 ns (C -> X).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> X | - | 0.1225 | 0.005376 | 0.3413 | 0.2459 |
-| B -> X | - | 0.1225 | 0.005376 | 0.3617 | 0.2639 |
-| C -> X | - | 0.1225 | 0.005376 | 0.3687 | 0.2762 |
+| A -> X | - | 0.1225 | 0.006029 | 0.3417 | 0.2422 |
+| B -> X | - | 0.1225 | 0.006029 | 0.3623 | 0.2564 |
+| C -> X | - | 0.1225 | 0.006029 | 0.3694 | 0.2651 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> X | - | 0.004672 | 0.009173 |
-| B -> X | - | 0.004724 | 0.01066 |
-| C -> X | - | 0.004718 | 0.01172 |
+| A -> X | - | 0.005163 | 0.01006 |
+| B -> X | - | 0.005219 | 0.01154 |
+| C -> X | - | 0.005211 | 0.01254 |
 
 ## Verification
 

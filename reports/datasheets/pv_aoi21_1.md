@@ -44,52 +44,52 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A1 | input | signal | li1 | 1.818 | 1.772 |
-| A2 | input | signal | li1 | 1.985 | 1.942 |
-| B1 | input | signal | li1 | 1.952 | 1.908 |
+| A1 | input | signal | li1 | 1.975 | 1.932 |
+| A2 | input | signal | li1 | 2.142 | 2.101 |
+| B1 | input | signal | li1 | 2.114 | 2.073 |
 | Y | output | signal | li1 | - | - |
 
 ## Timing and power
 
 ### tt, 25 C, 1.80 V (`lib/pv_tt_025C_1v80.lib`)
 
-Leakage (cell_leakage_power): 0.007306 nW.
+Leakage (cell_leakage_power): 0.007327 nW.
 
-Worst delay at the mid table point: 0.264 ns (A1 -> Y).
+Worst delay at the mid table point: 0.2417 ns (A1 -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A1 -> Y | - | 0.1225 | 0.004455 | 0.264 | 0.117 |
-| A2 -> Y | - | 0.1225 | 0.004455 | 0.2363 | 0.1179 |
-| B1 -> Y | - | 0.1225 | 0.004455 | 0.2404 | 0.08308 |
+| A1 -> Y | - | 0.1225 | 0.004945 | 0.2417 | 0.1258 |
+| A2 -> Y | - | 0.1225 | 0.004945 | 0.2181 | 0.1266 |
+| B1 -> Y | - | 0.1225 | 0.004945 | 0.2186 | 0.08745 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A1 -> Y | - | 0.01018 | 0.001226 |
-| A2 -> Y | - | 0.008415 | 0.001226 |
-| B1 -> Y | - | 0.007046 | -0.0002887 |
+| A1 -> Y | - | 0.011 | 0.001412 |
+| A2 -> Y | - | 0.009249 | 0.001413 |
+| B1 -> Y | - | 0.007568 | -0.0004247 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
-Leakage (cell_leakage_power): 0.007767 nW.
+Leakage (cell_leakage_power): 0.007973 nW.
 
-Worst delay at the mid table point: 0.3405 ns (A1 -> Y).
+Worst delay at the mid table point: 0.3064 ns (A1 -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A1 -> Y | - | 0.1225 | 0.003667 | 0.3405 | 0.176 |
-| A2 -> Y | - | 0.1225 | 0.003667 | 0.3039 | 0.1698 |
-| B1 -> Y | - | 0.1225 | 0.003667 | 0.3043 | 0.1094 |
+| A1 -> Y | - | 0.1225 | 0.004129 | 0.3064 | 0.1918 |
+| A2 -> Y | - | 0.1225 | 0.004129 | 0.276 | 0.1855 |
+| B1 -> Y | - | 0.1225 | 0.004129 | 0.272 | 0.1151 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A1 -> Y | - | 0.00804 | 0.001186 |
-| A2 -> Y | - | 0.006714 | 0.001189 |
-| B1 -> Y | - | 0.005691 | -0.0001188 |
+| A1 -> Y | - | 0.008678 | 0.001375 |
+| A2 -> Y | - | 0.007366 | 0.001378 |
+| B1 -> Y | - | 0.006109 | -0.0002067 |
 
 ## Verification
 

@@ -52,57 +52,57 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A1 | input | signal | li1 | 1.825 | 1.774 |
-| A2 | input | signal | li1 | 2.052 | 2.002 |
-| B2 | input | signal | li1 | 2.062 | 2.013 |
-| B1 | input | signal | li1 | 1.872 | 1.821 |
+| A1 | input | signal | li1 | 1.980 | 1.935 |
+| A2 | input | signal | li1 | 2.207 | 2.164 |
+| B2 | input | signal | li1 | 2.223 | 2.180 |
+| B1 | input | signal | li1 | 2.033 | 1.988 |
 | Y | output | signal | li1 | - | - |
 
 ## Timing and power
 
 ### tt, 25 C, 1.80 V (`lib/pv_tt_025C_1v80.lib`)
 
-Leakage (cell_leakage_power): 0.0118 nW.
+Leakage (cell_leakage_power): 0.01182 nW.
 
-Worst delay at the mid table point: 0.3051 ns (A1 -> Y).
+Worst delay at the mid table point: 0.2767 ns (A1 -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A1 -> Y | - | 0.1225 | 0.004376 | 0.3051 | 0.1313 |
-| A2 -> Y | - | 0.1225 | 0.004376 | 0.2835 | 0.1325 |
-| B1 -> Y | - | 0.1225 | 0.004376 | 0.271 | 0.1089 |
-| B2 -> Y | - | 0.1225 | 0.004376 | 0.2484 | 0.1094 |
+| A1 -> Y | - | 0.1225 | 0.004863 | 0.2767 | 0.1426 |
+| A2 -> Y | - | 0.1225 | 0.004863 | 0.2593 | 0.1437 |
+| B1 -> Y | - | 0.1225 | 0.004863 | 0.2438 | 0.1153 |
+| B2 -> Y | - | 0.1225 | 0.004863 | 0.2255 | 0.1157 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A1 -> Y | - | 0.01252 | 0.002378 |
-| A2 -> Y | - | 0.01084 | 0.002372 |
-| B1 -> Y | - | 0.00984 | 0.0001215 |
-| B2 -> Y | - | 0.008088 | 0.0001144 |
+| A1 -> Y | - | 0.01347 | 0.002777 |
+| A2 -> Y | - | 0.01181 | 0.002769 |
+| B1 -> Y | - | 0.0104 | 4.996e-05 |
+| B2 -> Y | - | 0.008661 | 3.5e-05 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
-Leakage (cell_leakage_power): 0.01161 nW.
+Leakage (cell_leakage_power): 0.01171 nW.
 
-Worst delay at the mid table point: 0.3992 ns (A1 -> Y).
+Worst delay at the mid table point: 0.355 ns (A1 -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A1 -> Y | - | 0.1225 | 0.003592 | 0.3992 | 0.2017 |
-| A2 -> Y | - | 0.1225 | 0.003592 | 0.3696 | 0.1962 |
-| B1 -> Y | - | 0.1225 | 0.003592 | 0.3474 | 0.161 |
-| B2 -> Y | - | 0.1225 | 0.003592 | 0.3163 | 0.154 |
+| A1 -> Y | - | 0.1225 | 0.00405 | 0.355 | 0.2221 |
+| A2 -> Y | - | 0.1225 | 0.00405 | 0.3317 | 0.2165 |
+| B1 -> Y | - | 0.1225 | 0.00405 | 0.3065 | 0.1721 |
+| B2 -> Y | - | 0.1225 | 0.00405 | 0.2819 | 0.165 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A1 -> Y | - | 0.00986 | 0.002161 |
-| A2 -> Y | - | 0.008612 | 0.002162 |
-| B1 -> Y | - | 0.007852 | 0.0002319 |
-| B2 -> Y | - | 0.006534 | 0.0002242 |
+| A1 -> Y | - | 0.0106 | 0.002532 |
+| A2 -> Y | - | 0.009371 | 0.002533 |
+| B1 -> Y | - | 0.008295 | 0.0001998 |
+| B2 -> Y | - | 0.006991 | 0.0001856 |
 
 ## Verification
 

@@ -25,9 +25,9 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 
 | quantity | value |
 |---|---|
-| width | 2.760 um (6 sites of 0.46 um) |
+| width | 2.300 um (5 sites of 0.46 um) |
 | height | 2.38 um |
-| area | 6.5688 um2 |
+| area | 5.4740 um2 |
 | transistors | 8 |
 
 ## Pins
@@ -38,42 +38,42 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A | input | signal | li1 | 3.330 | 3.243 |
+| A | input | signal | li1 | 3.669 | 3.586 |
 | Y | output | signal | li1 | - | - |
 
 ## Timing and power
 
 ### tt, 25 C, 1.80 V (`lib/pv_tt_025C_1v80.lib`)
 
-Leakage (cell_leakage_power): 0.01823 nW.
+Leakage (cell_leakage_power): 0.01833 nW.
 
-Worst delay at the mid table point: 0.1403 ns (A -> Y).
+Worst delay at the mid table point: 0.1406 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.008972 | 0.1355 | 0.1403 |
+| A -> Y | - | 0.1225 | 0.0099 | 0.133 | 0.1406 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.005512 | 0.01621 |
+| A -> Y | - | 0.006131 | 0.01835 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
-Leakage (cell_leakage_power): 0.01506 nW.
+Leakage (cell_leakage_power): 0.01528 nW.
 
-Worst delay at the mid table point: 0.1853 ns (A -> Y).
+Worst delay at the mid table point: 0.1845 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.007583 | 0.1853 | 0.1843 |
+| A -> Y | - | 0.1225 | 0.008515 | 0.1814 | 0.1845 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.00464 | 0.01286 |
+| A -> Y | - | 0.005204 | 0.01465 |
 
 ## Verification
 

@@ -25,9 +25,9 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 
 | quantity | value |
 |---|---|
-| width | 3.220 um (7 sites of 0.46 um) |
+| width | 2.760 um (6 sites of 0.46 um) |
 | height | 2.38 um |
-| area | 7.6636 um2 |
+| area | 6.5688 um2 |
 | transistors | 10 |
 
 ## Pins
@@ -38,42 +38,42 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A | input | signal | li1 | 1.758 | 1.715 |
+| A | input | signal | li1 | 1.925 | 1.883 |
 | Y | output | signal | li1 | - | - |
 
 ## Timing and power
 
 ### tt, 25 C, 1.80 V (`lib/pv_tt_025C_1v80.lib`)
 
-Leakage (cell_leakage_power): 0.02279 nW.
+Leakage (cell_leakage_power): 0.02292 nW.
 
-Worst delay at the mid table point: 0.2128 ns (A -> Y).
+Worst delay at the mid table point: 0.2106 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.01259 | 0.1682 | 0.2128 |
+| A -> Y | - | 0.1225 | 0.01395 | 0.1726 | 0.2106 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.01505 | 0.02038 |
+| A -> Y | - | 0.01723 | 0.02299 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
-Leakage (cell_leakage_power): 0.02 nW.
+Leakage (cell_leakage_power): 0.02011 nW.
 
-Worst delay at the mid table point: 0.2928 ns (A -> Y).
+Worst delay at the mid table point: 0.2863 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.01068 | 0.2331 | 0.2928 |
+| A -> Y | - | 0.1225 | 0.012 | 0.2414 | 0.2863 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.01222 | 0.016 |
+| A -> Y | - | 0.01402 | 0.01821 |
 
 ## Verification
 

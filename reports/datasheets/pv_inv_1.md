@@ -38,42 +38,42 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A | input | signal | li1 | 1.834 | 1.789 |
+| A | input | signal | li1 | 2.000 | 1.954 |
 | Y | output | signal | li1 | - | - |
 
 ## Timing and power
 
 ### tt, 25 C, 1.80 V (`lib/pv_tt_025C_1v80.lib`)
 
-Leakage (cell_leakage_power): 0.004559 nW.
+Leakage (cell_leakage_power): 0.004584 nW.
 
-Worst delay at the mid table point: 0.159 ns (A -> Y).
+Worst delay at the mid table point: 0.1487 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.006364 | 0.159 | 0.09138 |
+| A -> Y | - | 0.1225 | 0.007057 | 0.1487 | 0.09648 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.00504 | -0.0005514 |
+| A -> Y | - | 0.005576 | -0.0007085 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
-Leakage (cell_leakage_power): 0.005013 nW.
+Leakage (cell_leakage_power): 0.005142 nW.
 
-Worst delay at the mid table point: 0.1888 ns (A -> Y).
+Worst delay at the mid table point: 0.1743 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.005367 | 0.1888 | 0.1192 |
+| A -> Y | - | 0.1225 | 0.006037 | 0.1743 | 0.1267 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.004099 | -0.0003084 |
+| A -> Y | - | 0.004524 | -0.0004118 |
 
 ## Verification
 

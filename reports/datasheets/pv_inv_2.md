@@ -38,42 +38,42 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A | input | signal | li1 | 3.452 | 3.366 |
+| A | input | signal | li1 | 3.782 | 3.696 |
 | Y | output | signal | li1 | - | - |
 
 ## Timing and power
 
 ### tt, 25 C, 1.80 V (`lib/pv_tt_025C_1v80.lib`)
 
-Leakage (cell_leakage_power): 0.009116 nW.
+Leakage (cell_leakage_power): 0.009166 nW.
 
-Worst delay at the mid table point: 0.1311 ns (A -> Y).
+Worst delay at the mid table point: 0.1238 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.008972 | 0.1311 | 0.07664 |
+| A -> Y | - | 0.1225 | 0.009925 | 0.1238 | 0.08094 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.008585 | -0.002051 |
+| A -> Y | - | 0.009638 | -0.002548 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
-Leakage (cell_leakage_power): 0.007492 nW.
+Leakage (cell_leakage_power): 0.007484 nW.
 
-Worst delay at the mid table point: 0.1538 ns (A -> Y).
+Worst delay at the mid table point: 0.1436 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.007583 | 0.1538 | 0.102 |
+| A -> Y | - | 0.1225 | 0.008515 | 0.1436 | 0.1073 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.006927 | -0.001427 |
+| A -> Y | - | 0.00777 | -0.001788 |
 
 ## Verification
 

@@ -38,42 +38,42 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A | input | signal | li1 | 6.823 | 6.646 |
+| A | input | signal | li1 | 7.486 | 7.316 |
 | Y | output | signal | li1 | - | - |
 
 ## Timing and power
 
 ### tt, 25 C, 1.80 V (`lib/pv_tt_025C_1v80.lib`)
 
-Leakage (cell_leakage_power): 0.01823 nW.
+Leakage (cell_leakage_power): 0.01833 nW.
 
-Worst delay at the mid table point: 0.1161 ns (A -> Y).
+Worst delay at the mid table point: 0.1108 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.01251 | 0.1161 | 0.06753 |
+| A -> Y | - | 0.1225 | 0.01377 | 0.1108 | 0.07123 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.01719 | -0.004188 |
+| A -> Y | - | 0.01928 | -0.005215 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
-Leakage (cell_leakage_power): 0.01499 nW.
+Leakage (cell_leakage_power): 0.01497 nW.
 
-Worst delay at the mid table point: 0.1355 ns (A -> Y).
+Worst delay at the mid table point: 0.1278 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.01061 | 0.1355 | 0.09223 |
+| A -> Y | - | 0.1225 | 0.01185 | 0.1278 | 0.09685 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.01385 | -0.002922 |
+| A -> Y | - | 0.01553 | -0.003677 |
 
 ## Verification
 

@@ -44,56 +44,56 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A0 | input | signal | li1 | 1.777 | 1.732 |
-| A1 | input | signal | li1 | 1.848 | 1.803 |
-| S | input | signal | li1 | 3.515 | 3.423 |
+| A0 | input | signal | li1 | 1.941 | 1.900 |
+| A1 | input | signal | li1 | 2.008 | 1.967 |
+| S | input | signal | li1 | 3.842 | 3.759 |
 | X | output | signal | li1 | - | - |
 
 ## Timing and power
 
 ### tt, 25 C, 1.80 V (`lib/pv_tt_025C_1v80.lib`)
 
-Leakage (cell_leakage_power): 0.02091 nW.
+Leakage (cell_leakage_power): 0.02098 nW.
 
-Worst delay at the mid table point: 0.3171 ns (A1 -> X).
+Worst delay at the mid table point: 0.3009 ns (A1 -> X).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A0 -> X | - | 0.1225 | 0.006403 | 0.2231 | 0.2742 |
-| A1 -> X | - | 0.1225 | 0.006403 | 0.2474 | 0.3171 |
-| S -> X | !A0&A1 | 0.1225 | 0.006403 | 0.2354 | 0.3102 |
-| S -> X | A0&!A1 | 0.1225 | 0.006403 | 0.2983 | 0.2953 |
+| A0 -> X | - | 0.1225 | 0.007071 | 0.2178 | 0.2598 |
+| A1 -> X | - | 0.1225 | 0.007071 | 0.2471 | 0.3009 |
+| S -> X | !A0&A1 | 0.1225 | 0.007071 | 0.2341 | 0.2939 |
+| S -> X | A0&!A1 | 0.1225 | 0.007071 | 0.2864 | 0.2836 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A0 -> X | - | 0.004603 | 0.01378 |
-| A1 -> X | - | 0.007255 | 0.01718 |
-| S -> X | !A0&A1 | 0.006675 | 0.02599 |
-| S -> X | A0&!A1 | 0.01849 | 0.01146 |
+| A0 -> X | - | 0.005035 | 0.01471 |
+| A1 -> X | - | 0.008223 | 0.01859 |
+| S -> X | !A0&A1 | 0.007538 | 0.02766 |
+| S -> X | A0&!A1 | 0.02045 | 0.01173 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
-Leakage (cell_leakage_power): 0.02314 nW.
+Leakage (cell_leakage_power): 0.02355 nW.
 
-Worst delay at the mid table point: 0.4634 ns (A1 -> X).
+Worst delay at the mid table point: 0.4322 ns (A1 -> X).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A0 -> X | - | 0.1225 | 0.00538 | 0.3199 | 0.3997 |
-| A1 -> X | - | 0.1225 | 0.00538 | 0.3619 | 0.4634 |
-| S -> X | !A0&A1 | 0.1225 | 0.00538 | 0.3502 | 0.4531 |
-| S -> X | A0&!A1 | 0.1225 | 0.00538 | 0.4217 | 0.4507 |
+| A0 -> X | - | 0.1225 | 0.006037 | 0.3139 | 0.3725 |
+| A1 -> X | - | 0.1225 | 0.006037 | 0.3654 | 0.4322 |
+| S -> X | !A0&A1 | 0.1225 | 0.006037 | 0.3518 | 0.422 |
+| S -> X | A0&!A1 | 0.1225 | 0.006037 | 0.4042 | 0.4273 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A0 -> X | - | 0.003862 | 0.01111 |
-| A1 -> X | - | 0.006081 | 0.01366 |
-| S -> X | !A0&A1 | 0.005828 | 0.0207 |
-| S -> X | A0&!A1 | 0.01471 | 0.009378 |
+| A0 -> X | - | 0.004231 | 0.01187 |
+| A1 -> X | - | 0.006907 | 0.01478 |
+| S -> X | !A0&A1 | 0.006605 | 0.02206 |
+| S -> X | A0&!A1 | 0.0163 | 0.009621 |
 
 ## Verification
 

@@ -44,56 +44,56 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A0 | input | signal | li1 | 1.849 | 1.805 |
-| A1 | input | signal | li1 | 1.948 | 1.904 |
-| S | input | signal | li1 | 3.304 | 3.215 |
+| A0 | input | signal | li1 | 2.012 | 1.964 |
+| A1 | input | signal | li1 | 2.109 | 2.061 |
+| S | input | signal | li1 | 3.628 | 3.533 |
 | Y | output | signal | li1 | - | - |
 
 ## Timing and power
 
 ### tt, 25 C, 1.80 V (`lib/pv_tt_025C_1v80.lib`)
 
-Leakage (cell_leakage_power): 0.01635 nW.
+Leakage (cell_leakage_power): 0.01639 nW.
 
-Worst delay at the mid table point: 0.299 ns (A1 -> Y).
+Worst delay at the mid table point: 0.272 ns (A1 -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A0 -> Y | - | 0.1225 | 0.004324 | 0.2611 | 0.1119 |
-| A1 -> Y | - | 0.1225 | 0.004324 | 0.299 | 0.1345 |
-| S -> Y | !A0&A1 | 0.1225 | 0.004324 | 0.2948 | 0.1263 |
-| S -> Y | A0&!A1 | 0.1225 | 0.004324 | 0.2746 | 0.1859 |
+| A0 -> Y | - | 0.1225 | 0.004817 | 0.2369 | 0.1183 |
+| A1 -> Y | - | 0.1225 | 0.004817 | 0.272 | 0.1458 |
+| S -> Y | !A0&A1 | 0.1225 | 0.004817 | 0.2701 | 0.1357 |
+| S -> Y | A0&!A1 | 0.1225 | 0.004817 | 0.2527 | 0.187 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A0 -> Y | - | 0.009479 | 7.581e-05 |
-| A1 -> Y | - | 0.0127 | 0.002204 |
-| S -> Y | !A0&A1 | 0.02011 | 0.001936 |
-| S -> Y | A0&!A1 | 0.007159 | 0.01234 |
+| A0 -> Y | - | 0.01002 | 5.897e-05 |
+| A1 -> Y | - | 0.01371 | 0.002616 |
+| S -> Y | !A0&A1 | 0.02147 | 0.002294 |
+| S -> Y | A0&!A1 | 0.00703 | 0.01382 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
-Leakage (cell_leakage_power): 0.01779 nW.
+Leakage (cell_leakage_power): 0.01806 nW.
 
-Worst delay at the mid table point: 0.3911 ns (A1 -> Y).
+Worst delay at the mid table point: 0.3494 ns (A1 -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A0 -> Y | - | 0.1225 | 0.003557 | 0.3343 | 0.1591 |
-| A1 -> Y | - | 0.1225 | 0.003557 | 0.3911 | 0.2007 |
-| S -> Y | !A0&A1 | 0.1225 | 0.003557 | 0.3829 | 0.1927 |
-| S -> Y | A0&!A1 | 0.1225 | 0.003557 | 0.3745 | 0.2634 |
+| A0 -> Y | - | 0.1225 | 0.004019 | 0.2976 | 0.1703 |
+| A1 -> Y | - | 0.1225 | 0.004019 | 0.3494 | 0.2211 |
+| S -> Y | !A0&A1 | 0.1225 | 0.004019 | 0.3442 | 0.2096 |
+| S -> Y | A0&!A1 | 0.1225 | 0.004019 | 0.3413 | 0.2652 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A0 -> Y | - | 0.007699 | 0.000197 |
-| A1 -> Y | - | 0.01012 | 0.002033 |
-| S -> Y | !A0&A1 | 0.01598 | 0.001963 |
-| S -> Y | A0&!A1 | 0.005964 | 0.009802 |
+| A0 -> Y | - | 0.008123 | 0.0002099 |
+| A1 -> Y | - | 0.0109 | 0.002422 |
+| S -> Y | !A0&A1 | 0.01704 | 0.002329 |
+| S -> Y | A0&!A1 | 0.005881 | 0.01099 |
 
 ## Verification
 

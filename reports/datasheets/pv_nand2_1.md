@@ -40,47 +40,47 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A | input | signal | li1 | 1.871 | 1.823 |
-| B | input | signal | li1 | 1.947 | 1.899 |
+| A | input | signal | li1 | 2.036 | 1.987 |
+| B | input | signal | li1 | 2.111 | 2.064 |
 | Y | output | signal | li1 | - | - |
 
 ## Timing and power
 
 ### tt, 25 C, 1.80 V (`lib/pv_tt_025C_1v80.lib`)
 
-Leakage (cell_leakage_power): 0.006606 nW.
+Leakage (cell_leakage_power): 0.006631 nW.
 
-Worst delay at the mid table point: 0.1748 ns (A -> Y).
+Worst delay at the mid table point: 0.1618 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.006332 | 0.1748 | 0.1211 |
-| B -> Y | - | 0.1225 | 0.006332 | 0.1644 | 0.1219 |
+| A -> Y | - | 0.1225 | 0.007025 | 0.1618 | 0.1292 |
+| B -> Y | - | 0.1225 | 0.007025 | 0.1535 | 0.1299 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.007793 | -0.0001744 |
-| B -> Y | - | 0.006153 | -0.0002438 |
+| A -> Y | - | 0.008362 | -0.0002681 |
+| B -> Y | - | 0.00674 | -0.0003413 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
-Leakage (cell_leakage_power): 0.006507 nW.
+Leakage (cell_leakage_power): 0.006503 nW.
 
-Worst delay at the mid table point: 0.2102 ns (A -> Y).
+Worst delay at the mid table point: 0.1906 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.005325 | 0.2102 | 0.1795 |
-| B -> Y | - | 0.1225 | 0.005325 | 0.1964 | 0.1731 |
+| A -> Y | - | 0.1225 | 0.005801 | 0.1886 | 0.1906 |
+| B -> Y | - | 0.1225 | 0.005801 | 0.1779 | 0.1841 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.006214 | 1.591e-05 |
-| B -> Y | - | 0.004988 | -3.908e-05 |
+| A -> Y | - | 0.006658 | -3.639e-05 |
+| B -> Y | - | 0.005443 | -9.61e-05 |
 
 ## Verification
 

@@ -40,47 +40,47 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A | input | signal | li1 | 4.700 | 4.607 |
-| B | input | signal | li1 | 3.650 | 3.561 |
+| A | input | signal | li1 | 5.030 | 4.946 |
+| B | input | signal | li1 | 3.981 | 3.898 |
 | Y | output | signal | li1 | - | - |
 
 ## Timing and power
 
 ### tt, 25 C, 1.80 V (`lib/pv_tt_025C_1v80.lib`)
 
-Leakage (cell_leakage_power): 0.01321 nW.
+Leakage (cell_leakage_power): 0.01326 nW.
 
-Worst delay at the mid table point: 0.1497 ns (A -> Y).
+Worst delay at the mid table point: 0.1385 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.008746 | 0.1497 | 0.1037 |
-| B -> Y | - | 0.1225 | 0.008746 | 0.1433 | 0.1036 |
+| A -> Y | - | 0.1225 | 0.009566 | 0.1385 | 0.1092 |
+| B -> Y | - | 0.1225 | 0.009566 | 0.1356 | 0.109 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.016 | -0.001204 |
-| B -> Y | - | 0.01158 | -0.0004657 |
+| A -> Y | - | 0.01714 | -0.00143 |
+| B -> Y | - | 0.01274 | -0.0006692 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
-Leakage (cell_leakage_power): 0.0117 nW.
+Leakage (cell_leakage_power): 0.01169 nW.
 
-Worst delay at the mid table point: 0.1809 ns (A -> Y).
+Worst delay at the mid table point: 0.1641 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.007416 | 0.1809 | 0.1542 |
-| B -> Y | - | 0.1225 | 0.007416 | 0.1705 | 0.1455 |
+| A -> Y | - | 0.1225 | 0.008185 | 0.1641 | 0.1637 |
+| B -> Y | - | 0.1225 | 0.008185 | 0.1588 | 0.155 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.01274 | -0.0006162 |
-| B -> Y | - | 0.009348 | -6.244e-05 |
+| A -> Y | - | 0.01363 | -0.0007541 |
+| B -> Y | - | 0.01027 | -0.0001849 |
 
 ## Verification
 

@@ -40,47 +40,47 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A | input | signal | li1 | 1.883 | 1.840 |
-| B | input | signal | li1 | 1.945 | 1.902 |
+| A | input | signal | li1 | 2.042 | 2.000 |
+| B | input | signal | li1 | 2.113 | 2.071 |
 | Y | output | signal | li1 | - | - |
 
 ## Timing and power
 
 ### tt, 25 C, 1.80 V (`lib/pv_tt_025C_1v80.lib`)
 
-Leakage (cell_leakage_power): 0.006584 nW.
+Leakage (cell_leakage_power): 0.006604 nW.
 
-Worst delay at the mid table point: 0.2289 ns (A -> Y).
+Worst delay at the mid table point: 0.2111 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.004561 | 0.2289 | 0.08883 |
-| B -> Y | - | 0.1225 | 0.004561 | 0.2152 | 0.08314 |
+| A -> Y | - | 0.1225 | 0.005084 | 0.2111 | 0.09445 |
+| B -> Y | - | 0.1225 | 0.005084 | 0.197 | 0.08772 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.007539 | 0.0006317 |
-| B -> Y | - | 0.006163 | -0.0001949 |
+| A -> Y | - | 0.008364 | 0.0006964 |
+| B -> Y | - | 0.006701 | -0.0003315 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
-Leakage (cell_leakage_power): 0.006996 nW.
+Leakage (cell_leakage_power): 0.007198 nW.
 
-Worst delay at the mid table point: 0.2924 ns (A -> Y).
+Worst delay at the mid table point: 0.2654 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.003755 | 0.2924 | 0.1169 |
-| B -> Y | - | 0.1225 | 0.003755 | 0.2695 | 0.1096 |
+| A -> Y | - | 0.1225 | 0.004237 | 0.2654 | 0.1249 |
+| B -> Y | - | 0.1225 | 0.004237 | 0.2432 | 0.1155 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.006028 | 0.0006833 |
-| B -> Y | - | 0.005011 | -4.359e-05 |
+| A -> Y | - | 0.006676 | 0.0007718 |
+| B -> Y | - | 0.005442 | -0.0001302 |
 
 ## Verification
 

@@ -40,47 +40,47 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A | input | signal | li1 | 4.732 | 4.641 |
-| B | input | signal | li1 | 3.638 | 3.549 |
+| A | input | signal | li1 | 5.051 | 4.964 |
+| B | input | signal | li1 | 3.975 | 3.888 |
 | Y | output | signal | li1 | - | - |
 
 ## Timing and power
 
 ### tt, 25 C, 1.80 V (`lib/pv_tt_025C_1v80.lib`)
 
-Leakage (cell_leakage_power): 0.01317 nW.
+Leakage (cell_leakage_power): 0.01321 nW.
 
-Worst delay at the mid table point: 0.1937 ns (A -> Y).
+Worst delay at the mid table point: 0.1794 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.006407 | 0.1937 | 0.07924 |
-| B -> Y | - | 0.1225 | 0.006407 | 0.1779 | 0.07402 |
+| A -> Y | - | 0.1225 | 0.007141 | 0.1794 | 0.08422 |
+| B -> Y | - | 0.1225 | 0.007141 | 0.1636 | 0.07795 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.01589 | -0.0003464 |
-| B -> Y | - | 0.0122 | -0.001377 |
+| A -> Y | - | 0.01754 | -0.0003654 |
+| B -> Y | - | 0.01328 | -0.001827 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
-Leakage (cell_leakage_power): 0.01173 nW.
+Leakage (cell_leakage_power): 0.01174 nW.
 
-Worst delay at the mid table point: 0.2493 ns (A -> Y).
+Worst delay at the mid table point: 0.2266 ns (A -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.005292 | 0.2493 | 0.1064 |
-| B -> Y | - | 0.1225 | 0.005292 | 0.2228 | 0.09951 |
+| A -> Y | - | 0.1225 | 0.005967 | 0.2266 | 0.1127 |
+| B -> Y | - | 0.1225 | 0.005967 | 0.2015 | 0.1041 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.01272 | 5.824e-05 |
-| B -> Y | - | 0.009909 | -0.0009059 |
+| A -> Y | - | 0.01402 | 0.0001081 |
+| B -> Y | - | 0.01077 | -0.001229 |
 
 ## Verification
 

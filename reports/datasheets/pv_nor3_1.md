@@ -44,52 +44,52 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A | input | signal | li1 | 1.935 | 1.891 |
-| B | input | signal | li1 | 2.043 | 2.000 |
-| C | input | signal | li1 | 1.918 | 1.875 |
+| A | input | signal | li1 | 2.100 | 2.057 |
+| B | input | signal | li1 | 2.203 | 2.160 |
+| C | input | signal | li1 | 2.078 | 2.035 |
 | Y | output | signal | li1 | - | - |
 
 ## Timing and power
 
 ### tt, 25 C, 1.80 V (`lib/pv_tt_025C_1v80.lib`)
 
-Leakage (cell_leakage_power): 0.007758 nW.
+Leakage (cell_leakage_power): 0.007774 nW.
 
-Worst delay at the mid table point: 0.3277 ns (C -> Y).
+Worst delay at the mid table point: 0.2978 ns (C -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.003647 | 0.2814 | 0.08253 |
-| B -> Y | - | 0.1225 | 0.003647 | 0.3154 | 0.08894 |
-| C -> Y | - | 0.1225 | 0.003647 | 0.3277 | 0.09139 |
+| A -> Y | - | 0.1225 | 0.004093 | 0.252 | 0.08669 |
+| B -> Y | - | 0.1225 | 0.004093 | 0.2856 | 0.0942 |
+| C -> Y | - | 0.1225 | 0.004093 | 0.2978 | 0.09727 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.00873 | -5.698e-05 |
-| B -> Y | - | 0.01012 | 0.0009233 |
-| C -> Y | - | 0.01139 | 0.001683 |
+| A -> Y | - | 0.009261 | -0.0001772 |
+| B -> Y | - | 0.01094 | 0.001026 |
+| C -> Y | - | 0.01247 | 0.001958 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
-Leakage (cell_leakage_power): 0.008516 nW.
+Leakage (cell_leakage_power): 0.008753 nW.
 
-Worst delay at the mid table point: 0.4388 ns (C -> Y).
+Worst delay at the mid table point: 0.3923 ns (C -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.1225 | 0.002933 | 0.3678 | 0.1097 |
-| B -> Y | - | 0.1225 | 0.002933 | 0.4199 | 0.1181 |
-| C -> Y | - | 0.1225 | 0.002933 | 0.4388 | 0.1209 |
+| A -> Y | - | 0.1225 | 0.003339 | 0.3239 | 0.115 |
+| B -> Y | - | 0.1225 | 0.003339 | 0.374 | 0.1255 |
+| C -> Y | - | 0.1225 | 0.003339 | 0.3923 | 0.1296 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | - | 0.007132 | 4.863e-05 |
-| B -> Y | - | 0.008167 | 0.0009067 |
-| C -> Y | - | 0.009104 | 0.001559 |
+| A -> Y | - | 0.007557 | -2.632e-05 |
+| B -> Y | - | 0.008813 | 0.001027 |
+| C -> Y | - | 0.009946 | 0.001827 |
 
 ## Verification
 

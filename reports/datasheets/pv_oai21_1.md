@@ -44,52 +44,52 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A1 | input | signal | li1 | 1.823 | 1.777 |
-| A2 | input | signal | li1 | 2.011 | 1.964 |
-| B1 | input | signal | li1 | 1.960 | 1.915 |
+| A1 | input | signal | li1 | 1.980 | 1.937 |
+| A2 | input | signal | li1 | 2.177 | 2.134 |
+| B1 | input | signal | li1 | 2.123 | 2.081 |
 | Y | output | signal | li1 | - | - |
 
 ## Timing and power
 
 ### tt, 25 C, 1.80 V (`lib/pv_tt_025C_1v80.lib`)
 
-Leakage (cell_leakage_power): 0.007628 nW.
+Leakage (cell_leakage_power): 0.007657 nW.
 
-Worst delay at the mid table point: 0.2695 ns (A1 -> Y).
+Worst delay at the mid table point: 0.2443 ns (A1 -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A1 -> Y | - | 0.1225 | 0.004489 | 0.2695 | 0.1236 |
-| A2 -> Y | - | 0.1225 | 0.004489 | 0.2564 | 0.1132 |
-| B1 -> Y | - | 0.1225 | 0.004489 | 0.1439 | 0.1193 |
+| A1 -> Y | - | 0.1225 | 0.005015 | 0.2443 | 0.1328 |
+| A2 -> Y | - | 0.1225 | 0.005015 | 0.2307 | 0.1199 |
+| B1 -> Y | - | 0.1225 | 0.005015 | 0.1352 | 0.1286 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A1 -> Y | - | 0.01084 | 0.001081 |
-| A2 -> Y | - | 0.009458 | 0.0003003 |
-| B1 -> Y | - | 0.006892 | 0.0003215 |
+| A1 -> Y | - | 0.01169 | 0.001208 |
+| A2 -> Y | - | 0.01002 | 0.0002226 |
+| B1 -> Y | - | 0.007565 | 0.0002896 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
-Leakage (cell_leakage_power): 0.007362 nW.
+Leakage (cell_leakage_power): 0.00736 nW.
 
-Worst delay at the mid table point: 0.3495 ns (A1 -> Y).
+Worst delay at the mid table point: 0.311 ns (A1 -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A1 -> Y | - | 0.1225 | 0.003681 | 0.3495 | 0.186 |
-| A2 -> Y | - | 0.1225 | 0.003681 | 0.3278 | 0.1684 |
-| B1 -> Y | - | 0.1225 | 0.003681 | 0.1706 | 0.1693 |
+| A1 -> Y | - | 0.1225 | 0.004165 | 0.311 | 0.2019 |
+| A2 -> Y | - | 0.1225 | 0.004165 | 0.2898 | 0.1799 |
+| B1 -> Y | - | 0.1225 | 0.004165 | 0.1578 | 0.1852 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A1 -> Y | - | 0.008531 | 0.001061 |
-| A2 -> Y | - | 0.007518 | 0.000381 |
-| B1 -> Y | - | 0.005548 | 0.000425 |
+| A1 -> Y | - | 0.009189 | 0.001197 |
+| A2 -> Y | - | 0.007963 | 0.0003443 |
+| B1 -> Y | - | 0.00608 | 0.0004271 |
 
 ## Verification
 

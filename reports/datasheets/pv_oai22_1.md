@@ -52,57 +52,57 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A1 | input | signal | li1 | 1.800 | 1.756 |
-| A2 | input | signal | li1 | 1.912 | 1.867 |
-| B2 | input | signal | li1 | 1.943 | 1.900 |
-| B1 | input | signal | li1 | 1.834 | 1.791 |
+| A1 | input | signal | li1 | 1.960 | 1.914 |
+| A2 | input | signal | li1 | 2.076 | 2.029 |
+| B2 | input | signal | li1 | 2.113 | 2.067 |
+| B1 | input | signal | li1 | 1.995 | 1.951 |
 | Y | output | signal | li1 | - | - |
 
 ## Timing and power
 
 ### tt, 25 C, 1.80 V (`lib/pv_tt_025C_1v80.lib`)
 
-Leakage (cell_leakage_power): 0.01211 nW.
+Leakage (cell_leakage_power): 0.01214 nW.
 
-Worst delay at the mid table point: 0.3009 ns (A1 -> Y).
+Worst delay at the mid table point: 0.2697 ns (A1 -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A1 -> Y | - | 0.1225 | 0.004393 | 0.3009 | 0.1424 |
-| A2 -> Y | - | 0.1225 | 0.004393 | 0.2864 | 0.1336 |
-| B1 -> Y | - | 0.1225 | 0.004393 | 0.244 | 0.1316 |
-| B2 -> Y | - | 0.1225 | 0.004393 | 0.2246 | 0.1211 |
+| A1 -> Y | - | 0.1225 | 0.004919 | 0.2697 | 0.1547 |
+| A2 -> Y | - | 0.1225 | 0.004919 | 0.2551 | 0.1437 |
+| B1 -> Y | - | 0.1225 | 0.004919 | 0.2249 | 0.1438 |
+| B2 -> Y | - | 0.1225 | 0.004919 | 0.2056 | 0.1306 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A1 -> Y | - | 0.01361 | 0.001628 |
-| A2 -> Y | - | 0.0122 | 0.0008197 |
-| B1 -> Y | - | 0.009139 | 0.001889 |
-| B2 -> Y | - | 0.007645 | 0.0006229 |
+| A1 -> Y | - | 0.01456 | 0.001874 |
+| A2 -> Y | - | 0.01286 | 0.0008724 |
+| B1 -> Y | - | 0.01013 | 0.002181 |
+| B2 -> Y | - | 0.008333 | 0.0006425 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
-Leakage (cell_leakage_power): 0.01267 nW.
+Leakage (cell_leakage_power): 0.01268 nW.
 
-Worst delay at the mid table point: 0.3967 ns (A1 -> Y).
+Worst delay at the mid table point: 0.3485 ns (A1 -> Y).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A1 -> Y | - | 0.1225 | 0.003564 | 0.3967 | 0.2193 |
-| A2 -> Y | - | 0.1225 | 0.003564 | 0.3727 | 0.2035 |
-| B1 -> Y | - | 0.1225 | 0.003564 | 0.3154 | 0.1918 |
-| B2 -> Y | - | 0.1225 | 0.003564 | 0.2839 | 0.1724 |
+| A1 -> Y | - | 0.1225 | 0.00405 | 0.3485 | 0.2408 |
+| A2 -> Y | - | 0.1225 | 0.00405 | 0.3254 | 0.2209 |
+| B1 -> Y | - | 0.1225 | 0.00405 | 0.286 | 0.2132 |
+| B2 -> Y | - | 0.1225 | 0.00405 | 0.2558 | 0.189 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A1 -> Y | - | 0.01082 | 0.001532 |
-| A2 -> Y | - | 0.009774 | 0.0008268 |
-| B1 -> Y | - | 0.007398 | 0.001772 |
-| B2 -> Y | - | 0.006287 | 0.0006515 |
+| A1 -> Y | - | 0.01156 | 0.00178 |
+| A2 -> Y | - | 0.01029 | 0.0009066 |
+| B1 -> Y | - | 0.008169 | 0.002063 |
+| B2 -> Y | - | 0.00683 | 0.000702 |
 
 ## Verification
 

@@ -40,47 +40,47 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A | input | signal | li1 | 1.810 | 1.769 |
-| B | input | signal | li1 | 1.816 | 1.775 |
+| A | input | signal | li1 | 1.973 | 1.931 |
+| B | input | signal | li1 | 1.974 | 1.931 |
 | X | output | signal | li1 | - | - |
 
 ## Timing and power
 
 ### tt, 25 C, 1.80 V (`lib/pv_tt_025C_1v80.lib`)
 
-Leakage (cell_leakage_power): 0.01051 nW.
+Leakage (cell_leakage_power): 0.01054 nW.
 
-Worst delay at the mid table point: 0.2319 ns (B -> X).
+Worst delay at the mid table point: 0.2258 ns (B -> X).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> X | - | 0.1225 | 0.00638 | 0.1768 | 0.2178 |
-| B -> X | - | 0.1225 | 0.00638 | 0.1849 | 0.2319 |
+| A -> X | - | 0.1225 | 0.007036 | 0.1701 | 0.2114 |
+| B -> X | - | 0.1225 | 0.007036 | 0.1799 | 0.2258 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> X | - | 0.004609 | 0.01058 |
-| B -> X | - | 0.005378 | 0.01192 |
+| A -> X | - | 0.004963 | 0.01155 |
+| B -> X | - | 0.005935 | 0.01315 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
-Leakage (cell_leakage_power): 0.01281 nW.
+Leakage (cell_leakage_power): 0.01308 nW.
 
-Worst delay at the mid table point: 0.3353 ns (B -> X).
+Worst delay at the mid table point: 0.3217 ns (B -> X).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> X | - | 0.1225 | 0.005367 | 0.2389 | 0.3113 |
-| B -> X | - | 0.1225 | 0.005367 | 0.2491 | 0.3353 |
+| A -> X | - | 0.1225 | 0.006012 | 0.2285 | 0.2985 |
+| B -> X | - | 0.1225 | 0.006012 | 0.2417 | 0.3217 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> X | - | 0.003925 | 0.008547 |
-| B -> X | - | 0.004641 | 0.009564 |
+| A -> X | - | 0.004234 | 0.009356 |
+| B -> X | - | 0.005137 | 0.01058 |
 
 ## Verification
 

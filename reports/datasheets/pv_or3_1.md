@@ -44,52 +44,52 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A | input | signal | li1 | 1.843 | 1.799 |
-| B | input | signal | li1 | 1.952 | 1.909 |
-| C | input | signal | li1 | 1.800 | 1.757 |
+| A | input | signal | li1 | 2.008 | 1.967 |
+| B | input | signal | li1 | 2.113 | 2.072 |
+| C | input | signal | li1 | 1.960 | 1.919 |
 | X | output | signal | li1 | - | - |
 
 ## Timing and power
 
 ### tt, 25 C, 1.80 V (`lib/pv_tt_025C_1v80.lib`)
 
-Leakage (cell_leakage_power): 0.01137 nW.
+Leakage (cell_leakage_power): 0.01139 nW.
 
-Worst delay at the mid table point: 0.3405 ns (C -> X).
+Worst delay at the mid table point: 0.3236 ns (C -> X).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> X | - | 0.1225 | 0.006387 | 0.1857 | 0.2936 |
-| B -> X | - | 0.1225 | 0.006387 | 0.1941 | 0.3292 |
-| C -> X | - | 0.1225 | 0.006387 | 0.1978 | 0.3405 |
+| A -> X | - | 0.1225 | 0.007046 | 0.1787 | 0.277 |
+| B -> X | - | 0.1225 | 0.007046 | 0.1888 | 0.3123 |
+| C -> X | - | 0.1225 | 0.007046 | 0.1936 | 0.3236 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> X | - | 0.004687 | 0.01257 |
-| B -> X | - | 0.005864 | 0.01388 |
-| C -> X | - | 0.006449 | 0.01504 |
+| A -> X | - | 0.005057 | 0.01351 |
+| B -> X | - | 0.006495 | 0.01508 |
+| C -> X | - | 0.00723 | 0.0165 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
-Leakage (cell_leakage_power): 0.01389 nW.
+Leakage (cell_leakage_power): 0.01416 nW.
 
-Worst delay at the mid table point: 0.515 ns (C -> X).
+Worst delay at the mid table point: 0.4808 ns (C -> X).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> X | - | 0.1225 | 0.005371 | 0.2504 | 0.4428 |
-| B -> X | - | 0.1225 | 0.005371 | 0.2624 | 0.4976 |
-| C -> X | - | 0.1225 | 0.005371 | 0.2683 | 0.515 |
+| A -> X | - | 0.1225 | 0.006021 | 0.2404 | 0.4112 |
+| B -> X | - | 0.1225 | 0.006021 | 0.2549 | 0.464 |
+| C -> X | - | 0.1225 | 0.006021 | 0.2626 | 0.4808 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> X | - | 0.003948 | 0.01017 |
-| B -> X | - | 0.004962 | 0.01116 |
-| C -> X | - | 0.005513 | 0.01203 |
+| A -> X | - | 0.004268 | 0.01095 |
+| B -> X | - | 0.005504 | 0.01215 |
+| C -> X | - | 0.006182 | 0.0132 |
 
 ## Verification
 

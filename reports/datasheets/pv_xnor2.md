@@ -40,55 +40,55 @@ Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a lev
 | VPWR | inout | power | met1 | - | - |
 | VPB | inout | power | nwell | - | - |
 | VNB | inout | ground | pwell | - | - |
-| A | input | signal | li1 | 3.218 | 3.134 |
-| B | input | signal | li1 | 3.258 | 3.203 |
+| A | input | signal | li1 | 3.532 | 3.450 |
+| B | input | signal | li1 | 3.576 | 3.524 |
 | Y | output | signal | li1 | - | - |
 
 ## Timing and power
 
 ### tt, 25 C, 1.80 V (`lib/pv_tt_025C_1v80.lib`)
 
-Leakage (cell_leakage_power): 0.01648 nW.
+Leakage (cell_leakage_power): 0.01654 nW.
 
-Worst delay at the mid table point: 0.2797 ns (A -> Y, when !B).
+Worst delay at the mid table point: 0.2544 ns (A -> Y, when !B).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | !B | 0.1225 | 0.004494 | 0.2797 | 0.1306 |
-| A -> Y | B | 0.1225 | 0.004494 | 0.1933 | 0.2106 |
-| B -> Y | !A | 0.1225 | 0.004494 | 0.2662 | 0.1206 |
-| B -> Y | A | 0.1225 | 0.004494 | 0.1927 | 0.2013 |
+| A -> Y | !B | 0.1225 | 0.00501 | 0.2544 | 0.1403 |
+| A -> Y | B | 0.1225 | 0.00501 | 0.1906 | 0.209 |
+| B -> Y | !A | 0.1225 | 0.00501 | 0.2404 | 0.1277 |
+| B -> Y | A | 0.1225 | 0.00501 | 0.1902 | 0.2016 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | !B | 0.01225 | 0.001154 |
-| A -> Y | B | 0.004102 | 0.01698 |
-| B -> Y | !A | 0.01135 | 0.0004932 |
-| B -> Y | A | 0.005076 | 0.01482 |
+| A -> Y | !B | 0.01355 | 0.001022 |
+| A -> Y | B | 0.004209 | 0.01864 |
+| B -> Y | !A | 0.01238 | 0.0001592 |
+| B -> Y | A | 0.005428 | 0.01631 |
 
 ### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
 
-Leakage (cell_leakage_power): 0.01867 nW.
+Leakage (cell_leakage_power): 0.01907 nW.
 
-Worst delay at the mid table point: 0.365 ns (A -> Y, when !B).
+Worst delay at the mid table point: 0.3258 ns (A -> Y, when !B).
 
 | arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|---|---|---|
-| A -> Y | !B | 0.1225 | 0.003667 | 0.365 | 0.1981 |
-| A -> Y | B | 0.1225 | 0.003667 | 0.2833 | 0.2953 |
-| B -> Y | !A | 0.1225 | 0.003667 | 0.3429 | 0.182 |
-| B -> Y | A | 0.1225 | 0.003667 | 0.2756 | 0.2818 |
+| A -> Y | !B | 0.1225 | 0.004147 | 0.3258 | 0.2147 |
+| A -> Y | B | 0.1225 | 0.004147 | 0.281 | 0.2916 |
+| B -> Y | !A | 0.1225 | 0.004147 | 0.3041 | 0.194 |
+| B -> Y | A | 0.1225 | 0.004147 | 0.273 | 0.2814 |
 
 Internal switching energy per output edge at the mid point (pJ):
 
 | arc | when | rise | fall |
 |---|---|---|---|
-| A -> Y | !B | 0.009674 | 0.001141 |
-| A -> Y | B | 0.003586 | 0.01352 |
-| B -> Y | !A | 0.00904 | 0.0006013 |
-| B -> Y | A | 0.004335 | 0.01198 |
+| A -> Y | !B | 0.0107 | 0.001086 |
+| A -> Y | B | 0.003713 | 0.01488 |
+| B -> Y | !A | 0.009853 | 0.0003733 |
+| B -> Y | A | 0.004649 | 0.01322 |
 
 ## Verification
 

@@ -1,0 +1,87 @@
+# pv_buf_8
+
+Class `CORE`. 1 input(s), 1 output(s).
+
+![pv_buf_8 layout](pv_buf_8.png)
+
+Layout from the built GDS, drawn with KLayout, kit layer properties sky130A.lyp.
+
+## Function
+
+| output | function | from |
+|---|---|---|
+| Y | `(A)` | Liberty |
+
+## Truth table
+
+Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a level passed through the weak device type (nfet for 1, pfet for 0).
+
+| A | Y |
+|---|---|
+| 0 | 0 |
+| 1 | 1 |
+
+## Physical
+
+| quantity | value |
+|---|---|
+| width | 5.060 um (11 sites of 0.46 um) |
+| height | 2.38 um |
+| area | 12.0428 um2 |
+| transistors | 20 |
+
+## Pins
+
+| pin | direction | use | layer | C tt (fF) | C ss (fF) |
+|---|---|---|---|---|---|
+| VGND | inout | ground | met1 | - | - |
+| VPWR | inout | power | met1 | - | - |
+| VPB | inout | power | nwell | - | - |
+| VNB | inout | ground | pwell | - | - |
+| A | input | signal | li1 | 3.671 | 3.586 |
+| Y | output | signal | li1 | - | - |
+
+## Timing and power
+
+### tt, 25 C, 1.80 V (`lib/pv_tt_025C_1v80.lib`)
+
+Leakage (cell_leakage_power): 0.04583 nW.
+
+Worst delay at the mid table point: 0.1991 ns (A -> Y).
+
+| arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
+|---|---|---|---|---|---|
+| A -> Y | - | 0.1225 | 0.01946 | 0.1593 | 0.1991 |
+
+Internal switching energy per output edge at the mid point (pJ):
+
+| arc | when | rise | fall |
+|---|---|---|---|
+| A -> Y | - | 0.0335 | 0.04491 |
+
+### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
+
+Leakage (cell_leakage_power): 0.03773 nW.
+
+Worst delay at the mid table point: 0.2692 ns (A -> Y).
+
+| arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
+|---|---|---|---|---|---|
+| A -> Y | - | 0.1225 | 0.01679 | 0.2231 | 0.2692 |
+
+Internal switching energy per output edge at the mid point (pJ):
+
+| arc | when | rise | fall |
+|---|---|---|---|
+| A -> Y | - | 0.02721 | 0.03538 |
+
+## Verification
+
+From `reports/signoff.md` and `reports/check_summary.md`.
+
+| check | result |
+|---|---|
+| Magic DRC | 0 |
+| KLayout DRC | 0 |
+| LVS | match |
+| pavelint check | all PASS |

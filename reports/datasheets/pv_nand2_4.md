@@ -1,0 +1,94 @@
+# pv_nand2_4
+
+Class `CORE`. 2 input(s), 1 output(s).
+
+![pv_nand2_4 layout](pv_nand2_4.png)
+
+Layout from the built GDS, drawn with KLayout, kit layer properties sky130A.lyp.
+
+## Function
+
+| output | function | from |
+|---|---|---|
+| Y | `(!A)\|(!B)` | Liberty |
+
+## Truth table
+
+Switch-level evaluation of the CDL (`pavelint.arith.switch`); `1w`/`0w` is a level passed through the weak device type (nfet for 1, pfet for 0).
+
+| A | B | Y |
+|---|---|---|
+| 0 | 0 | 1 |
+| 0 | 1 | 1 |
+| 1 | 0 | 1 |
+| 1 | 1 | 0 |
+
+## Physical
+
+| quantity | value |
+|---|---|
+| width | 4.140 um (9 sites of 0.46 um) |
+| height | 2.38 um |
+| area | 9.8532 um2 |
+| transistors | 16 |
+
+## Pins
+
+| pin | direction | use | layer | C tt (fF) | C ss (fF) |
+|---|---|---|---|---|---|
+| VGND | inout | ground | met1 | - | - |
+| VPWR | inout | power | met1 | - | - |
+| VPB | inout | power | nwell | - | - |
+| VNB | inout | ground | pwell | - | - |
+| A | input | signal | li1 | 9.859 | 9.686 |
+| B | input | signal | li1 | 8.434 | 8.266 |
+| Y | output | signal | li1 | - | - |
+
+## Timing and power
+
+### tt, 25 C, 1.80 V (`lib/pv_tt_025C_1v80.lib`)
+
+Leakage (cell_leakage_power): 0.02652 nW.
+
+Worst delay at the mid table point: 0.1291 ns (A -> Y).
+
+| arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
+|---|---|---|---|---|---|
+| A -> Y | - | 0.1225 | 0.01355 | 0.1291 | 0.1001 |
+| B -> Y | - | 0.1225 | 0.01355 | 0.1221 | 0.09793 |
+
+Internal switching energy per output edge at the mid point (pJ):
+
+| arc | when | rise | fall |
+|---|---|---|---|
+| A -> Y | - | 0.0344 | -0.001102 |
+| B -> Y | - | 0.02643 | -0.0007188 |
+
+### ss, 100 C, 1.60 V (`lib/pv_ss_100C_1v60.lib`)
+
+Leakage (cell_leakage_power): 0.02326 nW.
+
+Worst delay at the mid table point: 0.1528 ns (A -> Y).
+
+| arc | when | slew (ns) | load (pF) | cell_rise (ns) | cell_fall (ns) |
+|---|---|---|---|---|---|
+| A -> Y | - | 0.1225 | 0.01153 | 0.1528 | 0.1498 |
+| B -> Y | - | 0.1225 | 0.01153 | 0.1429 | 0.1376 |
+
+Internal switching energy per output edge at the mid point (pJ):
+
+| arc | when | rise | fall |
+|---|---|---|---|
+| A -> Y | - | 0.02737 | -9.229e-05 |
+| B -> Y | - | 0.02127 | 0.0001362 |
+
+## Verification
+
+From `reports/signoff.md` and `reports/check_summary.md`.
+
+| check | result |
+|---|---|
+| Magic DRC | 0 |
+| KLayout DRC | 0 |
+| LVS | match |
+| pavelint check | all PASS |
