@@ -91,8 +91,9 @@ Results: `reports/signoff.md`.
   1/10 of the fastest edge, with threshold crossings by monotone-cubic interpolation and
   charges integrated with the simulator's own BDF2 formula (against a 1/100 reference:
   delays and transitions within 1.5 %, energies within 0.26 fJ; the former 1/25 with linear
-  crossings and trapezoid charge was 0.5 % and 0.94 fJ for 2.5× the CPU). All 42 cells take
-  1 480 CPU-s for both corners (was 4 440 s for 41 cells). A cell with more than 32
+  crossings and trapezoid charge was 0.5 % and 0.94 fJ for 2.5× the CPU). All 50 cells take
+  2 130 CPU-s for the three corners (528 s wall on 6 processes; 41 cells at two corners
+  once took 4 440 s). A cell with more than 32
   sensitising states (pv_cmp42: 80, its SUM is the XOR of five inputs) is characterised by
   sense classes, as the kit does for its xor3: every state is simulated once at the mid
   slew, and the slowest states of each (input, output, sense) class (one for a rising, one
@@ -118,14 +119,15 @@ Results: `reports/signoff.md`.
 
 ## State of the library (this release)
 
-42 cells signed off (Magic DRC 0, KLayout 0, LVS match, pavelint clean, abutment array with
-taps at the template pitch clean): inv 1/2/4, buf 2/4, tiehi, tielo, tap, fill 1/2/4, decap 4,
-nand2 1/2, nor2 1/2, nand3, nor3, aoi21, oai21, aoi22, oai22, and2, or2, and3, or3, maj3, mux2,
-mux2i, xor2, xnor2, ha,
+50 cells signed off (Magic DRC 0, KLayout 0, LVS match, pavelint clean, abutment array with
+taps at the template pitch clean): inv 1/2/4/8, buf 1/2/4/8, tiehi, tielo, tap, fill 1/2/4,
+decap 4, nand2 1/2/4, nor2 1/2/4, nand3, nor3, aoi21, oai21, aoi22, oai22, and2 1/2, or2 1/2,
+and3, or3, maj3, mux2, mux2i, xor2, xnor2, xor3, ha,
 eta_xor, eta_csgc, fa_mirror, fa_ama1..5, fa_9t, cmp42 (exact 4:2 compressor, 38 sites,
 56 transistors: two mirror adders in one row; 2 × hd fa_1 would be 32 hd sites = 40.0 µm²,
 ours is 41.6 µm²).
-Areas in sites: `reports/datasheets/README.md`.
+Areas in sites: `reports/datasheets/README.md`. Gates, inverters and buffers use pfets of
+the template's whole pdiff band (0.79 µm): the hvt pfet is the slow side.
 
 Dense cells come from a column list (`pavelint/lanecell.py`, `cells/DRAWING.md`): an Euler path
 shared by the n and p networks, poly bridges between same-net gates, a lane router and a
@@ -136,6 +138,8 @@ compactor. **pv_fa_mirror**, the exact 28T mirror adder, is 17 sites = 18.6 µm�
 was not reached: the remaining ~1 µm over the bare transistor pitch is in the lane model
 (two contact columns whose li1 crosses the pad row, three series gates whose pads share one
 height).
+**pv_xor3_1** is the mirror adder's sum stage with an output inverter (26T), drawn the same
+way from `tools/xor3_search.py`: 16 sites = 17.5 µm² (hd xor3_1: 23.8 µm²).
 
 Known failures, reported rather than hidden:
 - **pv_fa_9t** is DRC/LVS clean but fails the extracted functional check at tt and ss (a 0
@@ -143,13 +147,18 @@ Known failures, reported rather than hidden:
   bare CDL fails too, so it is the topology, not the layout). A search of 9–11T topologies found
   none that meets the 45 % swing limit; it is in the Liberty as `dont_use` without timing, and
   its test is an `xfail(strict=True)`.
-- The kit comparison (`reports/compare_kit.md`, tt): pv_fa_mirror beats fa_1 in area (0.93×),
-  delay (0.81–0.93×), energy and leakage. pv_ha (redesigned: inverter-driven outputs, 0.79 µm
-  pfets) beats ha_1 in area (0.96×) and delay (0.84–0.85×) but uses 16 % more energy and 9 %
-  more leakage. pv_xor2 (redesigned, 8 sites) equals xor2_1 in area, is 5 % slower at 5 fF and
-  1 % faster at 20 fF, with 8 % more energy. pv_inv_1 is smaller (0.87×) but 1.3–1.5× slower:
-  a single finger's nfet is at most 0.42 µm in our 2.38 µm row (hd inv_1: 0.65); pv_inv_2 is
-  the stronger drive.
+- The kit comparison (`reports/compare_kit.md`, tt, same extraction and bench for both; 28
+  pairs): pv_fa_mirror beats fa_1 in area (0.93×), delay (0.81–0.93×), energy and leakage;
+  pv_xor3_1 is 0.74× xor3_1's area and 0.60× its energy, equal at 5 fF but 1.13× slower at
+  20 fF. pv_ha beats ha_1 in area (0.96×) and delay (0.84–0.85×) but uses 16 % more energy
+  and 9 % more leakage. pv_xor2 equals xor2_1 in area, is 5 % slower at 5 fF, with 8 % more
+  energy; pv_xnor2 is 0.87× xnor2_1's area but 1.19–1.24× slower. The simple gates and
+  inverters of every drive are 0.87× the area of hd's same drive but 1.04–1.25× slower:
+  our nfet is at most 0.42 µm a finger in the 2.38 µm row (hd inv_1: 0.65). At equal area
+  ours drive harder: pv_inv_2 (3.28 µm²) against hd inv_1 (3.75 µm²) is 58 / 137 ps against
+  77 / 195 ps, for about twice the input capacitance. pv_and2_2 and pv_or2 1/2 are faster than hd's (0.63–0.93×); pv_buf_1 and
+  pv_buf_2 are 1.17× and 1.09× hd's area (buf_1 is 4 sites: the A pad and the X link do
+  not fit between the strips in 3), buf_4 / buf_8 0.87× / 0.80× but 1.06–1.29× slower.
 - Characterisation of pv_cmp42 dominates `make char` (28 representative benches of 56
   devices each, after a selection run over all 80 states).
 
