@@ -18,7 +18,7 @@ along the bottom (0.38-0.58) to the stub (2.845-3.135); n2 along the bottom
 with 0.14 on each side (pin_access.escape; the 0.51 um slot of the first
 drawing boxed A and B in: 5 router DRVs in the all_cells block).
 """
-from pavelint.stdcell import NLICON_Y, PLICON_HI, PLICON_LO, dedupe, frame
+from pavelint.stdcell import NLICON_Y, PLICON_HI, PLICON_LO, Pen, dedupe, frame
 
 LC = 170
 LOW = (845, 1015)
@@ -32,25 +32,8 @@ def build(t):
     ny0, ny1 = t.ndiff_y
     py0, py1 = t.pdiff_y[0], t.pdiff_y[0] + 640
 
-    def lic(x, n=False, lo=False, hi=False):
-        if n:
-            c.box("licon1", x, NLICON_Y[0], x + LC, NLICON_Y[1])
-        if lo:
-            c.box("licon1", x, PLICON_LO[0], x + LC, PLICON_LO[1])
-        if hi:
-            c.box("licon1", x, PLICON_HI[0], x + LC, PLICON_HI[1])
-
-    def gate(x):
-        c.box("poly", x, ny0 - 130, x + 150, py1 + 130)
-
-    def pad(xl, lane, px0, px1):
-        y0, y1 = lane
-        c.box("poly", px0, y0 - 80, px1, y1 + 80)
-        c.box("licon1", xl, y0, xl + LC, y1)
-        c.box("npc", 0, 745, c.width, 1220)
-
-    def mcon(x, y):
-        c.box("mcon", x, y, x + LC, y + LC)
+    pen = Pen(c, t)
+    lic, gate, pad, mcon = pen.lic, pen.gate, pen.pad, pen.mcon
 
     # ---- segment 1: CO inverter + carry stage
     A0, INV, C3, BC, C2, CIC, C1, AC, C0 = 185, 405, 605, 1015, 1345, 1565, 2115, 2335, 2535

@@ -13,7 +13,7 @@ to a contact over r6; CO strip jogged right, along the gap to the GS pad over r8
 met1 (LEF OBS): n2 joins x1 n and x5 n along the bottom, p2 joins x1 p and x5 p
 along the top.
 """
-from pavelint.stdcell import NLICON_Y, PLICON_HI, PLICON_LO, dedupe, frame
+from pavelint.stdcell import NLICON_Y, PLICON_HI, PLICON_LO, Pen, dedupe, frame
 
 LC = 170
 LOW = (845, 1015)
@@ -23,36 +23,8 @@ HIGH = (950, 1120)
 def build(t):
     c = frame(t, "pv_fa_ama2", 13)
     li = lambda *a: c.box("li1", *a)
-    ny0, ny1 = t.ndiff_y
-    py0, py1 = t.pdiff_y[0], t.pdiff_y[0] + 640
-
-    def lic(x, n=False, lo=False, hi=False):
-        if n:
-            c.box("licon1", x, NLICON_Y[0], x + LC, NLICON_Y[1])
-        if lo:
-            c.box("licon1", x, PLICON_LO[0], x + LC, PLICON_LO[1])
-        if hi:
-            c.box("licon1", x, PLICON_HI[0], x + LC, PLICON_HI[1])
-
-    def gate(x):
-        c.box("poly", x, ny0 - 130, x + 150, py1 + 130)
-
-    def pad(xl, lane, px0, px1):
-        y0, y1 = lane
-        c.box("poly", px0, y0 - 80, px1, y1 + 80)
-        c.box("licon1", xl, y0, xl + LC, y1)
-        c.box("npc", 0, 745, c.width, 1220)
-
-    def mcon(x, y):
-        c.box("mcon", x, y, x + LC, y + LC)
-
-    def diff(x0, x1):
-        c.box("diff", x0 - 40, ny0, x1 + 40, ny1)
-        c.box("diff", x0 - 40, py0, x1 + 40, py1)
-
-    def rail(x):
-        li(x - 80, 0, x + LC + 80, NLICON_Y[1])
-        li(x - 80, PLICON_HI[0], x + LC + 80, t.height)
+    pen = Pen(c, t)
+    lic, gate, pad, mcon, diff, rail = pen.lic, pen.gate, pen.pad, pen.mcon, pen.diff, pen.rail
 
     # ---- segment 1: mirror carry stage
     X0, B1, X1, A2, X2, A3, B4, X4, CI, X5 = 185, 405, 685, 905, 1185, 1405, 2335, 2665, 2885, 3085

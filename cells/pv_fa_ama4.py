@@ -13,7 +13,7 @@ p row over j3 p to the SG column and down to the SG pad; CO and S strips jogged
 outwards. met1 (LEF OBS): CON from k along the top to the Gb pad; n2 joins j0 n and
 j3 n along the bottom.
 """
-from pavelint.stdcell import NLICON_Y, PLICON_HI, PLICON_LO, dedupe, frame
+from pavelint.stdcell import NLICON_Y, PLICON_HI, PLICON_LO, Pen, dedupe, frame
 
 LC = 170
 LOW = (845, 1015)
@@ -26,27 +26,8 @@ def build(t):
     ny0, ny1 = t.ndiff_y
     py0, py1 = t.pdiff_y[0], t.pdiff_y[0] + 640
 
-    def lic(x, n=False, lo=False, hi=False):
-        if n:
-            c.box("licon1", x, NLICON_Y[0], x + LC, NLICON_Y[1])
-        if lo:
-            c.box("licon1", x, PLICON_LO[0], x + LC, PLICON_LO[1])
-        if hi:
-            c.box("licon1", x, PLICON_HI[0], x + LC, PLICON_HI[1])
-
-    def gate(x, n=True, p=True, ytop=None):
-        y0 = ny0 - 130 if n else py0 - 130
-        y1 = py1 + 130 if p else (ytop or ny1 + 130)
-        c.box("poly", x, y0, x + 150, y1)
-
-    def pad(xl, lane, px0, px1):
-        y0, y1 = lane
-        c.box("poly", px0, y0 - 80, px1, y1 + 80)
-        c.box("licon1", xl, y0, xl + LC, y1)
-        c.box("npc", 0, 745, c.width, 1220)
-
-    def mcon(x, y):
-        c.box("mcon", x, y, x + LC, y + LC)
+    pen = Pen(c, t)
+    lic, gate, pad, mcon = pen.lic, pen.gate, pen.pad, pen.mcon
 
     # ---- segment 1: CO inverter (gate Ga = CON) and CON inverter (gate Aa = A) share R
     C0, GA, R, AA, K = 215, 435, 635, 855, 1055

@@ -65,9 +65,12 @@ def cut_li1(c: Cell, keep_out: tuple[int, int, int, int]) -> Cell:
     return d
 
 
-def cut_li1_shape(c: Cell, pick) -> Cell:
-    """Delete the li1 shapes selected by pick(rect) -> bool."""
+def cut_shape(c: Cell, pick, layer: str = "li1") -> Cell:
+    """Delete the shapes on layer selected by pick(rect) -> bool: cuts an inner route."""
     d = _clone(c)
-    for s in [s for s in d.shapes if s.layer == "li1" and pick(s)]:
+    hit = [s for s in d.shapes if s.layer == layer and pick(s)]
+    if not hit:     # a redrawn cell must not leave its damage case silently undamaged
+        raise ValueError(f"{c.name}: no {layer} shape to cut")
+    for s in hit:
         _replace_shape(d, s, None)
     return d

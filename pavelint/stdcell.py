@@ -202,6 +202,59 @@ def poly_contact(c: Cell, xl: int, lane: str = "low", gate_x: tuple[int, int] | 
     return c.box("li1", min(lx0, xl), y0 - L["li_licon_1d"], max(lx1, xl + L["licon"]), y1 + L["li_licon_1d"])
 
 
+@dataclass
+class Pen:
+    """Hand-placed pieces for cells drawn column by column (pv_fa_ama1/2/4): licons on
+    the template's contact rows, full gates, poly pads in a gap lane, mcon, diffusion
+    and rail straps, all at the x a cell source gives. wp is the pfet width."""
+    c: Cell
+    t: Template
+    wp: int = 640
+
+    @property
+    def ny(self) -> tuple[int, int]:
+        return self.t.ndiff_y
+
+    @property
+    def py(self) -> tuple[int, int]:
+        return self.t.pdiff_y[0], self.t.pdiff_y[0] + self.wp
+
+    def lic(self, x: int, n: bool = False, lo: bool = False, hi: bool = False) -> None:
+        lc = RULE["licon"]
+        for on, (y0, y1) in ((n, NLICON_Y), (lo, PLICON_LO), (hi, PLICON_HI)):
+            if on:
+                self.c.box("licon1", x, y0, x + lc, y1)
+
+    def gate(self, x: int, n: bool = True, p: bool = True, ytop: int | None = None) -> Rect:
+        """Poly over the n and/or p diffusion with end caps; ytop ends an n-only gate."""
+        cap = RULE["poly_endcap"]
+        y0 = self.ny[0] - cap if n else self.py[0] - cap
+        y1 = self.py[1] + cap if p else (ytop or self.ny[1] + cap)
+        return self.c.box("poly", x, y0, x + self.t.l, y1)
+
+    def pad(self, xl: int, lane: tuple[int, int], px0: int, px1: int) -> None:
+        """Poly licon at xl in a gap lane (y0, y1), its poly px0..px1, and the NPC band."""
+        y0, y1 = lane
+        self.c.box("poly", px0, y0 - RULE["poly_licon_1d"], px1, y1 + RULE["poly_licon_1d"])
+        self.c.box("licon1", xl, y0, xl + RULE["licon"], y1)
+        self.c.box("npc", 0, NPC_Y[0], self.c.width, NPC_Y[1])
+
+    def mcon(self, x: int, y: int) -> None:
+        self.c.box("mcon", x, y, x + RULE["mcon"], y + RULE["mcon"])
+
+    def diff(self, x0: int, x1: int) -> None:
+        """n and p diffusion from contact x0 to contact x1 (licon enclosure 0.04 along x)."""
+        e = RULE["diff_licon"]
+        self.c.box("diff", x0 - e, self.ny[0], x1 + e, self.ny[1])
+        self.c.box("diff", x0 - e, self.py[0], x1 + e, self.py[1])
+
+    def rail(self, x: int) -> None:
+        """li1 from the contact column at x to both rails (VGND below, VPWR above)."""
+        e, lc = RULE["li_licon_1d"], RULE["licon"]
+        self.c.box("li1", x - e, 0, x + lc + e, NLICON_Y[1])
+        self.c.box("li1", x - e, PLICON_HI[0], x + lc + e, self.t.height)
+
+
 def dedupe(c: Cell) -> Cell:
     """Drop repeated identical shapes (e.g. the NPC band added per contact)."""
     seen, out = set(), []

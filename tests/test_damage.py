@@ -21,8 +21,8 @@ def cell(name):
     return load_cell(CELLS / f"{name}.py", T)
 
 
-def _is_xroute(s):   # pv_buf_2's inner node X: the li1 run from the X strip to stage 2's gate pad
-    return s.y0 == 870 and s.w > 500
+def _is_xroute(s):   # pv_buf_2's inner node X: the met1 run from the X strip to stage 2's gate pads
+    return (s.y0, s.y1) == (1385, 1615) and s.w > 1000
 
 
 def _is_mirror_sn_run(s):   # pv_fa_mirror's SN: its lane-c run (y 1.445..1.615) to the S inverter's pad
@@ -34,14 +34,14 @@ DAMAGES = [
     ("spacing", "inverter", lambda: damage.spacing_cut(cell("pv_inv_1"), "Y", -30), {"magic", "klayout"}),
     ("contact", "inverter", lambda: damage.remove_pin_contact(cell("pv_inv_1"), "A"), {"lvs"}),
     ("contact", "tie", lambda: damage.remove_pin_contact(cell("pv_tielo_1"), "LO"), {"lvs"}),
-    ("inner_cut", "buffer", lambda: damage.cut_li1_shape(cell("pv_buf_2"), _is_xroute), {"lvs", "functional"}),
+    ("inner_cut", "buffer", lambda: damage.cut_shape(cell("pv_buf_2"), _is_xroute, "met1"), {"lvs", "functional"}),
     ("swap", "adder", lambda: damage.swap_pins(cell("pv_fa_ama5"), "A", "B"), {"lvs", "functional"}),
     ("swap", "eta", lambda: damage.swap_pins(cell("pv_eta_xor"), "A", "CTL"), {"lvs", "functional"}),
     ("contact", "xor", lambda: damage.remove_pin_contact(cell("pv_xor2"), "A"), {"lvs"}),
     ("contact", "gate", lambda: damage.remove_pin_contact(cell("pv_nand2_1"), "B"), {"lvs"}),
     ("contact", "mux", lambda: damage.remove_pin_contact(cell("pv_mux2_1"), "S"), {"lvs"}),
     ("contact", "mirror adder", lambda: damage.remove_pin_contact(cell("pv_fa_mirror"), "CI"), {"lvs"}),
-    ("inner_cut", "mirror adder", lambda: damage.cut_li1_shape(cell("pv_fa_mirror"), _is_mirror_sn_run),
+    ("inner_cut", "mirror adder", lambda: damage.cut_shape(cell("pv_fa_mirror"), _is_mirror_sn_run),
      {"lvs", "functional"}),
 ]
 
