@@ -1,63 +1,82 @@
-# Closing note (session 4, 2026-12-16)
+# Closing note (session 5, 2026-12-16)
 
-## What landed this session
-- **pv_cmp42 (exact 4:2 compressor) is a library cell.** 38 sites, 56 transistors, clean in
-  pavelint, Magic DRC, KLayout, LVS and the abutment array; characterised at tt, ss and ff by
-  sense classes (28 representative states for its 42 classes, chosen from all 80), extracted
-  functional check passing at tt and ss (32 vectors), placed and routed in all_cells (37
-  instances, 0 DRVs, DRC 0, LVS match). With it, all arithmetic cells of issue 3 are in the
-  library and clean in every gate: issue 3 is resolved.
-- **Characterisation is 3x cheaper** (all numbers on this machine, `reports/char.md`):
-  - the decks include the kit's models cut to the two devices in use
-    (`pavelint/char/models.py`, written into `build/` from `$PDK_ROOT` at run time): a model
-    load takes 0.1 s instead of 6 s, with identical results (`tests/test_models.py` compares a
-    transient against the full corner library at tt, ss and ff);
-  - each cell's testbenches are their own ngspice circuits in the process (up to 20
-    transistors per circuit), so a cell steps only at its own edges over its own window: a
-    28-bench deck of pv_cmp42 cost 2.4x the CPU of its benches run one by one;
-  - the step limit is 1/10 of the fastest edge (was 1/25), with threshold crossings
-    interpolated by a monotone cubic and charges integrated with the simulator's own BDF2
-    formula (`tests/test_waveform.py`). Against a 1/100 reference (fa_mirror, xor2, nor3, all
-    tables): delays and transitions within 1.5 %, energies within 0.26 fJ; the old method was
-    within 0.5 % and 0.94 fJ at 2.5x the CPU. Against the previous committed Liberty: every
-    delay, transition and input capacitance within 2 %;
-  - result: 42 cells at three corners take 2 230 CPU-s (500 s wall on 8 processes); the
-    library of 41 cells at two corners took 4 440 CPU-s before.
-- **A fast corner**: `lib/pv_ff_n40C_1v95.lib` (ff, -40 C, 1.95 V, as the kit's hd), read by
-  OpenSTA without warnings; a test times a chain at ff < tt < ss.
-- **Cells redesigned by helpers** (all gates clean, numbers from `reports/compare_kit.md`, tt):
-  - pv_fa_mirror 18 -> **17 sites = 18.6 µm² (0.93x hd fa_1)**, same netlist; route found by
-    rip-up/re-route scored by the exact compaction (`tools/fa_mirror_anneal.py`) and a tighter
-    pin-column placement in `pavelint.lanecell` (opt-in; every other lanecell cell builds to
-    identical polygons). 16 sites was not reached (see README).
-  - pv_ha: 16T with inverter-driven outputs and 0.79 µm pfets, 11 sites = 12.04 µm² (0.96x
-    hd ha_1), worst delay 259 / 345 ps at 5 / 20 fF (hd 303 / 411; old 375 / 877), but 16 %
-    more energy and 9 % more leakage than ha_1.
-  - pv_xor2: 12T, M gates in two fingers, 0.79 µm pfets, 8 sites = hd xor2_1's area; 209 /
-    449 ps (hd 200 / 456; old 269 / 668); 8 % more energy.
-- **pv_tap_1's R+C extraction no longer segfaults** (helper): Magic's extresist crashed on a
-  port that is only an alias of another port's net (VPB = VPWR through the ntap); those ports
-  are now `extresist ignore`d. Every other cell's script and netlist is unchanged.
-- Issue 5 (blocks) was resolved at the start: all five blocks route clean, as reported.
+Session 4 was cut off before it could land or leave a note. Its commits are on main (3bbe5ce to
+053e7aa) and land with this session's, so they are listed here too. Its last piece of work was
+uncommitted: a 12-transistor pv_xnor2 (8 sites). I measured it and dropped it. Against the 7-site
+cell it cut the 20 fF delay by 13 % and the 5 fF delay by 4 %, but it cost 14 % more area and 23 %
+more energy. The 7-site cell with wider pfets (below) does better: 524 ps against 548 ps.
+
+## Landed from session 4 (checked this session by a clean-clone CI run)
+- **pv_cmp42**, the exact 4:2 compressor, is in the library: 38 sites, characterised by sense
+  classes, and clean in every gate.
+- Characterisation is 3× cheaper. The decks include the kit's models cut down to the two devices
+  in use, each cell gets its own circuits, and the step limit is 1/10 of an edge, with
+  monotone-cubic crossings and BDF2 charge.
+- The fast corner `lib/pv_ff_n40C_1v95.lib` is added.
+- Redesigns: pv_fa_mirror is 17 sites (0.93× hd fa_1). pv_ha has 16 transistors and 0.79 µm
+  pfets. pv_xor2 has 12 transistors.
+- pv_tap_1's R+C extraction no longer segfaults.
+- A clean clone of 053e7aa, under `taskset -c 0,1`, passed `.ci/run` in **38 min 38 s**: 222
+  passed, 1 skipped, 1 xfailed. test_regen alone took 1 462 s. Other jobs were running on the
+  remaining cores at the time.
+
+## This session
+- **Eight new cells**, drawn by helpers and reviewed here. Every one is clean in pavelint,
+  Magic DRC (full), the KLayout deck, netgen LVS, the abutment array, and the XOR against the
+  kit (0 equal):
+  - pv_inv_8 (9 sites) and pv_buf_1 / pv_buf_8;
+  - pv_and2_2 and pv_or2_2 (5 sites each; 0.73× and 0.87× hd's area);
+  - pv_nand2_4 and pv_nor2_4 (9 sites each, 0.875× hd's area);
+  - **pv_xor3_1**: the mirror sum stage plus an inverter, 26 transistors, 16 sites =
+    17.5 µm². That is 0.74× the area and 0.60× the energy of hd xor3_1. The delay is equal at
+    5 fF and 1.13× at 20 fF.
+
+  The library now has **50 cells**.
+- **The buffers lost their diffusion break.** Both stages now share a rail contact:
+  - buf_1 went from 5 to 4 sites, buf_2 from 6 to 5, buf_4 from 7 to 6 (0.87× hd) and buf_8
+    from 12 to 11 (0.80× hd);
+  - delays are within 1–2.5 % of before.
+- **Gates, inverters and buffers now use 0.79 µm pfets**, the template's whole pdiff band
+  (they were 0.64 µm). This covers 16 gates and the inverter and buffer families; nand3_1 was
+  left alone, because its worst arc is the nfet stack. Worst delay at 20 fF improves to
+  0.80–0.93× of before, for about 9 % more input capacitance. Examples:
+  - pv_inv_1: 293 → 242 ps;
+  - pv_nor2_1: 586 → 482 ps;
+  - pv_xnor2: 633 → 524 ps.
+- **Kit comparison**, now over 28 pairs:
+  - The comparison handles hd's `m=k` devices by writing each one out as k parallel devices,
+    so every drive of inv, buf, nand2, nor2, and2 and or2 can be compared. A test covers this
+    on hd inv_4.
+  - Where ours is worse, it says so in `reports/compare_kit.md` and the README.
+- **Code:**
+  - `geom.touching` is now shared by the checker's pin walk and the cell families;
+  - `families.and_or2_x2` and `families.nand_nor2` draw parametric gates;
+  - `stdcell.Pen` replaces drawing helpers that three adder sources each defined for
+    themselves;
+  - `damage.cut_shape` refuses to leave a damage case undamaged. This was caught when the new
+    buffer route moved from li1 to met1.
+
+  Every refactor was checked for unchanged geometry by hashing the polygons of all cells.
+- `pavelint signoff --cells ...` now writes the report that it names.
 
 ## What does not work (reported, not hidden)
-- **pv_fa_9t** still fails the extracted functional check (tt 49.8 %, ss 85.5 % off the rail,
-  limit 45 %): a 0 through an hvt pfet or a 1 through an nfet is still creeping after the 2 ns
-  hold. Reference 001 ties each transistor's body to its source ("to nullify the
-  substrate-bias effect"), which a row of shared wells cannot do. It stays dont_use, untimed,
-  xfail(strict). Issue 4 is not done because of this cell.
-- pv_inv_1 is 1.3-1.5x slower than hd inv_1 (one finger's nfet is at most 0.42 µm in our row);
-  pv_xor2 is 5 % slower than xor2_1 at 5 fF; pv_ha and pv_xor2 use more energy than hd's.
-- pv_fa_mirror is 17 sites, not 16: the rest is in the lane model (two contact columns whose
-  li1 crosses the pad row, three series gates whose pads share one height).
-- No sequential cells yet (a DFF and a latch are what ABC would need for registered logic).
-- Duplicate finder: `tools/fa_mirror_anneal.py` repeats the lane router's Dijkstra loop of
-  `pavelint/lanecell.py` (a search tool, not on any build path); left as it is.
+- **pv_fa_9t** still fails the extracted functional check. Its outputs are 49.8 % off the rail at
+  tt and 85.5 % at ss, against a limit of 45 %. The cause is passing a 0 through an hvt pfet, or
+  a 1 through an nfet, whose body sits on the shared well: the output is still creeping after
+  the 2 ns hold. Reference 001 ties each body to its source, which a standard-cell row cannot
+  do. The cell is dont_use and untimed, and its test is xfail(strict). **Issue 4 is not done
+  because of this cell alone**; everything else in it works.
+- Our simple gates and inverters are 0.87× hd's area at every drive but 1.04–1.25× slower. The
+  template's row allows an nfet of at most 0.42 µm per finger, against hd's 0.65. At equal
+  area ours drive harder (pv_inv_2 against hd inv_1).
+- pv_buf_1 and pv_buf_2 are 1.17× and 1.09× hd's area. pv_xnor2 is 1.19–1.24× slower than
+  xnor2_1. pv_ha and pv_xor2 use 16 % and 8 % more energy than hd's.
+- There are no sequential cells yet.
 
-## Measured
-- CI: see the last section.
-- Characterisation (8 processes): 500 s wall, 2 230 CPU-s, 3 corners, 12 000 tran runs.
-- Sign-off of 42 cells + abutment array: 81 s. Functional check: 84 cell-corners, 2 failing
-  (pv_fa_9t). Blocks: all five clean.
-
-## CI
+## Measured (this machine)
+- **Characterisation** of 50 cells at 3 corners: 2 130 CPU-s, 528 s wall on 6 processes.
+- **Sign-off** of all 50 cells plus the abutment array: 146 s on 2 cores.
+- **Functional check:** 136 s, 98 of 100 cell-corners pass.
+- **Blocks:** 163 s. All five are clean, and all_cells places and routes every row cell
+  (45 instances).
+- **CI:** see the last section.
