@@ -13,7 +13,8 @@ make test     # the same set-up, then the whole pytest suite with the real tools
 ```
 
 `.ci/run` calls `make test` (measured on a clean clone pinned to two cores with `taskset -c 0,1`:
-30 min, of which 20 min is the full re-characterisation in `tests/test_regen.py`). Both need the tools of this machine on PATH (Magic,
+39 min for 50 cells, of which 24 min is the full re-characterisation at three corners in
+`tests/test_regen.py`). Both need the tools of this machine on PATH (Magic,
 netgen, KLayout, ngspice, OpenROAD, OpenSTA, Yosys) and `$PDK_ROOT` with sky130A
 (and sky130_fd_sc_hdll for the originality check). Python packages come from PyPI:
 gdstk, klayout, numpy, matplotlib, pytest (`pip install -e .`).

@@ -79,4 +79,11 @@ more energy. The 7-site cell with wider pfets (below) does better: 524 ps agains
 - **Functional check:** 136 s, 98 of 100 cell-corners pass.
 - **Blocks:** 163 s. All five are clean, and all_cells places and routes every row cell
   (45 instances).
-- **CI:** see the last section.
+- **CI:** `.ci/run` on a clean clone of 1d319a5 (the code of this hand-in; only this note
+  came after it), under `taskset -c 0,1`, **passed in 38 min 46 s**: 252 passed, 1 skipped,
+  1 xfailed (pv_fa_9t). By stage: test_regen 1 411 s, test_functional 310 s, test_library
+  180 s, test_blocks 127 s, test_damage 96 s, test_char 90 s. Other work was running on the
+  remaining cores.
+- An earlier clean-clone run of this session's regenerated library would have failed in
+  test_damage: the buffer's X route had moved to met1, so its li1 inner-cut case cut nothing.
+  That run was stopped, and the case was fixed before the measured run above.
