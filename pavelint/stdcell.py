@@ -249,10 +249,10 @@ class Pen:
         self.c.box("diff", x0 - e, self.py[0], x1 + e, self.py[1])
 
     def rail(self, x: int) -> None:
-        """li1 from the contact column at x to both rails (VGND below, VPWR above)."""
-        e, lc = RULE["li_licon_1d"], RULE["licon"]
-        self.c.box("li1", x - e, 0, x + lc + e, NLICON_Y[1])
-        self.c.box("li1", x - e, PLICON_HI[0], x + lc + e, self.t.height)
+        """The contact column at x strapped to both rails (VGND below, VPWR above)."""
+        col = Column("c", x, x + RULE["licon"])
+        gnd_strap(self.c, col)
+        pwr_strap(self.c, self.t, col)
 
 
 def dedupe(c: Cell) -> Cell:
