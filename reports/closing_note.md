@@ -87,3 +87,28 @@ more energy. The 7-site cell with wider pfets (below) does better: 524 ps agains
 - An earlier clean-clone run of this session's regenerated library would have failed in
   test_damage: the buffer's X route had moved to met1, so its li1 inner-cut case cut nothing.
   That run was stopped, and the case was fixed before the measured run above.
+
+## Review of the whole change (after the above)
+I read `git diff 5122a38` once more, covering session 4's work and mine.
+- **Mended** (7bf4726): `stdcell.Pen.rail` had redrawn the two li1 straps that `gnd_strap` and
+  `pwr_strap` already draw; it now calls them. Every cell's polygon hash is identical.
+- **Left as it is, for a later session:**
+  - `tools/fa_mirror_anneal.py` (session 4) repeats the tree-growing Dijkstra loop of
+    `pavelint/lanecell.py`'s router. The two cost models differ (the tool adds annealing noise;
+    the router adds congestion history). Sharing one `grow_tree(terms, nbrs, passable, cost)`
+    would touch the router that draws every lanecell cell, and there was no time for a full
+    re-verification and another CI run. The tool is not on any build path.
+  - `families.buffer` has a `track_at` lambda (the first x track at or after x), and
+    `lanecell` has the same rounding with a tolerance offset. A `Template` method could serve
+    both.
+  - The other pairs the duplicate finder reports are stored route tables with the same shape
+    (pv_xor3_1 / pv_fa_mirror, pv_cmp42 / pv_maj3_1) and the generated Verilog. They are data,
+    not logic.
+- **No rule waived:** no check was loosened, no threshold lowered and no cell skipped.
+  - pv_fa_9t keeps the 45 % swing limit and the 2 ns hold, and fails.
+  - The buffer damage case still expects LVS and the functional check to fire. It now cuts
+    the route where the route is (met1), and refuses to run if the cut finds nothing.
+- **Final CI:** `bash .ci/run` on a clean clone of 7bf4726 was started at 19:11 under
+  `taskset -c 0,1`. At 19:51 all tests up to test_regen had passed, and test_regen was still
+  running. The run before it, on 1d319a5, passed in 38 min 46 s; 7bf4726 differs from that
+  code only in `Pen.rail`, and the geometry is identical.
