@@ -108,7 +108,6 @@ I read `git diff 5122a38` once more, covering session 4's work and mine.
   - pv_fa_9t keeps the 45 % swing limit and the 2 ns hold, and fails.
   - The buffer damage case still expects LVS and the functional check to fire. It now cuts
     the route where the route is (met1), and refuses to run if the cut finds nothing.
-- **Final CI:** `bash .ci/run` on a clean clone of 7bf4726 was started at 19:11 under
-  `taskset -c 0,1`. At 19:51 all tests up to test_regen had passed, and test_regen was still
-  running. The run before it, on 1d319a5, passed in 38 min 46 s; 7bf4726 differs from that
-  code only in `Pen.rail`, and the geometry is identical.
+- **Final CI:** `bash .ci/run` on a clean clone of 7bf4726, under `taskset -c 0,1`, **passed
+  in 40 min 45 s**: 252 passed, 1 skipped, 1 xfailed (pv_fa_9t). The commits after it change
+  only this note.
